@@ -1,0 +1,34 @@
+# Argel: build, benches and checks. Every bench runs through signoff (signoff help spec).
+#   make cells                 regenerate the seven comparator leaves from cells/gen_cmp.py
+#   make ramp                  the whole circuit converts the 256-step ramp at tt; prints the codes
+#   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
+#   make check                 the measurement code's tests
+#   make test                  what CI runs: the tests, then `signoff run` on every configuration
+CONFIG  ?= signoff/argel.toml
+BENCH   ?= flash
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: cells ramp bench check test signoff pending
+cells:
+	$(PYTHON) cells/gen_cmp.py
+
+ramp:
+	signoff sim $(CONFIG) flash --corner tt
+	$(PYTHON) benches/show_ramp.py build/signoff/argel.sim.flash/spec/flash/tt/flash.json
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items: unmet rows, parts not built yet)"; cat signoff/pending
+
+test: check signoff pending

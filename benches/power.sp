@@ -1,0 +1,90 @@
+Argel power: the whole converter on transistors at 200 MS/s, worst activity, then stopped
+* 42 conversions (two warm-up) with the input alternating between code 0 (-175 mV) and code 7
+* (+175 mV): every comparator, latch and encoder output toggles each conversion. Power is the
+* macro's own supply averaged over the 40 whole conversions after the warm-up; then the clock
+* stops low, then high, and the supply current is read from the same transient (an operating
+* point can leave the latches metastable). Bench instruments (clock buffer, pin loads) run from
+* their own supply VDDB, so that only the macro's current is measured.
+.include cells/ones7.spice
+.include cells/argel.spice
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+* input: 100 ohm a side; it moves 0.2 ns after CLK falls, with 80 ps edges
+VSP inp_s 0 pulse({0.8-0.0875} {0.8+0.0875} 3.7n 80p 80p 4.92n 10n)
+VSN inn_s 0 pulse({0.8+0.0875} {0.8-0.0875} 3.7n 80p 80p 4.92n 10n)
+RSP inp_s vinp 100
+RSN inn_s vinn 100
+* clock: 80 ps edges, running until 209 ns, low until 236 ns, then high (a bench instrument
+* shapes the kit buffer's input; nothing ideal reaches the macro)
+VCKP ckp 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
+VRUN run 0 pwl(0 1 209n 1 209.08n 0)
+VHLD hld 0 pwl(0 0 236n 0 236.08n 1)
+BCK ckin 0 v = v(ckp)*v(run) + {vdd}*v(hld)
+XBCK clk ckin vddb 0 sg13g2_buf_4
+* trim pins at code 0
+VTR0_0 tr0_0 0 dc 0
+VTR0_1 tr0_1 0 dc 0
+VTR0_2 tr0_2 0 dc 0
+VTR0_3 tr0_3 0 dc 0
+VTR1_0 tr1_0 0 dc 0
+VTR1_1 tr1_1 0 dc 0
+VTR1_2 tr1_2 0 dc 0
+VTR1_3 tr1_3 0 dc 0
+VTR2_0 tr2_0 0 dc 0
+VTR2_1 tr2_1 0 dc 0
+VTR2_2 tr2_2 0 dc 0
+VTR2_3 tr2_3 0 dc 0
+VTR3_0 tr3_0 0 dc 0
+VTR3_1 tr3_1 0 dc 0
+VTR3_2 tr3_2 0 dc 0
+VTR3_3 tr3_3 0 dc 0
+VTR4_0 tr4_0 0 dc 0
+VTR4_1 tr4_1 0 dc 0
+VTR4_2 tr4_2 0 dc 0
+VTR4_3 tr4_3 0 dc 0
+VTR5_0 tr5_0 0 dc 0
+VTR5_1 tr5_1 0 dc 0
+VTR5_2 tr5_2 0 dc 0
+VTR5_3 tr5_3 0 dc 0
+VTR6_0 tr6_0 0 dc 0
+VTR6_1 tr6_1 0 dc 0
+VTR6_2 tr6_2 0 dc 0
+VTR6_3 tr6_3 0 dc 0
+XDUT vinp vinn clk tr0_0 tr0_1 tr0_2 tr0_3 tr1_0 tr1_1 tr1_2 tr1_3 tr2_0 tr2_1 tr2_2 tr2_3 tr3_0 tr3_1 tr3_2 tr3_3 tr4_0 tr4_1 tr4_2 tr4_3 tr5_0 tr5_1 tr5_2 tr5_3 tr6_0 tr6_1 tr6_2 tr6_3 therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 vdd 0 argel
+* pin loads: a kit inverter and 10 fF each
+XLD_therm0 ld_therm0 therm0 vddb 0 sg13g2_inv_1
+XCL_therm0 therm0 0 cparasitic c=10f
+XLD_therm1 ld_therm1 therm1 vddb 0 sg13g2_inv_1
+XCL_therm1 therm1 0 cparasitic c=10f
+XLD_therm2 ld_therm2 therm2 vddb 0 sg13g2_inv_1
+XCL_therm2 therm2 0 cparasitic c=10f
+XLD_therm3 ld_therm3 therm3 vddb 0 sg13g2_inv_1
+XCL_therm3 therm3 0 cparasitic c=10f
+XLD_therm4 ld_therm4 therm4 vddb 0 sg13g2_inv_1
+XCL_therm4 therm4 0 cparasitic c=10f
+XLD_therm5 ld_therm5 therm5 vddb 0 sg13g2_inv_1
+XCL_therm5 therm5 0 cparasitic c=10f
+XLD_therm6 ld_therm6 therm6 vddb 0 sg13g2_inv_1
+XCL_therm6 therm6 0 cparasitic c=10f
+XLD_code0 ld_code0 code0 vddb 0 sg13g2_inv_1
+XCL_code0 code0 0 cparasitic c=10f
+XLD_code1 ld_code1 code1 vddb 0 sg13g2_inv_1
+XCL_code1 code1 0 cparasitic c=10f
+XLD_code2 ld_code2 code2 vddb 0 sg13g2_inv_1
+XCL_code2 code2 0 cparasitic c=10f
+.option reltol=1e-4 method=gear
+.control
+save i(vdd) v(vdd) v(clk) v(therm6) v(code2)
+tran 40p 266n
+meas tran iconv avg i(vdd) from=11n to=211n
+meas tran vsup avg v(vdd) from=11n to=211n
+meas tran ilow avg i(vdd) from=220n to=235n
+meas tran ihigh avg i(vdd) from=250n to=265n
+let pmw = -iconv*vsup*1000
+let lowua = -ilow*1e6
+let highua = -ihigh*1e6
+echo "power_mw = $&pmw"
+echo "idle_low_ua = $&lowua"
+echo "idle_high_ua = $&highua"
+.endc
+.end

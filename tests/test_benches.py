@@ -1,0 +1,102 @@
+"""Tests of the benches' own code (deck building), with known answers."""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import argelsim as sim  # noqa: E402
+from meas import ramp  # noqa: E402
+
+ENV = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "vdd": 1.2}
+
+
+def test_trim_bits_known_codes():
+    # u = C + 8 = {~T3, T2, T1, T0}: T3 is the sign bit of the two's-complement code
+    assert sim.trim_bits(-8) == (0, 0, 0, 1)
+    assert sim.trim_bits(-1) == (1, 1, 1, 1)
+    assert sim.trim_bits(0) == (0, 0, 0, 0)
+    assert sim.trim_bits(7) == (1, 1, 1, 0)
+    assert sim.trim_bits(-3) == (1, 0, 1, 1)
+    for bad in (-9, 8):
+        with pytest.raises(sim.BenchError):
+            sim.trim_bits(bad)
+
+
+def test_search_deck_sets_the_same_pins_as_trim_bits():
+    # the block deck computes the trim levels in ngspice's control language; the same formulas
+    # must give trim_bits for every code
+    deck = sim.block_deck(6, list(range(-8, 8)), ENV)
+    forms = dict(re.findall(r"let (b\d) = \((.*)\)\*\$vdd", deck))
+    assert sorted(forms) == ["b0", "b1", "b2", "b3"]
+    for c in range(-8, 8):
+        u = c + 8
+        got = tuple(int(eval(forms[f"b{b}"], {"floor": math.floor, "u": u})) for b in range(4))
+        assert got == sim.trim_bits(c), c
+
+
+def test_search_deck_window_and_units():
+    deck = sim.block_deck(0, [0], ENV)
+    # interval of +-1024 units of 320/2**11 mV = +-160 mV about comparator 0's ideal, -150 mV
+    assert "set lo = -1024" in deck and "set hi = 1024" in deck
+    assert f"let vmv = -150.0 + $m*{sim.SEARCH_UNIT_MV}" in deck
+    assert sim.SEARCH_UNIT_MV * 1024 == pytest.approx(160.0)
+    assert "cmp_m150" in deck and "repeat 11" in deck
+
+
+def _pwl_points(deck, name):
+    m = re.search(rf"^{name} \S+ 0 pwl\((.*)\)$", deck, re.M)
+    vals = m.group(1).split()
+    t = [float(x.rstrip("n")) for x in vals[0::2]]
+    v = [float(x) for x in vals[1::2]]
+    return t, v
+
+
+def test_ramp_deck_input_settled_at_each_rising_edge():
+    steps = [ramp.step_mv(i) for i in range(40, 44)]
+    deck = sim.ramp_deck([0] * 7, ENV, steps, warm_mv=ramp.step_mv(39))
+    tp, vp = _pwl_points(deck, "VSP")
+    tn, vn = _pwl_points(deck, "VSN")
+    import numpy as np
+    for i in range(-sim.RAMP_WARMUP, len(steps)):
+        edge = sim.ramp_edge_ns(i)
+        want = steps[i] if i >= 0 else ramp.step_mv(39)
+        vd = (np.interp(edge, tp, vp) - np.interp(edge, tn, vn)) * 1e3
+        assert vd == pytest.approx(want, abs=1e-3), i
+        # it holds through the evaluation (CLK high, 2.5 ns); the next step arrives in precharge
+        late = edge + 2.5
+        vd_late = (np.interp(late, tp, vp) - np.interp(late, tn, vn)) * 1e3
+        assert vd_late == pytest.approx(want, abs=1e-3), i
+        if i + 1 < len(steps):
+            nxt = edge + sim.PERIOD_NS - 0.1
+            vd_next = (np.interp(nxt, tp, vp) - np.interp(nxt, tn, vn)) * 1e3
+            want_next = steps[i + 1] if i + 1 >= 0 else ramp.step_mv(39)
+            assert vd_next == pytest.approx(want_next, abs=1e-3), i
+
+
+def test_ramp_sample_times_fall_before_the_next_edge():
+    times = sim.ramp_sample_times_s(3)
+    for i, t in enumerate(times):
+        assert sim.ramp_edge_ns(i) * 1e-9 < t < sim.ramp_edge_ns(i + 1) * 1e-9
+
+
+def test_missing_signoff_environment_fails(monkeypatch):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+              "SIGNOFF_CORNER"):
+        monkeypatch.delenv(k, raising=False)
+    with pytest.raises(sim.BenchError):
+        sim.signoff_env()
+
+
+def test_comparator_cells_are_up_to_date(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "cells" / "gen_cmp.py"), str(tmp_path)], check=True)
+    made = sorted(p.name for p in tmp_path.glob("cmp_*.spice"))
+    assert made == sorted(p.name for p in (ROOT / "cells").glob("cmp_*.spice"))
+    assert len(made) == 7
+    for name in made:
+        assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name

@@ -1,0 +1,194 @@
+"""meas.probes: the closed-loop threshold search's bookkeeping (findings R2)."""
+
+from pathlib import Path
+
+import pytest
+
+from meas import MeasError, NoCrossing
+from meas.probes import parse_probes, threshold
+
+CASES = Path(__file__).parent / "cases"
+STEP = 320.0 / 2 ** 11     # 0.15625 mV
+
+
+def search(ideal, true_mv, steps=11, span=160.0):
+    """What a deck probes for a comparator whose threshold is true_mv: list[(vin_mv, decision)]."""
+    lo, hi = ideal - span, ideal + span
+    out = []
+    for _ in range(steps):
+        vin = 0.5 * (lo + hi)
+        dec = vin > true_mv
+        out.append((vin, dec))
+        if dec:
+            hi = vin
+        else:
+            lo = vin
+    return out
+
+
+def deck_text(comp, code, ideal, true_mv, vdd=1.2):
+    """The deck's printed lines, numbers in ngspice's echo format (6 significant digits)."""
+    lines = ["Circuit: bench", "Note: a line that is not a probe"]
+    for vin, dec in search(ideal, true_mv):
+        q = 0.98 * vdd if dec else 0.01 * vdd
+        lines.append("probe %g %g %g %g %g" % (comp, code, vin, q, vdd))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("ideal", [-150.0, 0.0, 150.0])
+@pytest.mark.parametrize("offset", [-140.0, -53.7, -4.0, 0.01, 37.3, 140.0])
+def test_known_threshold_found(ideal, offset):
+    true = ideal + offset
+    found = threshold(search(ideal, true), ideal)
+    assert abs(found - true) < 0.2
+    assert abs(found - true) <= STEP / 2 + 1e-9   # the bisection's own resolution
+
+
+def test_threshold_at_ideal_plus_140_found_R2():
+    # cmp_p150: ideal +150 mV, threshold at +290 mV, far outside a +-150 mV search
+    found = threshold(search(150.0, 290.0), 150.0)
+    assert found == pytest.approx(290.0, abs=0.2)
+
+
+def test_threshold_near_but_inside_the_end_found():
+    found = threshold(search(0.0, 159.7), 0.0)
+    assert found == pytest.approx(159.7, abs=STEP / 2)
+
+
+@pytest.mark.parametrize("true", [170.0, 160.5, 159.95, -159.95, -165.0, -400.0])
+def test_threshold_outside_window_raises_nocrossing_R2(true):
+    with pytest.raises(NoCrossing):
+        threshold(search(0.0, true), 0.0)
+
+
+def test_nocrossing_window_follows_ideal():
+    # -100 mV + 170 mV lies outside [-260, +60]; the same offset inside the window of 0 is fine
+    with pytest.raises(NoCrossing):
+        threshold(search(-100.0, 70.0), -100.0)
+    assert threshold(search(0.0, 70.0), 0.0) == pytest.approx(70.0, abs=0.2)
+
+
+def test_wrong_midpoint_raises():
+    probes = search(50.0, 61.2)
+    vin, dec = probes[4]
+    probes[4] = (vin + 0.01, dec)
+    with pytest.raises(MeasError, match="probe 5"):
+        threshold(probes, 50.0)
+
+
+def test_deck_with_swapped_update_rule_raises():
+    # a deck that sets lo on a 1 (sign swapped) puts its second probe at +80 instead of -80
+    lo, hi = -160.0, 160.0
+    probes = []
+    for _ in range(11):
+        vin = 0.5 * (lo + hi)
+        dec = vin > -30.0
+        probes.append((vin, dec))
+        if dec:
+            lo = vin
+        else:
+            hi = vin
+    with pytest.raises(MeasError, match="probe 2"):
+        threshold(probes, 0.0)
+
+
+def test_wrong_window_centre_raises():
+    with pytest.raises(MeasError, match="probe 1"):
+        threshold(search(100.0, 90.0), 50.0)
+
+
+@pytest.mark.parametrize("count", [0, 10, 12])
+def test_wrong_count_raises(count):
+    probes = search(0.0, 12.0, steps=count) if count else []
+    with pytest.raises(MeasError, match="probes given"):
+        threshold(probes, 0.0)
+
+
+def test_case_file_parses_and_finds_known_threshold():
+    found = parse_probes((CASES / "probes_cmp_p150_code0.log").read_text())
+    assert list(found) == [(6, 0)]
+    series = found[(6, 0)]
+    assert len(series) == 11
+    assert series[0] == (150.0, True)
+    assert series[1] == (70.0, False)
+    # made from a comparator at 146.3 mV; the bisection ends at 146.328125 mV
+    assert threshold(series, 150.0) == pytest.approx(146.328125, abs=1e-9)
+
+
+def test_parse_keeps_searches_apart_and_in_order():
+    text = deck_text(0, -8, -150.0, -101.1) + deck_text(0, 7, -150.0, -205.4) + "probe 3 -1 0 0 1.2\n"
+    found = parse_probes(text)
+    assert set(found) == {(0, -8), (0, 7), (3, -1)}
+    assert threshold(found[(0, -8)], -150.0) == pytest.approx(-101.1, abs=0.2)
+    assert threshold(found[(0, 7)], -150.0) == pytest.approx(-205.4, abs=0.2)
+    assert found[(3, -1)] == [(0.0, False)]
+
+
+def test_parse_reads_integers_printed_as_floats():
+    found = parse_probes("probe 6.000000e+00 -3.000000e+00 1.5e+02 1.19 1.2\n")
+    assert found == {(6, -3): [(150.0, True)]}
+
+
+@pytest.mark.parametrize("q, vdd, expected", [
+    (0.80, 1.08, True),     # 0.80 > 0.7 * 1.08 = 0.756
+    (0.31, 1.08, False),    # 0.31 < 0.3 * 1.08 = 0.324
+    (0.95, 1.32, True),     # 0.95 > 0.924
+    (0.35, 1.32, False),    # 0.35 < 0.396
+])
+def test_decision_follows_vdd(q, vdd, expected):
+    assert parse_probes(f"probe 6 0 150 {q} {vdd}\n")[(6, 0)] == [(150.0, expected)]
+
+
+@pytest.mark.parametrize("line", [
+    "probe 6 0 150 0.6 1.2",            # undecided, mid-rail
+    "probe 6 0 150 0.37 1.2",           # just above 0.3 vdd
+    "probe 6 0 150 0.84 1.2",           # exactly 0.7 vdd is not above it
+    "probe 6 0 150 0.80 1.32",          # decided at 1.08 V, undecided at 1.32 V
+])
+def test_undecided_level_raises(line):
+    with pytest.raises(MeasError, match="undecided"):
+        parse_probes(line + "\n")
+
+
+@pytest.mark.parametrize("line", [
+    "probe 6 0 abc 1.2 1.2",
+    "probe 6 0 150 1.2",
+    "probe 6 0 150 1.2 1.2 7",
+    "probe 7 0 150 1.2 1.2",
+    "probe -1 0 150 1.2 1.2",
+    "probe 6 8 150 1.2 1.2",
+    "probe 6 -9 150 1.2 1.2",
+    "probe 6 1.5 150 1.2 1.2",
+    "probe 6 0 nan 1.2 1.2",
+    "probe 6 0 150 1.2 0",
+    "probe 6 0 150 1.2 -1.2",
+    "probe ",
+])
+def test_garbled_probe_line_raises(line):
+    with pytest.raises(MeasError):
+        parse_probes("Circuit: bench\n" + line + "\nprobe 6 0 150 1.2 1.2\n")
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "Circuit: bench\nprobes: none\n  probe 6 0 150 1.2 1.2\n"])
+def test_no_probe_line_raises(text):
+    with pytest.raises(MeasError, match="no probe line"):
+        parse_probes(text)
+
+
+def test_parse_rejects_non_text():
+    with pytest.raises(MeasError):
+        parse_probes(None)
+
+
+def test_threshold_rejects_bad_arguments():
+    good = search(0.0, 1.0)
+    with pytest.raises(MeasError):
+        threshold(good, float("nan"))
+    with pytest.raises(MeasError):
+        threshold(good, 0.0, span_mv=0.0)
+    with pytest.raises(MeasError):
+        threshold(good, 0.0, steps=0)
+    with pytest.raises(MeasError):
+        threshold([(0.0, "yes")] + good[1:], 0.0)
+    with pytest.raises(MeasError):
+        threshold(None, 0.0)

@@ -1,0 +1,214 @@
+"""meas.ramp: the whole circuit's 256-conversion ramp."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import MeasError, NoCrossing
+from meas.ramp import (RAMP_RESOLUTION_MV, bubbles, code_faults, read_wrdata, step_mv, to_bits,
+                       transitions, trim_error)
+
+CASES = Path(__file__).parent / "cases"
+IDEAL = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+
+
+def converter(thresholds_mv):
+    """The thermometer a converter with these thresholds gives on the staircase: 256 x 7 of 0/1."""
+    vin = np.array([step_mv(i) for i in range(256)])
+    return (vin[:, None] > np.asarray(thresholds_mv)[None, :]).astype(int)
+
+
+def from_zeros(zeros, rows=256):
+    """A clean thermometer whose column k holds zeros[k] zeros, then ones."""
+    return (np.arange(rows)[:, None] >= np.asarray(zeros)[None, :]).astype(int)
+
+
+def test_staircase_positions():
+    assert step_mv(0) == pytest.approx(-199.21875)
+    assert step_mv(255) == pytest.approx(199.21875)
+    # ideal transition k on the boundary between steps 32(k+1)-1 and 32(k+1)
+    for k, t in enumerate(IDEAL):
+        assert step_mv(32 * (k + 1) - 1) < t < step_mv(32 * (k + 1))
+    assert RAMP_RESOLUTION_MV == pytest.approx(0.78125)
+
+
+def test_ideal_ramp():
+    therm = from_zeros([32 * (k + 1) for k in range(7)])
+    assert transitions(therm) == pytest.approx(IDEAL, abs=1e-9)
+    assert trim_error(transitions(therm)) == pytest.approx(0.0, abs=1e-9)
+    assert bubbles(therm) == 0
+    assert code_faults(therm.sum(axis=1)) == 0
+
+
+def test_known_transitions_from_a_comparator_model():
+    true = [-151.3, -97.2, -50.1, 3.3, 48.0, 101.9, 149.2]
+    got = transitions(converter(true))
+    # every reading within half a staircase step of the real threshold
+    for t_read, t_true in zip(got, true):
+        assert abs(t_read - t_true) <= RAMP_RESOLUTION_MV
+    # and exactly the staircase boundary above the last 0
+    assert got == pytest.approx([-151.5625, -96.875, -50.0, 3.125, 48.4375, 101.5625, 148.4375])
+    assert trim_error(got) == pytest.approx(3.125)
+
+
+def test_transitions_off_by_one_step_caught():
+    therm = from_zeros([32 * (k + 1) + (1 if k == 4 else 0) for k in range(7)])
+    got = transitions(therm)
+    assert got[4] == pytest.approx(50.0 + 1.5625)
+    assert got[:4] + got[5:] == pytest.approx(IDEAL[:4] + IDEAL[5:])
+    assert trim_error(got) == pytest.approx(1.5625)
+    early = transitions(from_zeros([32 * (k + 1) - (1 if k == 0 else 0) for k in range(7)]))
+    assert early[0] == pytest.approx(-150.0 - 1.5625)
+
+
+def test_missing_code_counted():
+    # comparators 3 and 4 at the same threshold: code 4 never appears (a jump from 3 to 5)
+    therm = converter([-150.3, -100.3, -50.3, 20.1, 20.1, 100.3, 150.3])
+    codes = therm.sum(axis=1)
+    assert 4 not in codes
+    assert code_faults(codes) == 1
+    assert bubbles(therm) == 0
+
+
+def test_code_zero_vanishing_counted_R2():
+    # cmp_m150 trimmed to -206 mV: the ramp never shows code 0
+    codes = converter([-206.0, -100.3, -50.3, 0.3, 50.3, 100.3, 150.3]).sum(axis=1)
+    assert code_faults(codes) == 1
+
+
+@pytest.mark.parametrize("codes, faults", [
+    ([0, 1, 2, 3, 4, 5, 6, 7], 0),
+    ([0, 0, 1, 1, 2, 3, 4, 5, 6, 7, 7], 0),
+    ([0, 1, 2, 3, 5, 6, 7], 1),               # 4 missing
+    ([0, 1, 2, 4, 3, 5, 6, 7], 1),            # one backward step
+    ([0, 1, 3, 2, 5, 6, 7], 2),               # 4 missing and a backward step
+    ([0, 1, 2, 3, 4, 5, 6, 7, 6, 7, 6, 7], 2),  # two backward steps
+    ([7, 6, 5, 4, 3, 2, 1, 0], 7),            # the ramp run backwards
+    ([3], 7),
+])
+def test_code_faults(codes, faults):
+    assert code_faults(np.array(codes)) == faults
+
+
+@pytest.mark.parametrize("bad", [[], [0, 1, 8], [0, -1, 2], [0.0, 1.5], [[0, 1], [2, 3]], None, "0123"])
+def test_code_faults_rejects_garbled_codes(bad):
+    with pytest.raises(MeasError):
+        code_faults(bad)
+
+
+def test_a_bubble_counted():
+    therm = from_zeros([32 * (k + 1) for k in range(7)])
+    therm[100, 4] = 1      # THERM4 fires below THERM3: 1 1 1 0 1 0 0
+    assert bubbles(therm) == 1
+    therm[40, 2] = 1       # 1 0 1 0 0 0 0
+    assert bubbles(therm) == 2
+    therm[200, 6] = 0      # a 0 at the top only: still of the form 1..10..0
+    assert bubbles(therm) == 2
+
+
+def test_a_sparkle_is_a_bubble_and_a_backward_code():
+    therm = from_zeros([32 * (k + 1) for k in range(7)])
+    therm[50, 5] = 1
+    assert bubbles(therm) == 1
+    assert code_faults(therm.sum(axis=1)) == 1
+
+
+@pytest.mark.parametrize("k, level", [(0, 0), (6, 0), (3, 1)])
+def test_column_without_transition_raises(k, level):
+    therm = from_zeros([32 * (j + 1) for j in range(7)])
+    therm[:, k] = level
+    with pytest.raises(NoCrossing, match=f"THERM{k}"):
+        transitions(therm)
+
+
+@pytest.mark.parametrize("rows", [255, 257, 2])
+def test_transitions_need_the_whole_ramp(rows):
+    therm = from_zeros([rows // 2] * 7, rows=rows)
+    with pytest.raises(MeasError, match="rows"):
+        transitions(therm)
+
+
+@pytest.mark.parametrize("bad", [np.zeros((256, 6), int), np.full((256, 7), 2), np.zeros((0, 7), int),
+                                 np.zeros(256, int), None])
+def test_bit_tables_garbled_raise(bad):
+    with pytest.raises(MeasError):
+        transitions(bad)
+    with pytest.raises(MeasError):
+        bubbles(bad)
+
+
+def test_trim_error_picks_the_worst_of_either_sign():
+    errors = [3.0, 0.5, -1.0, -9.0, 0.0, 2.0, 8.5]
+    assert trim_error([i + e for i, e in zip(IDEAL, errors)]) == pytest.approx(9.0)
+    assert trim_error([i + e for i, e in zip(IDEAL, errors[::-1])]) == pytest.approx(9.0)
+    assert trim_error([i - e for i, e in zip(IDEAL, errors)]) == pytest.approx(9.0)
+    assert trim_error([i + e for i, e in zip(IDEAL, [0, 0, 0, 0, 0, 0, -12.6])]) == pytest.approx(12.6)
+
+
+@pytest.mark.parametrize("bad", [IDEAL[:6], IDEAL + [200.0], IDEAL[:6] + [float("nan")], None])
+def test_trim_error_rejects_garbled(bad):
+    with pytest.raises(MeasError):
+        trim_error(bad)
+
+
+def test_to_bits():
+    assert to_bits([0.01, 1.19, 0.35, 0.85], 1.2).tolist() == [0, 1, 0, 1]
+    assert to_bits([[0.0, 1.2], [1.1, 0.2]], 1.2).tolist() == [[0, 1], [1, 0]]
+    assert to_bits([0.80, 0.31], 1.08).tolist() == [1, 0]
+
+
+@pytest.mark.parametrize("values, vdd", [
+    ([0.01, 0.6], 1.2),
+    ([0.84], 1.2),           # exactly 0.7 vdd is not above it
+    ([0.36], 1.2),           # exactly 0.3 vdd is not below it
+    ([0.80], 1.32),          # a 1 at 1.08 V is undecided at 1.32 V
+    ([float("nan")], 1.2),
+])
+def test_to_bits_undecided_raises(values, vdd):
+    with pytest.raises(MeasError, match="undecided"):
+        to_bits(values, vdd)
+
+
+@pytest.mark.parametrize("values, vdd", [([], 1.2), ([0.0], 0.0), ([0.0], -1.2), ("high", 1.2),
+                                         (np.zeros((2, 2, 2)), 1.2)])
+def test_to_bits_garbled_raises(values, vdd):
+    with pytest.raises(MeasError):
+        to_bits(values, vdd)
+
+
+def test_read_wrdata_known_file():
+    values = read_wrdata(CASES / "wrdata_two_vectors.txt", 2)
+    assert values.shape == (3, 2)
+    assert values.tolist() == [[1.19, 0.002], [0.003, 1.2], [1.18, 1.17]]
+    assert to_bits(values, 1.2).tolist() == [[1, 0], [0, 1], [1, 1]]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wrdata_empty.txt", "empty"),
+    ("wrdata_garbled.txt", "line 2"),
+    ("wrdata_missing_column.txt", "line 2 .row 1. has 3 columns"),
+    ("wrdata_header.txt", "wr_vecnames"),
+    ("wrdata_time_mismatch.txt", "line 3"),
+    ("wrdata_blank_line.txt", "line 3 .row 2. is blank"),
+    ("wrdata_time_not_rising.txt", "does not rise"),
+    ("no_such_file.txt", "does not exist"),
+])
+def test_read_wrdata_bad_files_raise(name, message):
+    with pytest.raises(MeasError, match=message):
+        read_wrdata(CASES / name, 2)
+
+
+def test_read_wrdata_wrong_vector_count_raises():
+    with pytest.raises(MeasError, match="need 20"):
+        read_wrdata(CASES / "wrdata_two_vectors.txt", 10)
+    with pytest.raises(MeasError):
+        read_wrdata(CASES / "wrdata_two_vectors.txt", 0)
+
+
+def test_undecided_level_in_a_file_names_row_and_column():
+    values = read_wrdata(CASES / "wrdata_undecided.txt", 2)
+    with pytest.raises(MeasError, match="0.61 V at row 2, column 1"):
+        to_bits(values, 1.2)
+    with pytest.raises(MeasError, match="row 2, column THERM1"):
+        to_bits(values, 1.2, columns=["THERM0", "THERM1"])

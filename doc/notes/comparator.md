@@ -1,0 +1,71 @@
+# Comparator: design notes and failures met
+
+The seven comparators (`cells/gen_cmp.py` writes them from one template) are StrongARM latches
+of sg13_lv MOS with a clocked tail, an unequal input pair that sets the built-in threshold, and a
+bank of switched triode NMOS under each input device's source. The figures below come from
+closed-loop threshold searches (eleven probes over the ideal transition +-160 mV, the second of two
+conversions deciding), run by hand with ngspice on development copies of the cell before the
+benches existed, unless a bench is named. They are schematic figures.
+
+## Failure 1: the width ratio saturated
+
+Cause: with equal integration nodes, the wide device's own drain junction loads its node in
+proportion to its width, so its extra current is cancelled by its extra capacitance. Searches at tt
+(code 0, 0.15 um units) gave +116 mV at a ratio of 6 and +79 mV at 10.
+Fix: a dummy device, off (gate at VSS), on the narrow side's integration node, of width
+w_wide - w_narrow, equalises the two nodes. Then the threshold follows the ratio: 2/4 um +109 mV,
+2/5 um +151 mV, 2/6 um +170 mV at tt.
+
+## Failure 2: hysteresis through the SR latch's input, and decisions that moved with the time step
+
+Cause: the NAND SR latch's input capacitance depends on its stored state; DP and DN split by 30 to
+80 mV at the clock edge before the integration nodes had moved, in the direction of the stored
+state. The first conversion after the operating point was therefore random (the latch sits at its
+metastable point there), the second depended on the first, and the search's answer moved with the
+simulator's time step (40 ps, 10 ps, 2 ps, 0.5 ps gave different thresholds; decisions were not
+monotonic in the input over about 10 mV). A 16-code curve looked non-monotonic at three codes.
+Fix: two inverters on each output inside the comparator (O1 -> O1B -> DP), so O1 and O2 always see
+one equal, state-independent load. After the fix the second and third conversions decide alike, and
+40 ps, 20 ps and 10 ps time steps give the same decision at 1 mV resolution (2 ps within 1 mV).
+
+## Failure 3: trim range too small at ss -40 C
+
+Cause: the trim step is about the branch current times the unit's share of the bank resistance. At
+ss -40 C the pair's overdrive is low and the triode bank's resistance falls (the colder channel's
+higher mobility outweighs its higher threshold), so the step halves. With 0.15/0.52 um units the
++150 mV comparator ranged only +35/-35 mV at ss 1.08 V -40 C (against the 54/46 mV that a die
+passing the untrimmed row may need, second review case 1), while fast reached +87/-80 mV.
+Fix: units of 0.31/0.52 um. Measured on the generated cell: ss -40 C +57.6/-56.9 mV; tt steps
+9.4 to 15.4 mV; fast about 16 mV a step (+123/-115 mV). The steps are wider than the plan's 6 to
+10 mV at tt: the rounding error at fast grows to about 8 mV, inside the 12.5 mV row with the
+model's 3 mV budget.
+
+## Failure 4 (bench): the search's state lost between probes
+
+Cause: in ngspice's control language, vectors made with `let` belong to the current plot, and
+`destroy all` (needed to keep memory flat over 176 transients) removed the search's interval; and
+`let dec = q > x` redirects output to a file named x instead of comparing. The first probe of a run
+was mis-decided.
+Fix: the interval lives in `set` variables (global), kept as integers in units of the last step
+(exact; `$&` prints six digits), and comparisons use `gt`.
+
+## Failure 5 (bench): resolve time printed in the wrong unit
+
+Cause: `meas.timing.resolve` returns ns; the first resolve script scaled it by 1e9 again
+(1.22e9 ns). Fix: the scaling removed; the figure is 1.22 ns at slow (run: `signoff sim
+signoff/argel.toml resolve --corner slow`, before the final sizing was fixed; the README gives the
+current figures with their run).
+
+## Sizing summary
+
+| device | size | why |
+|---|---|---|
+| input pair | narrow 2/0.3 um, wide 2.7 to 5.45/0.3 um | L 0.3 um for matching; ratio sets the threshold |
+| dummy | w_wide - 2 um, 0.3 um, off | equal integration-node capacitance |
+| tail | 4/0.13 um | TAIL falls in about 50 ps; little drop during integration |
+| latch | NMOS and PMOS 1/0.13 um | small against the integration nodes |
+| precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |
+| output buffers | 0.3/0.6 um then 0.5/1 um a side | state-independent load on the latch's outputs |
+| bank base | 3/0.52 um a side, always on | about 20 units: a unit is a few percent of a branch |
+| bank units | 15 a side, 0.31/0.52 um, separate instances | the trim step; independent mismatch |
+| local inverters | 0.15/0.3 um | static drive of the INN bank by ~u |
