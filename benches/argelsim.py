@@ -108,12 +108,17 @@ def clock_pwl(edges_ns, high_ns=2.5, edge_ps=80):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def _pair(k):
-    """(INP device width, INN device width, dummy width, dummy side) of comparator k, um."""
+def _gen():
     import importlib.util
     spec = importlib.util.spec_from_file_location("gen_cmp", ROOT / "cells" / "gen_cmp.py")
     gen = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(gen)
+    return gen
+
+
+def _pair(k):
+    """(INP device width, INN device width, dummy width, dummy side) of comparator k, um."""
+    gen = _gen()
     _, wide, side = gen.PAIRS[COMPARATORS[k]]
     w1 = wide if side == "INP" else gen.NARROW
     w2 = wide if side == "INN" else gen.NARROW
@@ -134,20 +139,22 @@ def kickback_replica(k):
     def dev(name, d, g, s_, b, model, w, l):
         return (f"{name} {d} {g} {s_} {b} {model} w={w:.4g}u l={l}u ng=1 as={w * 0.34:.4g}p "
                 f"ad={w * 0.34:.4g}p ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u")
+    gen = _gen()
+    L_PAIR, UNIT_UM = gen.L_PAIR, gen.UNIT_UM
     lines = ["* kickback replicas of the six sibling comparators' front ends (see argelsim.py)"]
     for j in range(7):
         if j == k:
             continue
         w1, w2, wd, side = _pair(j)
         r = f"r{j}"
-        lines += [dev(f"XRM1_{j}", f"{r}x1", "inp", f"{r}s1", "0", "sg13_lv_nmos", w1, 0.3),
-                  dev(f"XRM2_{j}", f"{r}x2", "inn", f"{r}s2", "0", "sg13_lv_nmos", w2, 0.3)]
+        lines += [dev(f"XRM1_{j}", f"{r}x1", "inp", f"{r}s1", "0", "sg13_lv_nmos", w1, L_PAIR),
+                  dev(f"XRM2_{j}", f"{r}x2", "inn", f"{r}s2", "0", "sg13_lv_nmos", w2, L_PAIR)]
         if side:
             x, sn = (f"{r}x1", f"{r}s1") if side == "INN" else (f"{r}x2", f"{r}s2")
-            lines.append(dev(f"XRD_{j}", x, "0", sn, "0", "sg13_lv_nmos", wd, 0.3))
+            lines.append(dev(f"XRD_{j}", x, "0", sn, "0", "sg13_lv_nmos", wd, L_PAIR))
         lines += [dev(f"XRT_{j}", f"{r}t", "cki", "0", "0", "sg13_lv_nmos", 4.0, 0.13),
-                  dev(f"XRB1_{j}", f"{r}s1", "vdd", f"{r}t", "0", "sg13_lv_nmos", 3.0 + 8 * 0.31, 0.52),
-                  dev(f"XRB2_{j}", f"{r}s2", "vdd", f"{r}t", "0", "sg13_lv_nmos", 3.0 + 7 * 0.31, 0.52),
+                  dev(f"XRB1_{j}", f"{r}s1", "vdd", f"{r}t", "0", "sg13_lv_nmos", 3.0 + 8 * UNIT_UM, 0.52),
+                  dev(f"XRB2_{j}", f"{r}s2", "vdd", f"{r}t", "0", "sg13_lv_nmos", 3.0 + 7 * UNIT_UM, 0.52),
                   dev(f"XRP1_{j}", f"{r}x1", "cki", "vdd", "vdd", "sg13_lv_pmos", 1.0, 0.13),
                   dev(f"XRP2_{j}", f"{r}x2", "cki", "vdd", "vdd", "sg13_lv_pmos", 1.0, 0.13),
                   f"XRC1_{j} {r}x1 0 cparasitic c=2.5f",

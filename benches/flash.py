@@ -25,6 +25,7 @@ sys.path.insert(0, str(sim.ROOT))
 from meas import MeasError, curve, probes, ramp  # noqa: E402
 
 ALL_CODES = list(range(-8, 8))
+OUTER = 6      # cmp_p150, the outer comparator of the untrimmed row
 
 
 def measure_curves(env, folder, temp=None, codes=None):
@@ -101,8 +102,11 @@ def main():
     print(f"step_min_mv = {min(steps):.3f}")
     print(f"step_max_mv = {max(steps):.3f}")
     print(f"monotonic_faults = {nonmono}")
-    print(f"trim_up_mv = {min(ups):.3f}")
-    print(f"trim_down_mv = {min(downs):.3f}")
+    # the outer comparator's range (the one with the untrimmed row), and the least of all seven
+    print(f"trim_up_mv = {ups[OUTER]:.3f}")
+    print(f"trim_down_mv = {downs[OUTER]:.3f}")
+    print(f"trim_up_min_mv = {min(ups):.3f}")
+    print(f"trim_down_min_mv = {min(downs):.3f}")
     print(f"bubbles = {ramp.bubbles(therm)}")
     print("# transitions read off the ramp to +-0.78 mV (half a staircase step); codes "
           + " ".join(str(c) for c in codes))

@@ -3,7 +3,8 @@ ones7 bench: every 7-bit vector in Gray order, then all zeros to all ones and ba
 * here; full_adder comes from the cells that signoff supplies.
 .include cells/ones7.spice
 *
-* Vectors: 131 of tv = 1 ns each. Window k runs from k*tv to (k+1)*tv; its inputs change at
+* Vectors: 131 of tv = 2 ns each (the encoder has about 2.4 ns of a 5 ns conversion; at 1 ns
+* the slow corner does not settle, see doc/notes/ones7.md). Window k runs from k*tv to (k+1)*tv; its inputs change at
 * k*tv + 100 ps (80 ps PWL edges into kit inverters, as the comparators' SR latches drive the
 * encoder through their output inverters). Windows 0..127 hold the vectors in Gray order,
 * i xor (i >> 1), so each step flips one input and the code moves by one; windows 128..130
@@ -14,7 +15,7 @@ ones7 bench: every 7-bit vector in Gray order, then all zeros to all ones and ba
 VDD vdd 0 {vdd}
 VIDUT vdd vdd_dut 0
 * the vector period, and a node that carries it into the checks below
-.param tv=1n
+.param tv=2n
 VTV tvn 0 {tv}
 *
 * Stimulus: each PWL drives an inverter, so it carries the complement of its input D.

@@ -17,16 +17,17 @@ import sys
 # Negative thresholds mirror the pair (equal summed gate load on VINP and VINN) with a slightly
 # smaller ratio, because the bank's -delta/2 offset at code 0 does not mirror.
 PAIRS = {
-    "cmp_m150": (-150, 5.19, "INP"),
-    "cmp_m100": (-100, 3.74, "INP"),
-    "cmp_m50": (-50, 2.7, "INP"),
+    "cmp_m150": (-150, 5.02, "INP"),
+    "cmp_m100": (-100, 3.64, "INP"),
+    "cmp_m50": (-50, 2.67, "INP"),
     "cmp_z0": (0, 2.0, None),
-    "cmp_p50": (50, 2.72, "INN"),
-    "cmp_p100": (100, 3.73, "INN"),
-    "cmp_p150": (150, 5.15, "INN"),
+    "cmp_p50": (50, 2.64, "INN"),
+    "cmp_p100": (100, 3.59, "INN"),
+    "cmp_p150": (150, 4.92, "INN"),
 }
 NARROW = 2.0   # um
-L_PAIR = 0.3   # um
+L_PAIR = 0.45  # um
+UNIT_UM = 0.33  # um, width of a trim unit (length 0.52 um)
 HDIFF = 0.34   # um, source/drain diffusion length used for as/ad/ps/pd (the kit's z1)
 
 
@@ -45,7 +46,7 @@ def units(side, src, gates):
     for bit, weight in enumerate((1, 2, 4, 8)):
         for j in range(weight):
             out.append(mos(f"XU{side}{bit}_{j}", src, gates[bit], "TAIL", "VSS", "sg13_lv_nmos",
-                           0.31, 0.52))
+                           UNIT_UM, 0.52))
     return out
 
 
@@ -72,7 +73,7 @@ def cell(name, thr, wide, wide_side):
         "* clocked tail: wide and short so that TAIL falls within about 50 ps of CLK and drops",
         "* little during integration (headroom of the pair at ss -40 C)",
         mos("XMT", "TAIL", "CLK", "VSS", "VSS", "sg13_lv_nmos", 4.0, 0.13),
-        f"* unequal input pair, L = {L_PAIR} um for matching (narrow device 0.6 um^2: 5 mV sigma);",
+        f"* unequal input pair, L = {L_PAIR} um for matching (narrow device 0.9 um^2: 4.1 mV sigma);",
         "* the width ratio sets the built-in threshold",
         mos("XM1", "X1", "INP", "S1", "VSS", "sg13_lv_nmos", w1, L_PAIR,
             "INP device" + (" (wide: negative threshold)" if wide_side == "INP" else "")),
@@ -88,12 +89,13 @@ def cell(name, thr, wide, wide_side):
             mos("XMD", x, "VSS", s, "VSS", "sg13_lv_nmos", round(wide - NARROW, 3), L_PAIR),
         ]
     lines += [
-        "* regenerative latch: NMOS and PMOS cross pairs at 1 um, small against the integration",
-        "* nodes so that the pair's difference builds before regeneration",
-        mos("XM3", "O1", "O2", "X1", "VSS", "sg13_lv_nmos", 1.0, 0.13),
-        mos("XM4", "O2", "O1", "X2", "VSS", "sg13_lv_nmos", 1.0, 0.13),
-        mos("XM5", "O1", "O2", "VDD", "VDD", "sg13_lv_pmos", 1.0, 0.13),
-        mos("XM6", "O2", "O1", "VDD", "VDD", "sg13_lv_pmos", 1.0, 0.13),
+        "* regenerative latch: NMOS and PMOS cross pairs 1.5/0.2 um: their threshold mismatch (7 and",
+        "* 4 mV) reaches the input divided by the pair's gain; at 1/0.13 um the latch doubled the",
+        "* pair's share of the offset sigma; still small against the integration nodes",
+        mos("XM3", "O1", "O2", "X1", "VSS", "sg13_lv_nmos", 1.5, 0.2),
+        mos("XM4", "O2", "O1", "X2", "VSS", "sg13_lv_nmos", 1.5, 0.2),
+        mos("XM5", "O1", "O2", "VDD", "VDD", "sg13_lv_pmos", 1.5, 0.2),
+        mos("XM6", "O2", "O1", "VDD", "VDD", "sg13_lv_pmos", 1.5, 0.2),
         "* precharge of both outputs and both integration nodes: each restores its node within",
         "* 1 ns at ss -40 C",
         mos("XP1", "O1", "CLK", "VDD", "VDD", "sg13_lv_pmos", 1.0, 0.13),
@@ -112,7 +114,7 @@ def cell(name, thr, wide, wide_side):
         mos("XB4N", "DN", "O2B", "VSS", "VSS", "sg13_lv_nmos", 0.5, 0.13),
         mos("XB4P", "DN", "O2B", "VDD", "VDD", "sg13_lv_pmos", 1.0, 0.13),
         "* trim banks, NMOS in triode with static gates. Base 3/0.52 um always on (about 20 units),",
-        "* so that a unit changes a branch's source resistance by a few percent; units 0.31/0.52 um",
+        "* so that a unit changes a branch's source resistance by a few percent; units 0.33/0.52 um",
         "* set delta: about 11 mV at tt, and a range of at least +54/-46 mV at ss -40 C, where the",
         "* bank's resistance falls with the colder channel's higher mobility",
         mos("XBP", "S1", "VDD", "TAIL", "VSS", "sg13_lv_nmos", 3.0, 0.52, "INP bank base"),
