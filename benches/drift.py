@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """The `drift` bench (stretch): trimmed at 27 C, the seven thresholds at 105 C.
 
-At its corner (tt), each comparator's 16-code curve at 27 C (the block runs of `flash`), the code
-nearest its ideal transition, then each comparator's threshold at that code at 105 C (block runs,
-not the whole circuit's ramp: a cheaper stand-in for the transitions, said so in the README).
-Prints error_105c_mv, the worst distance from ideal at 105 C.
+At its corner (tt), each comparator's code nearest its ideal transition at 27 C, then each
+comparator's threshold at that code at 105 C; both from the block runs' closed-loop search (block
+runs, not the whole circuit's ramp: a cheaper stand-in for the transitions, said so in the README).
+The 27 C code is found by walking along the trim curve from code 0 towards the ideal transition
+until two neighbouring codes bracket it (the curve falls with the code; flash holds it monotonic at
+every corner), then taking the nearer: the code that flash's full 16-code curve gives, in about a
+quarter of the searches. Prints error_105c_mv, the worst distance from ideal at 105 C.
 """
 import sys
 
@@ -12,15 +15,53 @@ import argelsim as sim
 import flash
 
 sys.path.insert(0, str(sim.ROOT))
-from meas import MeasError, curve  # noqa: E402
+from meas import MeasError  # noqa: E402
 
 HOT_C = 105
 
 
+def next_code(known, c, ideal):
+    """The next code to search on a falling trim curve, or None once two codes bracket the ideal.
+
+    known: code -> threshold mV measured so far (holding c); the threshold falls as the code rises.
+    """
+    t = known[c]
+    step = 1 if t > ideal else -1
+    n = c + step
+    if not -8 <= n <= 7 or n in known:
+        return None
+    back = known.get(c - step)
+    if back is not None and (back - ideal) * (t - ideal) <= 0:
+        return None
+    return n
+
+
+def nearest_known(known, ideal):
+    """The searched code nearest the ideal (ties: lower |C|, then lower C, as meas.curve)."""
+    if not known:
+        raise MeasError("no code searched")
+    return min(known, key=lambda c: (abs(known[c] - ideal), abs(c), c))
+
+
+def bracket_codes(env, folder):
+    """Per comparator, the code nearest its ideal at the corner's temperature."""
+    known = {k: {} for k in range(7)}
+    todo = {k: 0 for k in range(7)}
+    walk = 0
+    while todo:
+        got = flash.measure_curves(env, folder / f"walk{walk:02d}",
+                                   codes=[todo.get(k) for k in range(7)], only=set(todo))
+        walk += 1
+        for k, pts in got.items():
+            known[k].update(pts)
+        todo = {k: n for k in todo
+                if (n := next_code(known[k], todo[k], sim.IDEAL_MV[k])) is not None}
+    return [nearest_known(known[k], sim.IDEAL_MV[k]) for k in range(7)]
+
+
 def main():
     env = sim.signoff_env()
-    cold = flash.measure_curves(env, env["dir"] / "at27")
-    codes = [curve.nearest_code(cold[k], sim.IDEAL_MV[k]) for k in range(7)]
+    codes = bracket_codes(env, env["dir"] / "at27")
     hot = flash.measure_curves(env, env["dir"] / "at105", temp=HOT_C, codes=codes)
     err = max(abs(hot[k][codes[k]] - sim.IDEAL_MV[k]) for k in range(7))
     print(f"error_105c_mv = {err:.3f}")

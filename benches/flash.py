@@ -28,20 +28,24 @@ ALL_CODES = list(range(-8, 8))
 OUTER = 6      # cmp_p150, the outer comparator of the untrimmed row
 
 
-def measure_curves(env, folder, temp=None, codes=None):
-    """dict k -> {code: threshold mV} from the block runs (codes: per comparator list)."""
-    jobs = []
-    for k in range(7):
-        cs = ALL_CODES if codes is None else [codes[k]]
-        jobs.append(sim.search(k, cs, env, folder / COMPARATORS[k], temp=temp))
+def measure_curves(env, folder, temp=None, codes=None, only=None):
+    """dict k -> {code: threshold mV} from the block runs.
+
+    codes: None for all 16 codes of every comparator, or one code per comparator (a list);
+    only: the comparators to run (default all seven).
+    """
+    ks = sorted(only) if only is not None else list(range(7))
+    jobs, wanted = [], {}
+    for k in ks:
+        wanted[k] = ALL_CODES if codes is None else [codes[k]]
+        jobs.append(sim.search(k, wanted[k], env, folder / COMPARATORS[k], temp=temp))
     logs = sim.run_parallel(jobs)
     curves = {}
-    for k, log in enumerate(logs):
+    for k, log in zip(ks, logs):
         found = probes.parse_probes(log)
-        cs = ALL_CODES if codes is None else [codes[k]]
-        if set(found) != {(k, c) for c in cs}:
-            raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected codes {cs}")
-        curves[k] = {c: probes.threshold(found[(k, c)], IDEAL_MV[k]) for c in cs}
+        if set(found) != {(k, c) for c in wanted[k]}:
+            raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected codes {wanted[k]}")
+        curves[k] = {c: probes.threshold(found[(k, c)], IDEAL_MV[k]) for c in wanted[k]}
     return curves
 
 

@@ -2,7 +2,7 @@
 """Writes the seven comparator leaves cells/cmp_*.spice from one template.
 
 The seven comparators of Argel differ only in their input pair (design plan, "Blocks and ports"),
-so the circuit is written once below, by hand, with the reasons for its sizes, and this script
+so the circuit is written once below as a SPICE template, with the reasons for its sizes, and this script
 fills in the pair of each threshold. The .spice files are generated: edit this file and run
 `python3 cells/gen_cmp.py` (`make cells`); a test checks that the committed files are up to date.
 """

@@ -100,3 +100,33 @@ def test_comparator_cells_are_up_to_date(tmp_path):
     assert len(made) == 7
     for name in made:
         assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
+
+
+def _walk(curve, ideal):
+    """Replays drift's walk on a made-up curve; returns the codes searched and the code picked."""
+    import drift
+    known, c, searched = {}, 0, []
+    while c is not None:
+        known[c] = curve[c]
+        searched.append(c)
+        c = drift.next_code(known, c, ideal)
+    return searched, drift.nearest_known(known, ideal)
+
+
+def test_drift_walk_finds_the_nearest_code_either_side():
+    from meas import curve as mcurve
+    line = {c: 20.0 - 10.0 * c for c in range(-8, 8)}    # falls 10 mV a code, t(2) = 0
+    for ideal in (3.0, -3.0, 27.0, -41.0, 64.0):
+        searched, got = _walk(line, ideal)
+        assert got == mcurve.nearest_code(line, ideal), ideal
+        assert len(searched) <= abs(got) + 2, (ideal, searched)
+    # unequal steps, answer below code 0 and above it
+    bent = {c: (-12.0 * c if c < 0 else -6.0 * c) + 1.0 for c in range(-8, 8)}
+    for ideal in (50.0, -20.0):
+        assert _walk(bent, ideal)[1] == mcurve.nearest_code(bent, ideal)
+
+
+def test_drift_walk_stops_at_the_end_of_the_range():
+    line = {c: -10.0 * c for c in range(-8, 8)}
+    assert _walk(line, 500.0) == (list(range(0, -9, -1)), -8)
+    assert _walk(line, -500.0) == (list(range(0, 8)), 7)

@@ -4,7 +4,7 @@ The seven comparators (`cells/gen_cmp.py` writes them from one template) are Str
 of sg13_lv MOS with a clocked tail, an unequal input pair that sets the built-in threshold, and a
 bank of switched triode NMOS under each input device's source. The figures below come from
 closed-loop threshold searches (eleven probes over the ideal transition +-160 mV, the second of two
-conversions deciding), run by hand with ngspice on development copies of the cell before the
+conversions deciding), run with ngspice outside the project benches on development copies of the cell before the
 benches existed, unless a bench is named. They are schematic figures.
 
 ## Failure 1: the width ratio saturated
@@ -56,16 +56,46 @@ Cause: `meas.timing.resolve` returns ns; the first resolve script scaled it by 1
 signoff/argel.toml resolve --corner slow`, before the final sizing was fixed; the README gives the
 current figures with their run).
 
+## Failure 6: block runs missed the sibling comparators' kickback
+
+Cause: the seven comparators share VINP and VINN behind the source's 100 ohm. When the tails turn
+on, every pair's source node falls from about 0.5 V and pulls both inputs down through the gates;
+a block run with one comparator sees one seventh of that dip. Thresholds scale with the pair's
+overdrive, so the whole circuit's transitions lay farther from zero than the block runs' by up to
+10.6 mV at +-150 mV (first flash run at tt: block +151.95 mV, ramp +162.50 mV at code 0; -148.83
+against -159.38 mV at code -1). The stand-in search, working from the block runs, picked codes off
+by one, and the worst transition sat at the 12.5 mV limit.
+Fix, in the circuit: a MIM capacitor of 0.49 pF from each macro input to VSS (cap_cmim, 18 x 18 um)
+takes the kickback charge (100 ohm x 0.5 pF = 50 ps). It cut the sibling effect from 10.6 to about
+7 mV only, so the dip is not all of it. Fix, in the bench: each block run carries a small replica of
+each sibling's front end (its pair and dummy, tail, banks at code 0 as one device each, the
+precharge of its integration nodes, the latch's load as 2.5 fF). Checked against block runs with
+the six real siblings and their latches (tt, codes of the ramp): within 1.7 mV (+161.95 against
++160.39, -159.77 against -158.67, +107.73 against +106.02 mV). One lumped replica of summed widths
+over-kicked by 40 %, and 6 fF of latch load moved every threshold by -5 mV: the replica is sized as
+above and not tuned further. Whole circuit against block runs after the fix (flash at tt, final
+sizes): within 2.7 mV for all seven.
+
+## Failure 7: mismatch sigma over budget, trim range short again
+
+Cause: the first mismatch run (slow, 40 samples at -40 and 105 C, pair 2/0.3 um, latch 1/0.13 um)
+gave sigma 9.7 and 11.3 mV against the plan's 8 mV; the pair accounts for about 5.9 mV, so the
+latch's 1/0.13 um devices (11 mV threshold sigma each) took the rest. With the decoupling and the
+replicas, the outer comparator's range at ss -40 C fell to +52.5/-51.5 mV (0.31 um units).
+Fix: pair length 0.45 um (narrow device 0.9 um^2), latch cross pairs 1.5/0.2 um, units 0.33 um; the
+pair widths re-centred at tt. The README gives the mismatch figures of the final sizes.
+
 ## Sizing summary
 
 | device | size | why |
 |---|---|---|
-| input pair | narrow 2/0.3 um, wide 2.7 to 5.45/0.3 um | L 0.3 um for matching; ratio sets the threshold |
-| dummy | w_wide - 2 um, 0.3 um, off | equal integration-node capacitance |
+| input pair | narrow 2/0.45 um, wide 2.64 to 5.02/0.45 um | L 0.45 um for matching; ratio sets the threshold |
+| dummy | w_wide - 2 um, 0.45 um, off | equal integration-node capacitance |
 | tail | 4/0.13 um | TAIL falls in about 50 ps; little drop during integration |
-| latch | NMOS and PMOS 1/0.13 um | small against the integration nodes |
+| latch | NMOS and PMOS 1.5/0.2 um | matching (7 and 4 mV sigma); small against the integration nodes |
 | precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |
 | output buffers | 0.3/0.6 um then 0.5/1 um a side | state-independent load on the latch's outputs |
 | bank base | 3/0.52 um a side, always on | about 20 units: a unit is a few percent of a branch |
-| bank units | 15 a side, 0.31/0.52 um, separate instances | the trim step; independent mismatch |
+| bank units | 15 a side, 0.33/0.52 um, separate instances | the trim step and range at ss -40 C; independent mismatch |
+| input decoupling (in `argel`) | cap_cmim 18 x 18 um a side | takes the seven comparators' kickback |
 | local inverters | 0.15/0.3 um | static drive of the INN bank by ~u |

@@ -21,7 +21,7 @@ Wire loads (kit `cparasitic`): 2 fF on each of the adder's inner nets (about 15 
 ## Bench
 - Inputs: seven PWL sources with 80 ps edges drive kit sg13g2_inv_1 cells, whose outputs are
   D0..D6.
-- Vectors: 131 vectors of tv each (tv = 1 ns by default; `--at tv=2n` changes it). The first
+- Vectors: 131 vectors of tv each (tv = 2 ns by default since the bench joined signoff/argel.toml with the row encoder_codes; the figures below were taken at 1 ns and at 2 ns with `--at tv=...`). The first
   128 are in Gray order, then 0, 127, 0 (all seven inputs rising together, then falling).
 - Loads: each S pin drives an sg13g2_inv_1 plus 10 fF.
 - Code check: the code is sampled 20 ps before the end of each window. It must equal the
