@@ -9,7 +9,7 @@ BENCH   ?= flash
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: cells ramp bench check test signoff pending
+.PHONY: cells ramp bench check test signoff pending crossings
 cells:
 	$(PYTHON) cells/gen_cmp.py
 
@@ -32,3 +32,8 @@ pending:
 	@echo "== signoff/pending (open items: unmet rows, parts not built yet)"; cat signoff/pending
 
 test: check signoff pending
+
+# The corner crossings (specification, "The check": before the corners count as closed), outside CI
+CROSSINGS ?= fast_lowv slow_passives_fast fast_passives_slow
+crossings:
+	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml flash --corner $$c; done

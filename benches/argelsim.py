@@ -15,9 +15,12 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas import MeasError, probes  # noqa: E402
 COMPARATORS = ("cmp_m150", "cmp_m100", "cmp_m50", "cmp_z0", "cmp_p50", "cmp_p100", "cmp_p150")
 IDEAL_MV = tuple((k - 3) * 50.0 for k in range(7))
 VCM = 0.8              # V, the input common mode
@@ -298,6 +301,23 @@ def block_deck(k, codes, env, temp=None, search=True, timed=None):
 def search(k, codes, env, folder, temp=None):
     """Deck and folder of comparator k's search (a job for run_parallel)."""
     return (block_deck(k, codes, env, temp=temp), folder, f"search_{COMPARATORS[k]}")
+
+
+def threshold_at(k, code, env, folder):
+    """Comparator k's threshold at one code, mV, from its block run's search."""
+    found = probes.parse_probes(run(*search(k, [code], env, folder)))
+    if set(found) != {(k, code)}:
+        raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected code {code}")
+    return probes.threshold(found[(k, code)], IDEAL_MV[k])
+
+
+def bench_main(name, main):
+    """Runs a bench's main; a simulation or a measurement that fails makes the bench exit 1."""
+    try:
+        main()
+    except (MeasError, BenchError) as exc:
+        print(f"{name} failed: {exc}", file=sys.stderr)
+        sys.exit(1)
 
 
 # the whole circuit's ramp

@@ -9,13 +9,9 @@ until two neighbouring codes bracket it (the curve falls with the code; flash ho
 every corner), then taking the nearer: the code that flash's full 16-code curve gives, in about a
 quarter of the searches. Prints error_105c_mv, the worst distance from ideal at 105 C.
 """
-import sys
-
 import argelsim as sim
 import flash
-
-sys.path.insert(0, str(sim.ROOT))
-from meas import MeasError  # noqa: E402
+from meas import MeasError
 
 HOT_C = 105
 
@@ -69,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasError, sim.BenchError) as exc:
-        print(f"drift failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("drift", main)

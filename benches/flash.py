@@ -14,15 +14,12 @@ Prints figures (name = value) and writes flash.json in $SIGNOFF_DIR. Exits non-z
 simulation or a measurement fails.
 """
 import json
-import sys
 
 import numpy as np
 
 import argelsim as sim
 from argelsim import COMPARATORS, IDEAL_MV
-
-sys.path.insert(0, str(sim.ROOT))
-from meas import MeasError, curve, probes, ramp  # noqa: E402
+from meas import MeasError, curve, probes, ramp
 
 ALL_CODES = list(range(-8, 8))
 OUTER = 6      # cmp_p150, the outer comparator of the untrimmed row
@@ -117,8 +114,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasError, sim.BenchError) as exc:
-        print(f"flash failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("flash", main)

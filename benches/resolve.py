@@ -7,12 +7,8 @@ t - 2 mV (timed: it must fall). Each timed conversion follows one on the other s
 has to move in it (design-review finding R4). Time from the CLK pin's rising edge to the output
 crossing 90 % (rise) or 10 % (fall) of VDD; prints both and the slower as resolve_ns.
 """
-import sys
-
 import argelsim as sim
-
-sys.path.insert(0, str(sim.ROOT))
-from meas import MeasError, probes, ramp, timing  # noqa: E402
+from meas import ramp, timing
 
 OUTER = 6
 PAST_MV = 2.0
@@ -21,8 +17,7 @@ AWAY_MV = 50.0
 
 def main():
     env = sim.signoff_env()
-    log = sim.run(*sim.search(OUTER, [0], env, env["dir"] / "search"))
-    t = probes.threshold(probes.parse_probes(log)[(OUTER, 0)], sim.IDEAL_MV[OUTER])
+    t = sim.threshold_at(OUTER, 0, env, env["dir"] / "search")
     vins = [t - AWAY_MV, t - AWAY_MV, t + PAST_MV, t + AWAY_MV, t - PAST_MV]
     deck = sim.block_deck(OUTER, None, env, search=False, timed=(0, vins))
     sim.run(deck, env["dir"] / "timed", "timed")
@@ -39,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasError, sim.BenchError, KeyError) as exc:
-        print(f"resolve failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("resolve", main)

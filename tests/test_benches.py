@@ -130,3 +130,23 @@ def test_drift_walk_stops_at_the_end_of_the_range():
     line = {c: -10.0 * c for c in range(-8, 8)}
     assert _walk(line, 500.0) == (list(range(0, -9, -1)), -8)
     assert _walk(line, -500.0) == (list(range(0, 8)), 7)
+
+
+def test_a_failed_measurement_fails_the_bench(capsys):
+    from meas import MeasError
+
+    def broken():
+        raise MeasError("no probe line")
+
+    with pytest.raises(SystemExit) as stop:
+        sim.bench_main("flash", broken)
+    assert stop.value.code == 1
+    out = capsys.readouterr()
+    assert "=" not in out.out and "flash failed: no probe line" in out.err
+
+
+def test_ngspice_error_in_the_log_fails_the_run(tmp_path, monkeypatch):
+    # a deck that ngspice cannot read must not give a log to parse
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with pytest.raises(sim.BenchError):
+        sim.run("broken deck\nXNOPE a b nosuchsubckt\n.tran 1n 2n\n.end\n", tmp_path, "broken")
