@@ -36,4 +36,4 @@ test: check signoff pending
 # The corner crossings (specification, "The check": before the corners count as closed), outside CI
 CROSSINGS ?= fast_lowv slow_passives_fast fast_passives_slow
 crossings:
-	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml flash --corner $$c; done
+	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml flash --corner $$c --out build/signoff/cross_$$c; done

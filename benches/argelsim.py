@@ -5,7 +5,7 @@ Two decks are written here:
   comparators' clock gates as a load), the THERM pin load and an encoder input as the latch's
   load; a closed-loop binary search of its threshold at each trim code asked for (reference
   thesis, section 4.4: a SAR search of the static offset), eleven probes over its own ideal
-  transition +-160 mV (design-review finding R2);
+  transition +-320 mV (design-review finding R2);
 - the whole circuit: the macro `argel` on transistors, with its trim codes loaded, over the
   256-step staircase, one conversion a step.
 Every bench feeds the inputs through 100 ohm a side and the clock through a kit buffer from an
@@ -25,7 +25,9 @@ COMPARATORS = ("cmp_m150", "cmp_m100", "cmp_m50", "cmp_z0", "cmp_p50", "cmp_p100
 IDEAL_MV = tuple((k - 3) * 50.0 for k in range(7))
 VCM = 0.8              # V, the input common mode
 PERIOD_NS = 5.0        # 200 MS/s
-SEARCH_UNIT_MV = 320.0 / 2 ** 11   # the search's last step; its interval is kept in these units
+SEARCH_UNIT_MV = 2 * probes.SPAN_MV / 2 ** probes.STEPS   # the search's last step (0.156 mV);
+                                                          # its interval is kept in these units
+SEARCH_HALF = round(probes.SPAN_MV / SEARCH_UNIT_MV)     # the window, +-2048 units
 TSTEP = "100p"         # largest time step: thresholds at 100 ps agree with 40 ps within 0.3 mV and with
                        # 10 ps within 1 mV (doc/notes/comparator.md); the truncation-error control
                        # (reltol 1e-4) sets the step inside each evaluation
@@ -268,9 +270,9 @@ def block_deck(k, codes, env, temp=None, search=True, timed=None):
         "  alter vt3 dc = b3",
         "* the interval in units of the last step (exact integers); state in set variables,",
         "* since 'destroy all' removes the vectors of the current plot",
-        "  set lo = -1024",
-        "  set hi = 1024",
-        "  repeat 11",
+        f"  set lo = -{SEARCH_HALF}",
+        f"  set hi = {SEARCH_HALF}",
+        f"  repeat {probes.STEPS}",
         "    let m = ($lo + $hi)/2",
         "    set m = \"$&m\"",
         f"    let vmv = {ideal} + $m*{SEARCH_UNIT_MV}",

@@ -35,8 +35,10 @@ test of ``tests/``.
        window's edge: codes vanish from the ramp while the error figures read about 0; mismatch
        samples above +150 mV can never fail.
      - blocks convert rows; false passes of three rows
-     - Every search spans its own ideal transition +-160 mV in eleven steps (0.156 mV); a result
-       within one step of an end is no crossing, and the bench fails.
+     - Every search spans its own ideal transition, a result within one step of an end is no
+       crossing, and the bench fails. The plan's +-160 mV in eleven steps missed the extreme codes
+       at the crossing ff 1.08 V 105 C (a threshold 161 mV from ideal; the bench failed, as it
+       should): the window is now +-320 mV in twelve steps, still 0.156 mV.
      - Tests ``tests/test_meas_probes.py`` (a threshold outside the window raises; one at ideal +
        140 mV is found within 0.2 mV). Runs ``flash``, ``mismatch``, ``resolve``, ``drift`` all
        search through ``meas.probes.threshold``.

@@ -42,11 +42,12 @@ def test_search_deck_sets_the_same_pins_as_trim_bits():
 
 def test_search_deck_window_and_units():
     deck = sim.block_deck(0, [0], ENV)
-    # interval of +-1024 units of 320/2**11 mV = +-160 mV about comparator 0's ideal, -150 mV
-    assert "set lo = -1024" in deck and "set hi = 1024" in deck
+    # interval of +-2048 units of 640/2**12 mV = +-320 mV about comparator 0's ideal, -150 mV
+    assert "set lo = -2048" in deck and "set hi = 2048" in deck
     assert f"let vmv = -150.0 + $m*{sim.SEARCH_UNIT_MV}" in deck
-    assert sim.SEARCH_UNIT_MV * 1024 == pytest.approx(160.0)
-    assert "cmp_m150" in deck and "repeat 11" in deck
+    assert sim.SEARCH_UNIT_MV == pytest.approx(0.15625)
+    assert sim.SEARCH_UNIT_MV * 2048 == pytest.approx(320.0)
+    assert "cmp_m150" in deck and "repeat 12" in deck
 
 
 def _pwl_points(deck, name):

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from meas.probes import SPAN_MV, STEPS
+
 from meas.ramp import step_mv
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,8 +49,8 @@ def test_probes_wrong_ideal_fails():
 
 
 def test_probes_no_crossing_fails(tmp_path):
-    lines, lo, hi = [], -10.0, 310.0
-    for _ in range(11):                      # a comparator far above its window: all zeros
+    lines, lo, hi = [], 150.0 - SPAN_MV, 150.0 + SPAN_MV
+    for _ in range(STEPS):                   # a comparator far above its window: all zeros
         vin = 0.5 * (lo + hi)
         lines.append("probe 6 3 %g 0.002 1.2" % vin)
         lo = vin

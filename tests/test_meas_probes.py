@@ -5,13 +5,13 @@ from pathlib import Path
 import pytest
 
 from meas import MeasError, NoCrossing
-from meas.probes import parse_probes, threshold
+from meas.probes import SPAN_MV, STEPS, parse_probes, threshold
 
 CASES = Path(__file__).parent / "cases"
-STEP = 320.0 / 2 ** 11     # 0.15625 mV
+STEP = 2 * SPAN_MV / 2 ** STEPS     # 0.15625 mV
 
 
-def search(ideal, true_mv, steps=11, span=160.0):
+def search(ideal, true_mv, steps=STEPS, span=SPAN_MV):
     """What a deck probes for a comparator whose threshold is true_mv: list[(vin_mv, decision)]."""
     lo, hi = ideal - span, ideal + span
     out = []
@@ -51,21 +51,27 @@ def test_threshold_at_ideal_plus_140_found_R2():
 
 
 def test_threshold_near_but_inside_the_end_found():
-    found = threshold(search(0.0, 159.7), 0.0)
-    assert found == pytest.approx(159.7, abs=STEP / 2)
+    found = threshold(search(0.0, 319.7), 0.0)
+    assert found == pytest.approx(319.7, abs=STEP / 2)
 
 
-@pytest.mark.parametrize("true", [170.0, 160.5, 159.95, -159.95, -165.0, -400.0])
+def test_threshold_161_mv_off_found():
+    # ff 1.08 V 105 C: cmp_m150 at code +7 lies about 161 mV below its ideal, outside +-160 mV
+    found = threshold(search(-150.0, -311.4), -150.0)
+    assert found == pytest.approx(-311.4, abs=STEP / 2)
+
+
+@pytest.mark.parametrize("true", [330.0, 320.5, 319.95, -319.95, -325.0, -800.0])
 def test_threshold_outside_window_raises_nocrossing_R2(true):
     with pytest.raises(NoCrossing):
         threshold(search(0.0, true), 0.0)
 
 
 def test_nocrossing_window_follows_ideal():
-    # -100 mV + 170 mV lies outside [-260, +60]; the same offset inside the window of 0 is fine
+    # +250 mV lies outside [-420, +220] (ideal -100 mV) and inside [-320, +320] (ideal 0)
     with pytest.raises(NoCrossing):
-        threshold(search(-100.0, 70.0), -100.0)
-    assert threshold(search(0.0, 70.0), 0.0) == pytest.approx(70.0, abs=0.2)
+        threshold(search(-100.0, 250.0), -100.0)
+    assert threshold(search(0.0, 250.0), 0.0) == pytest.approx(250.0, abs=0.2)
 
 
 def test_wrong_midpoint_raises():
@@ -77,10 +83,10 @@ def test_wrong_midpoint_raises():
 
 
 def test_deck_with_swapped_update_rule_raises():
-    # a deck that sets lo on a 1 (sign swapped) puts its second probe at +80 instead of -80
-    lo, hi = -160.0, 160.0
+    # a deck that sets lo on a 1 (sign swapped) puts its second probe at +160 instead of -160
+    lo, hi = -SPAN_MV, SPAN_MV
     probes = []
-    for _ in range(11):
+    for _ in range(STEPS):
         vin = 0.5 * (lo + hi)
         dec = vin > -30.0
         probes.append((vin, dec))
@@ -97,7 +103,7 @@ def test_wrong_window_centre_raises():
         threshold(search(100.0, 90.0), 50.0)
 
 
-@pytest.mark.parametrize("count", [0, 10, 12])
+@pytest.mark.parametrize("count", [0, STEPS - 1, STEPS + 1])
 def test_wrong_count_raises(count):
     probes = search(0.0, 12.0, steps=count) if count else []
     with pytest.raises(MeasError, match="probes given"):
@@ -108,9 +114,9 @@ def test_case_file_parses_and_finds_known_threshold():
     found = parse_probes((CASES / "probes_cmp_p150_code0.log").read_text())
     assert list(found) == [(6, 0)]
     series = found[(6, 0)]
-    assert len(series) == 11
+    assert len(series) == STEPS
     assert series[0] == (150.0, True)
-    assert series[1] == (70.0, False)
+    assert series[1] == (-10.0, False)
     # made from a comparator at 146.3 mV; the bisection ends at 146.328125 mV
     assert threshold(series, 150.0) == pytest.approx(146.328125, abs=1e-9)
 

@@ -96,6 +96,17 @@ circuit's transitions (read off the ramp to +-0.78 mV) lie within 2.7 mV of the 
 thresholds at tt, 2.0 mV at slow and 4.5 mV at fast (run A). The plan budgets 3 mV for this.
 
 
+## Corner crossings (outside CI)
+
+`flash` once at each crossing the ranges allow beyond the three corners (`make crossings`,
+`signoff/crossings/argel_crossings.toml`), schematic, 2026-12-22:
+
+| crossing | code faults | worst transition | steps | outer range up / down | note |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 105 C, bcs passives | 0 | 7.81 mV | 6.1 to 27.0 mV | +143.0 / -138.6 mV | failed first: a threshold 161 mV from ideal, outside the search's then +-160 mV (doc/notes/comparator.md, failure 8); rerun 02:25 UTC with +-320 mV |
+| ss, 1.08 V, -40 C, bcs passives | 0 | 3.12 mV | 1.7 to 10.6 mV | +56.3 / -55.8 mV | 01:51 UTC, +-160 mV search window |
+| ff, 1.32 V, 105 C, wcs passives | 0 | 9.38 mV | 8.1 to 20.8 mV | +113.3 / -106.7 mV | 01:52 UTC, +-160 mV search window |
+
 ## Plan budgets missed or tight
 
 These are the design plan's budgets (targets with margin), not the specification's limits; every
@@ -123,8 +134,9 @@ that failed is on `signoff/pending`).
     make test     # the tests, then `signoff run` on every configuration in signoff/, then the pending list
 
 `make bench BENCH=resolve CORNER=slow` runs one bench at one corner and prints all its figures;
-`make cells` regenerates the seven comparators from `cells/gen_cmp.py`. CI runs `.ci/run`, which
-installs what it uses and runs `make test`.
+`make cells` regenerates the seven comparators from `cells/gen_cmp.py`; `make crossings` runs
+`flash` once at the corner crossings (outside CI). CI runs `.ci/run`, which installs what it uses
+and runs `make test`.
 
 ## Layout of the repository
 
@@ -134,7 +146,7 @@ installs what it uses and runs `make test`.
 | `benches/` | the benches: `flash.py`, `mismatch.py`, `resolve.py`, `drift.py` (command benches on `argelsim.py`, which writes their decks), `power.sp` and the block decks `*_tb.sp` |
 | `meas/` | the measurement code (threshold search bookkeeping, trim curves, ramp decoding, crossing times), tested in `tests/` |
 | `signoff/` | `argel.limits.toml` (an equal copy of the locked limits), `argel.toml` (cells, benches, the project's own rows), `pending` |
-| `doc/` | `design_review.rst` (findings and what covers them), `notes/` (one note a block: sizes, figures, each design failure with its cause and fix) |
+| `doc/` | `design_review.rst` (findings and what covers them), `datasheet.md`, `notes/` (one note a block: sizes, figures, each design failure with its cause and fix), `plots/` (the datasheet's curves and their script) |
 
 ## Run time (finding R5)
 

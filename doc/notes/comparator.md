@@ -85,6 +85,16 @@ replicas, the outer comparator's range at ss -40 C fell to +52.5/-51.5 mV (0.31 
 Fix: pair length 0.45 um (narrow device 0.9 um^2), latch cross pairs 1.5/0.2 um, units 0.33 um; the
 pair widths re-centred at tt. The README gives the mismatch figures of the final sizes.
 
+## Failure 8 (bench): the search window was too narrow at a corner crossing
+
+Cause: at the crossing ff, 1.08 V, 105 C (run once outside CI, `make crossings`) the trim is at
+its strongest (steps up to 27 mV at the extreme codes), and two thresholds lay about 161 mV from
+their ideal: cmp_m150 at code +7 and cmp_p150 at code -8. The plan's window of +-160 mV could not
+hold them; the search ended at the window's edge and the bench failed (finding R2's check, as
+intended), with no figure.
+Fix: the search spans +-320 mV in twelve probes (the last step stays 0.156 mV, one probe more
+in eleven). The crossing then runs; its figures are in the README.
+
 ## Sizing summary
 
 | device | size | why |
