@@ -33,6 +33,9 @@ TSTEP = "100p"         # largest time step: thresholds at 100 ps agree with 40 p
                        # (reltol 1e-4) sets the step inside each evaluation
 
 
+RETRY_TSTEP = "20p"    # largest time step of a probe run again after its transient stopped short
+
+
 class BenchError(RuntimeError):
     """A simulation that did not run or did not finish: the bench fails."""
 
@@ -83,10 +86,28 @@ def run(deck, folder, name, timeout_s=3600):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {proc.returncode} (see {folder / name}.log)")
-    bad = _ERROR.search(text)
-    if bad:
-        raise BenchError(f"{name}: ngspice reported '{bad.group(0).strip()}' (see {folder / name}.log)")
+    check_log(text, f"{name} (see {folder / name}.log)")
     return text
+
+
+_ABORT = "tran simulation(s) aborted"
+
+
+def check_log(text, where):
+    """Fails on any ngspice error; aborted transients pass only when as many retry lines answer
+    them (block_deck runs such a probe again with a smaller time step). ngspice writes the abort
+    to stderr and the retry to stdout, so their order in the log is not kept: they are counted. A
+    retry that aborts too leaves an abort unanswered; its failed measure is an error line too."""
+    aborts = text.count(_ABORT)
+    retries = sum(1 for ln in text.splitlines() if ln.startswith("retry "))
+    if aborts != retries:
+        raise BenchError(f"{where}: {aborts} aborted transients, {retries} retried")
+    for line in text.splitlines():
+        if _ABORT in line:
+            continue
+        bad = _ERROR.search(line)
+        if bad:
+            raise BenchError(f"{where}: ngspice reported '{bad.group(0).strip()}'")
 
 
 def run_parallel(jobs, workers=7):
@@ -283,6 +304,14 @@ def block_deck(k, codes, env, temp=None, search=True, timed=None):
         "* two conversions of the same input; the second (from a periodic precharge, as in",
         "* the converter) decides",
         f"    tran {TSTEP} 9.6n",
+        "* a transient that stops short ('timestep too small', met once in about 10,000 probes at",
+        "* fast) is run again with a 20 ps step; the runner accepts an abort only when a retry line",
+        "* answers it, so a retry that fails too fails the bench",
+        "    let tend = time[length(time)-1]",
+        "    if tend lt 9.59e-9",
+        f"      echo retry {k} $code $&vmv",
+        f"      tran {RETRY_TSTEP} 9.6n",
+        "    end",
         "    meas tran q find v(q) at=9.5n",
         f"    echo probe {k} $code $&vmv $&q $vdd",
         "    let dec = q gt $vdd/2",

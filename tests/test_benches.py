@@ -151,3 +151,28 @@ def test_ngspice_error_in_the_log_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     with pytest.raises(sim.BenchError):
         sim.run("broken deck\nXNOPE a b nosuchsubckt\n.tran 1n 2n\n.end\n", tmp_path, "broken")
+
+
+def test_an_aborted_probe_with_its_retry_passes_and_without_fails():
+    good = ("probe 5 -7 100 1.4e-05 1.32\n"
+            'doAnalyses: TRAN:  Timestep too small; time = 8.2e-10: trouble with node "inn"\n'
+            "tran simulation(s) aborted\n"
+            "retry 5 -7 260\n"
+            "probe 5 -7 260 1.32015 1.32\n")
+    sim.check_log(good, "case")
+    # the retry's own transient aborts too: no retry line answers the second abort
+    twice = good.replace("retry 5 -7 260\n", "retry 5 -7 260\ntran simulation(s) aborted\n")
+    with pytest.raises(sim.BenchError):
+        sim.check_log(twice, "case")
+    with pytest.raises(sim.BenchError):
+        sim.check_log("tran simulation(s) aborted\nprobe 5 -7 260 0.02 1.32\n", "case")
+    # the order of the two lines in the log is not kept (stderr and stdout)
+    sim.check_log("retry 5 -7 260\nNote: x\ntran simulation(s) aborted\nprobe 5 -7 260 1.32 1.32\n", "case")
+    with pytest.raises(sim.BenchError):
+        sim.check_log("Error: measure  q  find(AT) : out of interval\n", "case")
+
+
+def test_search_deck_retries_a_short_transient():
+    deck = sim.block_deck(5, [-7], ENV)
+    assert "if tend lt 9.59e-9" in deck and f"tran {sim.RETRY_TSTEP} 9.6n" in deck
+    assert "echo retry 5 $code $&vmv" in deck

@@ -95,6 +95,19 @@ intended), with no figure.
 Fix: the search spans +-320 mV in twelve probes (the last step stays 0.156 mV, one probe more
 in eleven). The crossing then runs; its figures are in the README.
 
+## Failure 9 (bench): a probe's transient stopped short at fast
+
+Cause: in the first run of `.ci/run` from a fresh clone (2026-12-22 02:23 UTC), one probe of
+cmp_p100's search at fast (code -7, 260 mV, the second probe after widening the window) stopped at
+0.82 ns with "timestep too small ... node inn", after an operating point that needed gmin stepping;
+the measure then failed and the bench failed (the log check caught it; the stale value was not
+used). Any small change to the run (20 or 50 ps step, trapezoidal integration, gmin, tolerances,
+no MIM) let it pass: a knife-edge numerical failure, not a circuit one.
+Fix: a probe whose transient ends before 9.59 ns is run again with a 20 ps step and says so in a
+`retry` line; the runner accepts aborted transients only when as many retry lines answer them, so
+a retry that fails too fails the bench (tests/test_benches.py). The whole-circuit and resolve
+transients have no retry: an abort there fails the bench.
+
 ## Sizing summary
 
 | device | size | why |
