@@ -24,7 +24,7 @@ test of ``tests/``.
      - blocks trimmed_transitions, enob_after_trim
      - Complementary offset-binary drive (u = C + 8 under the INP device, ~u under the INN
        device, four local inverters in each comparator), 15 units on at every code, base of
-       about 20 units. Steps measured 5.0 to 15.6 mV at tt, 1.4 to 20.8 mV over the corners (run A
+       about 20 units. Steps measured 5.0 to 15.6 mV at tt, 1.4 to 20.8 mV over the corners (run B
        of the README; wider than the plan's 6 to 10: the
        units were enlarged to keep the trim range at ss -40 C, see second review case 1).
      - Run ``flash`` prints ``step_min_mv``, ``step_max_mv`` and ``monotonic_faults`` at every

@@ -25,31 +25,34 @@ CODE = the number of ones in THERM. Trim: t(C) = t_bal − δ·C − δ/2, C = �
 ## Results
 
 All figures are from the schematic (no block is drawn yet; `cmp_p150`'s layout is a later
-issue), ngspice 45 with the kit's PSP models. **Run A** is `signoff run signoff/argel.toml` on
-this machine (8 cores), started 2026-12-22 01:15 UTC at commit 4e7f425: verdict `SIGNOFF OPEN`
-(every failed item is on `signoff/pending`). The model's and the logic's rows have no figure yet:
+issue), ngspice 45 with the kit's PSP models. **Run B** is `.ci/run` (the tests, then
+`signoff run signoff/argel.toml`) from a fresh clone of commit 84bf530 with an empty HOME, on this
+machine (8 cores), started 2026-12-22 02:54 UTC: verdict `SIGNOFF OPEN` (every failed item is on
+`signoff/pending`). An earlier whole run (run A, 01:15 UTC, commit 4e7f425, before the search
+window was widened to +-320 mV) gave the same figures. The model's and the logic's rows have no figure yet:
 the model, the trim search and its flow are not built (third issue and after).
 
 | row (limit) | figure | corners | source | run |
 |---|---|---|---|---|
-| convert_tt: missing codes + backward steps = 0 | 0 | tt | schematic | A |
-| convert_corners: = 0 | 0, 0, 0 | tt, slow, fast | schematic | A |
-| trimmed_transitions: <= 12.5 mV | 4.69, 3.12, 9.38 mV | tt, slow, fast | schematic; codes from the stand-in search on the block runs, not yet the model's | A |
-| untrimmed_outer_mismatch: -54 .. +46 mV, 40 samples | -32.6 .. -0.9 mV (-40 C), -9.1 .. +28.2 mV (105 C) | slow | schematic | A |
-| resolve_time: <= 2.0 ns | 1.133 ns (rise 1.133, fall 1.097) | slow | schematic (the row asks for the extracted cell: pending layout) | A |
-| power: < 1.1 mW | 0.392 mW; clock stopped low 0.53 uA, high 0.083 uA | tt | schematic | A |
-| drift_105c (stretch): <= 25 mV | 15.08 mV | tt | schematic, block runs at 105 C | A |
+| convert_tt: missing codes + backward steps = 0 | 0 | tt | schematic | B |
+| convert_corners: = 0 | 0, 0, 0 | tt, slow, fast | schematic | B |
+| trimmed_transitions: <= 12.5 mV | 4.69, 3.12, 9.38 mV | tt, slow, fast | schematic; codes from the stand-in search on the block runs, not yet the model's | B |
+| untrimmed_outer_mismatch: -54 .. +46 mV, 40 samples | -32.6 .. -0.9 mV (-40 C), -9.1 .. +28.2 mV (105 C) | slow | schematic | B |
+| resolve_time: <= 2.0 ns | 1.133 ns (rise 1.133, fall 1.097) | slow | schematic (the row asks for the extracted cell: pending layout) | B |
+| power: < 1.1 mW | 0.392 mW; clock stopped low 0.53 uA, high 0.083 uA | tt | schematic | B |
+| drift_105c (stretch): <= 25 mV | 15.08 mV | tt | schematic, block runs at 105 C | B |
 | enob_after_trim, trim_settle, model_agreement | not built yet | | model | pending |
 | search_bench, search_reset, flow_routed, flow_setup, flow_hold | not built yet | | RTL | pending |
-| trim_monotonic (own): = 0 | 0, 0, 0 | tt, slow, fast | schematic, block runs | A |
-| trim_range_up (own): >= 54 mV | 83.9, 56.3, 113.4 mV | tt, slow, fast | schematic, outer comparator | A |
-| trim_range_down (own): >= 46 mV | 80.3, 55.8, 106.4 mV | tt, slow, fast | schematic, outer comparator | A |
-| encoder_codes (own): = 0 | 0, 0, 0 | tt, slow, fast | transistors (kit cells) | A |
-| latch_hold (own): = 0 | 0, 0, 0 | tt, slow, fast | schematic | A |
+| trim_monotonic (own): = 0 | 0, 0, 0 | tt, slow, fast | schematic, block runs | B |
+| trim_range_up (own): >= 54 mV | 83.9, 56.3, 113.4 mV | tt, slow, fast | schematic, outer comparator | B |
+| trim_range_down (own): >= 46 mV | 80.3, 55.8, 106.4 mV | tt, slow, fast | schematic, outer comparator | B |
+| encoder_codes (own): = 0 | 0, 0, 0 | tt, slow, fast | transistors (kit cells) | B |
+| latch_hold (own): = 0 | 0, 0, 0 | tt, slow, fast | schematic | B |
+| clock_lag (own): <= 150 ps | 84.1, 128.8, 62.9 ps | tt, slow, fast | schematic | B |
 
 ### Trim curves (design-review finding R1)
 
-Each comparator's threshold at all 16 codes, block runs of `flash` at tt (run A); smallest and
+Each comparator's threshold at all 16 codes, block runs of `flash` at tt (run B); smallest and
 largest step over the seven curves 5.0 and 15.6 mV at tt, 1.4 and 10.8 mV at slow, 8.3 and 20.8
 mV at fast; every curve monotonic at every corner. The steps are wider than the plan's 6 to 10 mV
 at tt: the units were enlarged so that the outer comparator still ranges +54/-46 mV at ss -40 C
@@ -76,11 +79,11 @@ at tt: the units were enlarged so that the outer comparator still ranges +54/-46
 | +6 | -231.8 | -170.7 | -109.6 | -49.9 | -2.6 | 46.2 | 93.8 |
 | +7 | -245.9 | -183.5 | -121.3 | -60.5 | -14.3 | 32.9 | 78.7 |
 
-Threshold in mV of VINP - VINN (run A, tt). The slow corner's curves: `doc/plots/trim_curves_slow.png`.
+Threshold in mV of VINP - VINN (run B, tt). The slow corner's curves: `doc/plots/trim_curves_slow.png`.
 
 ### The outer comparator untrimmed (findings R6, R7)
 
-`mismatch` at slow (ss, 1.08 V), code 0, 40 fixed-seed samples at each temperature (run A):
+`mismatch` at slow (ss, 1.08 V), code 0, 40 fixed-seed samples at each temperature (run B):
 mean -17.3 mV and sigma 7.9 mV at -40 C; mean +9.6 mV and sigma 9.2 mV at 105 C, threshold less
 +150 mV. The two temperatures' means centre on -3.9 mV (the window's centre is -4) and lie 26.8 mV
 apart (the plan's R7 budget: at most 30 mV). Sigma at 105 C is over the plan's 8 mV (R6): the row
@@ -93,7 +96,7 @@ The stand-in trim search (and later the model) works from block runs of one comp
 latch, clock driver and loads, and a small replica of each sibling comparator's front end (their
 kickback on the shared inputs, doc/notes/comparator.md, failure 6). At the chosen codes the whole
 circuit's transitions (read off the ramp to +-0.78 mV) lie within 2.7 mV of the block runs'
-thresholds at tt, 2.0 mV at slow and 4.5 mV at fast (run A). The plan budgets 3 mV for this.
+thresholds at tt, 2.0 mV at slow and 4.5 mV at fast (run B). The plan budgets 3 mV for this.
 
 
 ## Corner crossings (outside CI)
@@ -112,11 +115,11 @@ thresholds at tt, 2.0 mV at slow and 4.5 mV at fast (run A). The plan budgets 3 
 These are the design plan's budgets (targets with margin), not the specification's limits; every
 locked row above holds. Each stands here with its figure and run until a later pass mends it.
 
-- Mismatch sigma of the outer comparator 9.2 mV at slow 105 C (budget 8 mV; 7.9 mV at -40 C); run A.
+- Mismatch sigma of the outer comparator 9.2 mV at slow 105 C (budget 8 mV; 7.9 mV at -40 C); run B.
 - Trim steps 1.4 to 20.8 mV over the corners (budget 5 to 11 mV): the trim step scales with the
   branch current, which more than doubles from ss -40 C to ff 105 C. At fast the rounding to the
-  nearest code can reach about 10 mV of the 12.5 mV row; run A.
-- Block runs against the whole circuit 4.5 mV at fast (budget 3 mV; 2.7 at tt); run A.
+  nearest code can reach about 10 mV of the 12.5 mV row; run B.
+- Block runs against the whole circuit 4.5 mV at fast (budget 3 mV; 2.7 at tt); run B.
 - Encoder delay at slow 1036 ps (budget 600 ps; four xor levels of kit cells), CODE still settles
   about 2.2 ns before the capture edge (doc/notes/ones7.md, `ones7_tb`).
 - The SR latch has 16 devices (plan: about 10) to meet its 150 ps (doc/notes/sr_latch-clkdrv.md).
@@ -151,26 +154,30 @@ and runs `make test`.
 ## Run time (finding R5)
 
 Measured on this machine (8 cores), schematic. Time points per conversion, from ngspice's data rows
-in run A: block run 180 (tt), 184 (slow), 177 (fast); whole circuit 181, 185, 173. Device counts:
+in run B: block run 180 (tt), 184 (slow), 177 (fast); whole circuit 181, 185, 173. Device counts:
 a comparator 60 MOS, a block run about 165 (comparator, SR latch, clock driver, a full adder and
 pin loads, six sibling replicas of 7 or 8 devices), the whole-circuit bench about 700.
 
 | bench | what it runs | wall | CPU | run |
 |---|---|---|---|---|
-| flash, tt | 7 x 176 probes of 2 conversions (seven workers), then the 256-step ramp as 8 transients of 34 conversions side by side | 6.5 min | 44.0 min | `signoff sim ... flash --corner tt`, 01:08 UTC, final sizes |
+| flash, tt | 7 x 16 codes x 11 probes of 2 conversions (seven workers), then the 256-step ramp as 8 transients of 34 conversions side by side | 6.5 min | 44.0 min | `signoff sim ... flash --corner tt`, 01:08 UTC, final sizes |
 | mismatch, slow | 80 samples (40 at -40 C, 40 at 105 C), 11 probes each | 2.8 min | 21.2 min | `signoff sim ... mismatch --corner slow`, 01:57 UTC |
 | resolve, slow | 11 probes, then one transient of 5 conversions | 23 s | 20 s | `signoff sim ... resolve --corner slow`, 01:53 UTC |
 | drift, tt | code walk at 27 C (3 to 4 codes a comparator), 7 searches at 105 C | 80 s | 6.0 min | `signoff sim ... drift --corner tt`, 01:53 UTC |
 | power, tt | 53 conversions of the whole circuit | 3.3 min | 3.2 min | `signoff sim ... power --corner tt`, 01:53 UTC |
 | ones7_tb, sr_latch_tb, clkdrv_tb, tt | block benches | 30 s, 3 s, 2 s | 27 s, 3 s, 3 s | `signoff sim`, 01:58 UTC |
 
-The whole `signoff run signoff/argel.toml` (run A, with the earlier drift bench that searched all
-16 codes at 27 C): 26.7 min wall, 209 min CPU. The plan's budget ("flash" 7 to 12 min of wall time
+These single-bench runs searched with eleven probes over +-160 mV; the search has twelve over
++-320 mV since (about 9 % more CPU in the block runs). Run B's whole time below includes that.
+
+The whole `signoff run signoff/argel.toml` in run B: 26.5 min wall within `.ci/run`'s 26.6 min. The plan's budget ("flash" 7 to 12 min of wall time
 a corner) holds; the whole-circuit ramp was reshaped into eight transients side by side (an
-unbroken ramp took over 20 min). CI's wall time: see the section below, filled in from the last CI
-run.
+unbroken ramp took over 20 min). CI's wall time is below.
 
 ### CI
 
-CI_TIME
+Run B (`.ci/run` from a fresh clone, HOME empty, 8 cores): 26 min 35 s wall, 204 min CPU, exit 0;
+the tests' last line `200 passed`, signoff's last line `SIGNOFF OPEN argel (not signed off): 1
+passed; open: spec; ...`. The aim is 30 min. On a machine of 2 cores the same CPU would take about
+1.7 hours, near CI's limit of 2 hours (not measured; see the closing note of this issue).
 

@@ -1,9 +1,8 @@
 # Argel datasheet (preliminary: schematic figures)
 
 Trimmed, reference-less 3-bit flash ADC hard macro, IHP SG13G2, 1.2 V. Every figure below is from
-the schematic (nothing is drawn or extracted yet) and comes from run A of the README
-(`signoff run signoff/argel.toml`, 2026-12-22 01:15 UTC, commit 4e7f425) unless another run is
-named. The model-based figures (ENOB after trim, trim settling) are not measured yet.
+the schematic (nothing is drawn or extracted yet) and comes from run B of the README (`.ci/run`
+from a fresh clone of commit 84bf530, 2026-12-22 02:54 UTC) unless another run is named. The model-based figures (ENOB after trim, trim settling) are not measured yet.
 
 ## Operating conditions
 
@@ -22,7 +21,7 @@ named. The model-based figures (ENOB after trim, trim settling) are not measured
 THERMk = 1 when VINP - VINN > (k - 3) x 50 mV; CODE = number of ones of THERM (CODE0 LSB).
 THERM and CODE change after a rising CLK edge and are captured at the next one.
 
-## Characteristics (schematic, run A)
+## Characteristics (schematic, run B)
 
 | characteristic | tt | slow (ss 1.08 V -40 C) | fast (ff 1.32 V 105 C) |
 |---|---|---|---|
@@ -43,7 +42,7 @@ Trimmed at 27 C, worst threshold error at 105 C (tt): 15.08 mV (block runs).
 ![trim curves, tt](plots/trim_curves_tt.png)
 ![trim curves, slow](plots/trim_curves_slow.png)
 
-`doc/plots/trim_curves.py` draws these from the flash bench's `flash.json` of run A.
+`doc/plots/trim_curves.py` draws these from the flash bench's `flash.json` of run B.
 
 Noise: not estimated yet (ngspice's devices are silent in transient; the plan budgets 2 mV rms
 from .noise, reported apart). Not measured yet: ENOB for a 19 MHz sine (model), the trim search's
