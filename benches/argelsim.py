@@ -4,7 +4,7 @@ Two decks are written here:
 - the block run: one comparator with its SR latch, the real clock driver (its other six
   comparators' clock gates as a load), the THERM pin load and an encoder input as the latch's
   load; a closed-loop binary search of its threshold at each trim code asked for (reference
-  thesis, section 4.4: a SAR search of the static offset), eleven probes over its own ideal
+  thesis, section 4.4: a SAR search of the static offset), twelve probes over its own ideal
   transition +-320 mV (design-review finding R2);
 - the whole circuit: the macro `argel` on transistors, with its trim codes loaded, over the
   256-step staircase, one conversion a step.
@@ -14,6 +14,7 @@ Every bench feeds the inputs through 100 ohm a side and the clock through a kit 
 import os
 import pathlib
 import re
+import functools
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 from meas import MeasError, probes  # noqa: E402
 COMPARATORS = ("cmp_m150", "cmp_m100", "cmp_m50", "cmp_z0", "cmp_p50", "cmp_p100", "cmp_p150")
 IDEAL_MV = tuple((k - 3) * 50.0 for k in range(7))
+OUTER = 6              # cmp_p150, the outer comparator of the untrimmed and resolve rows
 VCM = 0.8              # V, the input common mode
 PERIOD_NS = 5.0        # 200 MS/s
 SEARCH_UNIT_MV = 2 * probes.SPAN_MV / 2 ** probes.STEPS   # the search's last step (0.156 mV);
@@ -134,7 +136,9 @@ def clock_pwl(edges_ns, high_ns=2.5, edge_ps=80):
     return "pwl(" + " ".join(pts) + ")"
 
 
+@functools.lru_cache(maxsize=None)
 def _gen():
+    """cells/gen_cmp.py, loaded once: its pair table and sizes feed the sibling replicas."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("gen_cmp", ROOT / "cells" / "gen_cmp.py")
     gen = importlib.util.module_from_spec(spec)
@@ -334,12 +338,18 @@ def search(k, codes, env, folder, temp=None):
     return (block_deck(k, codes, env, temp=temp), folder, f"search_{COMPARATORS[k]}")
 
 
+def thresholds_from_log(k, codes, log):
+    """{code: threshold mV} of comparator k from its search's log, which must hold exactly the
+    searches of `codes`."""
+    found = probes.parse_probes(log)
+    if set(found) != {(k, c) for c in codes}:
+        raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected codes {list(codes)}")
+    return {c: probes.threshold(found[(k, c)], IDEAL_MV[k]) for c in codes}
+
+
 def threshold_at(k, code, env, folder):
     """Comparator k's threshold at one code, mV, from its block run's search."""
-    found = probes.parse_probes(run(*search(k, [code], env, folder)))
-    if set(found) != {(k, code)}:
-        raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected code {code}")
-    return probes.threshold(found[(k, code)], IDEAL_MV[k])
+    return thresholds_from_log(k, [code], run(*search(k, [code], env, folder)))[code]
 
 
 def bench_main(name, main):

@@ -18,11 +18,10 @@ import json
 import numpy as np
 
 import argelsim as sim
-from argelsim import COMPARATORS, IDEAL_MV
-from meas import MeasError, curve, probes, ramp
+from argelsim import COMPARATORS, IDEAL_MV, OUTER
+from meas import curve, ramp
 
 ALL_CODES = list(range(-8, 8))
-OUTER = 6      # cmp_p150, the outer comparator of the untrimmed row
 
 
 def measure_curves(env, folder, temp=None, codes=None, only=None):
@@ -37,13 +36,7 @@ def measure_curves(env, folder, temp=None, codes=None, only=None):
         wanted[k] = ALL_CODES if codes is None else [codes[k]]
         jobs.append(sim.search(k, wanted[k], env, folder / COMPARATORS[k], temp=temp))
     logs = sim.run_parallel(jobs)
-    curves = {}
-    for k, log in zip(ks, logs):
-        found = probes.parse_probes(log)
-        if set(found) != {(k, c) for c in wanted[k]}:
-            raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected codes {wanted[k]}")
-        curves[k] = {c: probes.threshold(found[(k, c)], IDEAL_MV[k]) for c in wanted[k]}
-    return curves
+    return {k: sim.thresholds_from_log(k, wanted[k], log) for k, log in zip(ks, logs)}
 
 
 SEGMENT = 32   # steps a transient: eight transients of the ramp run side by side

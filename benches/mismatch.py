@@ -7,8 +7,8 @@ outside that window fails the bench instead of reading as the window's edge).
 Prints threshold_error_mv = threshold - 150 mV.
 """
 import argelsim as sim
+from argelsim import OUTER
 
-OUTER = 6
 
 
 def main():

@@ -8,9 +8,9 @@ has to move in it (design-review finding R4). Time from the CLK pin's rising edg
 crossing 90 % (rise) or 10 % (fall) of VDD; prints both and the slower as resolve_ns.
 """
 import argelsim as sim
+from argelsim import OUTER
 from meas import ramp, timing
 
-OUTER = 6
 PAST_MV = 2.0
 AWAY_MV = 50.0
 

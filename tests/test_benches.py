@@ -176,3 +176,22 @@ def test_search_deck_retries_a_short_transient():
     deck = sim.block_deck(5, [-7], ENV)
     assert "if tend lt 9.59e-9" in deck and f"tran {sim.RETRY_TSTEP} 9.6n" in deck
     assert "echo retry 5 $code $&vmv" in deck
+
+
+def test_thresholds_from_log_needs_exactly_the_codes_searched():
+    lines = []
+    for code in (0, 1):
+        lo, hi = -sim.SEARCH_HALF, sim.SEARCH_HALF
+        for _ in range(12):
+            m = (lo + hi) // 2
+            vin = 150.0 + m * sim.SEARCH_UNIT_MV
+            dec = vin > 146.3 - 10.0 * code
+            lines.append(f"probe 6 {code} {vin:g} {1.2 if dec else 0.0} 1.2")
+            lo, hi = (lo, m) if dec else (m, hi)
+    log = "\n".join(lines) + "\n"
+    got = sim.thresholds_from_log(6, [0, 1], log)
+    assert got[0] == pytest.approx(146.3, abs=0.16) and got[1] == pytest.approx(136.3, abs=0.16)
+    from meas import MeasError
+    for codes in ([0], [0, 1, 2]):
+        with pytest.raises(MeasError):
+            sim.thresholds_from_log(6, codes, log)
