@@ -5,7 +5,6 @@ The ngspice decks print raw probe data; these modules turn it into figures:
   curve   - the 16-code trim curve of one comparator
   ramp    - the whole circuit's 256-conversion ramp
   timing  - crossing times and the resolve time
-  cli     - `python3 -m meas.cli probes|ramp ...`, prints `name = number` figures
 
 A check that cannot run never gives a number: every function raises MeasError on a missing,
 empty or garbled input.
