@@ -4,6 +4,12 @@ Staircase step i (0..255) lies at -200 + (i + 0.5) 1.5625 mV, so ideal transitio
 lies on the boundary between steps 32 (k + 1) - 1 and 32 (k + 1). The deck writes an ngspice
 `wrdata` file (each vector as a (time, value) column pair) of THERM0..THERM6, CODE0, CODE1, CODE2,
 one row per conversion with the latency already removed: row i belongs to step i.
+
+A transition read off the ramp is the boundary between its last 0-step and its first 1-step; the
+true transition lies within half a staircase step (RAMP_RESOLUTION_MV, 0.78 mV) of it. The figures
+that hold a transition to a limit (trim_error, model_error) therefore report a bound, the distance
+read plus that half step, so that a transition 13.2 mV from ideal, which reads 12.5 mV, does not
+pass a 12.5 mV limit (design review of the first cut, D4).
 """
 
 import math
@@ -192,12 +198,38 @@ def bubbles(therm_bits):
     return int(np.count_nonzero((np.diff(bits, axis=1) > 0).any(axis=1)))
 
 
-def trim_error(transitions):
-    """max over k of |transition_k - (k - 3) 50 mV|."""
+def _seven(values, what):
+    """`values` as a list of 7 finite floats, or MeasError naming `what`."""
+    if isinstance(values, (str, bytes)):
+        raise MeasError(f"{what} must be a list of {COMPARATORS} numbers, got a string")
     try:
-        values = list(transitions)
+        values = list(values)
     except TypeError:
-        raise MeasError("transitions must be a list of 7 numbers") from None
+        raise MeasError(f"{what} must be a list of {COMPARATORS} numbers") from None
     if len(values) != COMPARATORS:
-        raise MeasError(f"{len(values)} transitions given, the converter has {COMPARATORS}")
-    return max(abs(real(t, f"transition {k}") - IDEAL_MV[k]) for k, t in enumerate(values))
+        raise MeasError(f"{len(values)} {what} given, the converter has {COMPARATORS}")
+    return [real(v, f"{what} {k}") for k, v in enumerate(values)]
+
+
+def trim_error(transitions):
+    """The most a true transition can lie from ideal, mV: max over k of |transition_k - (k - 3) 50 mV|
+    plus RAMP_RESOLUTION_MV.
+
+    That is the distance read plus half a staircase step, the most the true transition can lie from
+    ideal (D4). `transitions` are the ramp's readings (transitions()); an ideal ramp gives 0.78 mV.
+    """
+    read = _seven(transitions, "transitions")
+    return max(abs(t - IDEAL_MV[k]) for k, t in enumerate(read)) + RAMP_RESOLUTION_MV
+
+
+def model_error(transitions_mv, model_mv):
+    """The most a true transition can lie from the model's, mV: max over k of
+    |transition_k - model_k| plus RAMP_RESOLUTION_MV.
+
+    transitions_mv: the ramp's readings (transitions()), each within half a staircase step of the
+    true transition; model_mv: the model's seven transitions at the same codes and corner, taken as
+    exact. The distance read plus half a step bounds the true distance (D4).
+    """
+    read = _seven(transitions_mv, "ramp transitions")
+    model = _seven(model_mv, "model transitions")
+    return max(abs(t - m) for t, m in zip(read, model)) + RAMP_RESOLUTION_MV

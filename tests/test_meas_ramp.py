@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from meas import MeasError, NoCrossing
-from meas.ramp import (RAMP_RESOLUTION_MV, bubbles, code_faults, read_wrdata, step_mv, to_bits,
-                       transitions, trim_error)
+from meas.ramp import (RAMP_RESOLUTION_MV, STEP_MV, bubbles, code_faults, model_error, read_wrdata,
+                       step_mv, to_bits, transitions, trim_error)
 
 CASES = Path(__file__).parent / "cases"
 IDEAL = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
@@ -36,7 +36,8 @@ def test_staircase_positions():
 def test_ideal_ramp():
     therm = from_zeros([32 * (k + 1) for k in range(7)])
     assert transitions(therm) == pytest.approx(IDEAL, abs=1e-9)
-    assert trim_error(transitions(therm)) == pytest.approx(0.0, abs=1e-9)
+    # every reading on its ideal boundary: the bound is half a staircase step (D4)
+    assert trim_error(transitions(therm)) == pytest.approx(0.78125, abs=1e-9)
     assert bubbles(therm) == 0
     assert code_faults(therm.sum(axis=1)) == 0
 
@@ -49,7 +50,7 @@ def test_known_transitions_from_a_comparator_model():
         assert abs(t_read - t_true) <= RAMP_RESOLUTION_MV
     # and exactly the staircase boundary above the last 0
     assert got == pytest.approx([-151.5625, -96.875, -50.0, 3.125, 48.4375, 101.5625, 148.4375])
-    assert trim_error(got) == pytest.approx(3.125)
+    assert trim_error(got) == pytest.approx(3.125 + 0.78125)    # distance read plus half a step
 
 
 def test_transitions_off_by_one_step_caught():
@@ -57,7 +58,7 @@ def test_transitions_off_by_one_step_caught():
     got = transitions(therm)
     assert got[4] == pytest.approx(50.0 + 1.5625)
     assert got[:4] + got[5:] == pytest.approx(IDEAL[:4] + IDEAL[5:])
-    assert trim_error(got) == pytest.approx(1.5625)
+    assert trim_error(got) == pytest.approx(1.5625 + 0.78125)
     early = transitions(from_zeros([32 * (k + 1) - (1 if k == 0 else 0) for k in range(7)]))
     assert early[0] == pytest.approx(-150.0 - 1.5625)
 
@@ -139,17 +140,103 @@ def test_bit_tables_garbled_raise(bad):
 
 
 def test_trim_error_picks_the_worst_of_either_sign():
+    # readings off ideal by these distances; the bound adds half a staircase step to the worst
     errors = [3.0, 0.5, -1.0, -9.0, 0.0, 2.0, 8.5]
-    assert trim_error([i + e for i, e in zip(IDEAL, errors)]) == pytest.approx(9.0)
-    assert trim_error([i + e for i, e in zip(IDEAL, errors[::-1])]) == pytest.approx(9.0)
-    assert trim_error([i - e for i, e in zip(IDEAL, errors)]) == pytest.approx(9.0)
-    assert trim_error([i + e for i, e in zip(IDEAL, [0, 0, 0, 0, 0, 0, -12.6])]) == pytest.approx(12.6)
+    assert trim_error([i + e for i, e in zip(IDEAL, errors)]) == pytest.approx(9.78125)
+    assert trim_error([i + e for i, e in zip(IDEAL, errors[::-1])]) == pytest.approx(9.78125)
+    assert trim_error([i - e for i, e in zip(IDEAL, errors)]) == pytest.approx(9.78125)
+    assert trim_error([i + e for i, e in zip(IDEAL, [0, 0, 0, 0, 0, 0, -12.6])]) == pytest.approx(13.38125)
 
 
-@pytest.mark.parametrize("bad", [IDEAL[:6], IDEAL + [200.0], IDEAL[:6] + [float("nan")], None])
+@pytest.mark.parametrize("k, sign", [(6, +1), (0, -1), (3, +1), (2, -1)])
+def test_transition_13_2_mv_from_ideal_fails_12_5_D4(k, sign):
+    # the review's case: the true transition 13.2 mV from ideal reads 12.5 mV off the staircase
+    true = list(IDEAL)
+    true[k] = IDEAL[k] + sign * 13.2
+    got = transitions(converter(true))
+    assert abs(got[k] - IDEAL[k]) == pytest.approx(12.5)          # the reading alone would pass
+    assert trim_error(got) == pytest.approx(12.5 + 0.78125)
+    assert trim_error(got) > 12.5
+    assert trim_error(got) >= 13.2                                 # the bound holds the truth
+
+
+def test_transition_exactly_on_a_staircase_boundary_D4():
+    # the true transition on a boundary (12.5 mV = 8 steps above ideal): read exactly, bound 13.28
+    true = list(IDEAL)
+    true[4] = 50.0 + 8 * STEP_MV
+    got = transitions(converter(true))
+    assert got[4] == pytest.approx(62.5)
+    assert trim_error(got) == pytest.approx(13.28125)
+    # one on a staircase level (the comparator sees vin == threshold, reads 0): the boundary above
+    true[4] = step_mv(32 * 5 + 3)
+    got = transitions(converter(true))
+    assert got[4] == pytest.approx(true[4] + RAMP_RESOLUTION_MV)
+    # the truth 3.5 steps from ideal, read 4 steps off: bound 4 steps plus a half
+    assert trim_error(got) == pytest.approx(4 * STEP_MV + RAMP_RESOLUTION_MV)
+
+
+def test_trim_error_bounds_the_true_error_over_a_sweep_D4():
+    # true errors swept over two steps in 0.01 mV: the bound is never below the truth and never
+    # more than a whole step above it (a bound of 2x half a step, or none, would show)
+    for e in np.arange(-3.2, 3.2, 0.01):
+        true = list(IDEAL)
+        true[5] = 100.0 + e
+        bound = trim_error(transitions(converter(true)))
+        assert abs(e) <= bound + 1e-9
+        assert bound - abs(e) <= STEP_MV + 1e-9
+
+
+@pytest.mark.parametrize("bad", [IDEAL[:6], IDEAL + [200.0], IDEAL[:6] + [float("nan")], None, "0123456",
+                                 IDEAL[:6] + ["x"], IDEAL[:6] + [None]])
 def test_trim_error_rejects_garbled(bad):
     with pytest.raises(MeasError):
         trim_error(bad)
+
+
+def test_model_error_known_distances():
+    # a model 0.9 mV above the reading at k = 2 and 2.4 mV below it at k = 5: 2.4 mV read
+    read = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+    model = [-150.3, -99.8, -49.1, 0.0, 50.4, 97.6, 150.2]
+    assert model_error(read, model) == pytest.approx(2.4 + 0.78125)
+    assert model_error(model, read) == pytest.approx(2.4 + 0.78125)    # a distance: either way
+
+
+@pytest.mark.parametrize("worst", [0, 6])
+def test_model_error_picks_the_worst_in_both_orders(worst):
+    # unequal distances 1.7 and 3.1 mV; the larger at the first or at the last comparator
+    read = list(IDEAL)
+    model = list(IDEAL)
+    model[worst] += 3.1
+    model[6 - worst] -= 1.7
+    assert model_error(read, model) == pytest.approx(3.1 + 0.78125)
+
+
+def test_model_error_of_a_model_on_the_readings_is_half_a_step():
+    assert model_error(IDEAL, IDEAL) == pytest.approx(RAMP_RESOLUTION_MV)
+
+
+def test_model_error_bounds_the_true_distance_D4():
+    # the model exact at the true transitions, each reading within half a step of it: bound <= 1 step
+    true = [-151.3, -97.2, -50.1, 3.3, 48.0, 101.9, 149.2]
+    read = transitions(converter(true))
+    bound = model_error(read, true)
+    assert bound == pytest.approx(max(abs(r - t) for r, t in zip(read, true)) + 0.78125)
+    assert bound >= 0.0 and bound <= STEP_MV
+
+
+@pytest.mark.parametrize("read, model", [
+    (IDEAL, IDEAL[:6]),
+    (IDEAL[:6], IDEAL),
+    (IDEAL, IDEAL + [200.0]),
+    (IDEAL, IDEAL[:6] + [float("inf")]),
+    (IDEAL[:6] + [float("nan")], IDEAL),
+    (None, IDEAL),
+    (IDEAL, None),
+    (IDEAL, "abcdefg"),
+])
+def test_model_error_rejects_garbled(read, model):
+    with pytest.raises(MeasError):
+        model_error(read, model)
 
 
 def test_to_bits():
