@@ -4,7 +4,7 @@ The ngspice decks print raw probe data; these modules turn it into figures:
   probes  - closed-loop binary threshold search (one comparator, one trim code)
   curve   - the 16-code trim curve of one comparator
   ramp    - the whole circuit's 256-conversion ramp
-  timing  - crossing times and the resolve time
+  timing  - crossing times, the resolve time, and output timing at the macro's pins
 
 A check that cannot run never gives a number: every function raises MeasError on a missing,
 empty or garbled input.
@@ -19,6 +19,10 @@ class MeasError(ValueError):
 
 class NoCrossing(MeasError):
     """A search window or a waveform with no crossing in it (design-review findings R2, R4)."""
+
+
+class NotSettled(MeasError):
+    """An output pin still between 10 % and 90 % of vdd at a rising clock edge: no timing figure."""
 
 
 def real(value, what):
@@ -42,4 +46,4 @@ def positive(value, what):
     return x
 
 
-__all__ = ["MeasError", "NoCrossing", "real", "positive"]
+__all__ = ["MeasError", "NoCrossing", "NotSettled", "real", "positive"]
