@@ -13,9 +13,14 @@ PYTHON  ?= python3
 cells:
 	$(PYTHON) cells/gen_cmp.py
 
+# signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
+# signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
 ramp:
-	signoff sim $(CONFIG) flash --corner tt
-	$(PYTHON) benches/show_ramp.py build/signoff/argel.sim.flash/spec/flash/tt/flash.json
+	@rm -f build/signoff/argel.sim.flash/spec/flash/tt/flash.json build/signoff/ramp.log build/signoff/ramp.exit
+	@mkdir -p build/signoff
+	{ signoff sim $(CONFIG) flash --corner tt; echo $$? > build/signoff/ramp.exit; } 2>&1 | tee build/signoff/ramp.log
+	$(PYTHON) benches/show_ramp.py build/signoff/argel.sim.flash/spec/flash/tt/flash.json \
+	  --signoff-log build/signoff/ramp.log --signoff-exit "$$(cat build/signoff/ramp.exit)"
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
