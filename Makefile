@@ -9,7 +9,7 @@ BENCH   ?= flash
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: cells ramp bench check test signoff pending crossings
+.PHONY: cells ramp bench check test signoff pending crossings layout
 cells:
 	$(PYTHON) cells/gen_cmp.py
 
@@ -42,3 +42,9 @@ test: check signoff pending
 CROSSINGS ?= fast_lowv slow_passives_fast fast_passives_slow
 crossings:
 	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml flash --corner $$c --out build/signoff/cross_$$c; done
+
+# The outer comparator's layout (layout/cmp_p150.py, the kit's PCells through KLayout's Python);
+# the GDS goes under build/ and is never committed
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the EDA tools' Python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/cmp_p150.py build/gds/cmp_p150.gds

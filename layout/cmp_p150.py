@@ -1,0 +1,551 @@
+"""cmp_p150, the outer comparator, drawn from the kit's SG13_dev PCells: placement and wiring by hand.
+
+    $PYTHON_EXE layout/cmp_p150.py [build/gds/cmp_p150.gds] [--png doc/plots/cmp_p150_layout.png]
+
+Floorplan, bottom to top; the cell is a mirror image about x = 0 (side 1: INP, S1, X1, O1 on the
+left), but for the unequal pair and the two smallest trim weights:
+  VSS rail on a row of substrate ties
+  trim channel: the banks' eight gate lines (Metal2), VDD for the bank bases, CLK for the tail
+  bank row: 2 x 15 units interleaved weight by weight in one common-centroid row with an end
+            dummy a side, the bases (ABBA) and the tail at its centre; TAIL on a Metal2 strap
+            over the row, a VSS shield line above it (TAIL falls hard at each edge)
+  channel A: SA, SB (the banks' drains come up; the two lines swap S1 and S2 at the axis), SC
+            (the pair's sources come down; S1 left, S2 right), a VSS shield under the pair
+  pair row: dummy | INN | INP | INN | dummy, each a 2-finger block with its drain in the middle;
+            X1 and X2 on Metal2 straps over the row, of equal length
+  channel B: INP, INN, VSS (the pair's gates)
+  latch rows: NMOS, a gap with the O1/O2 cross wiring and the buffers' wiring, PMOS (in NWell);
+            per half from the axis outward: latch, X precharge, O precharge, first buffer,
+            second buffer, trim inverters; the precharge gates' CLK line runs above the PMOS
+  VDD rail on a row of well ties
+Each row keeps its sources and drains on one side and its gates on the other, so that its Metal1
+lines never meet; Metal3 verticals join the channels (the X links, CLK on the axis, supplies at the
+ends). CLK couples into O1, O2, X1 and X2 only in mirror images: an imbalance of 1 fF between the
+CLK couplings of O1 and O2 moved the threshold by about 50 mV (doc/notes/layout.md).
+Units are um. The device table and the rows' order below are the parts that follow the netlist.
+"""
+import os
+import sys
+
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(PDK, "python"), os.path.join(PDK, "python", "pycell4klayout-api", "source", "python")]
+os.environ.setdefault("KLAYOUT_PATH", PDK)
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+# ---------------------------------------------------------------------------------------------
+# The devices of cells/cmp_p150.spice: W, L in um. A device drawn in fingers keeps its total W
+# (LVS merges parallel fingers). Nets of a PCell's Metal1 stripes are listed in the PCell's order,
+# from the row's end toward the axis (the right half's PCells are mirrored).
+TAIL = (4.0, 0.13, 4)          # XMT: 4 fingers of 1 um, centre of the bank row
+BASE = (3.0, 0.52)             # XBP, XBN: each half of the row holds 1.5 um of each, ABBA
+UNIT = (0.33, 0.52)            # XUP*, XUN*: one finger each
+PAIR_L = 0.45
+PAIR = [  # (W of the block, fingers, stripe nets, gate), from the row's end to the axis; the
+          # INP block sits on the axis. XM2 is two INN blocks, XMD two dummy blocks: the drains
+          # of X1 (INP + dummy, 0.38 um x 2.46 um) and X2 (INN, 0.38 um x 2.46 um) are equal.
+    (2.92 / 2, 2, ["S1", "X1", "S1"], "VSS"),      # XMD
+    (4.92 / 2, 2, ["S2", "X2", "S2"], "INN"),      # XM2
+]
+PAIR_AXIS = (2.0, 2, ["S1", "X1", "S1"], "INP")    # XM1
+# Latch block columns, left half from the axis outward: NMOS (W, L, fingers, stripe nets) or
+# None, PMOS likewise, gate net. The right half is the mirror image with MIRROR's nets.
+COLUMNS = [
+    ((1.5, 0.2, 2, ["X1", "O1", "X1"]), (1.5, 0.2, 2, ["VDD", "O1", "VDD"]), "O2"),   # XM3, XM5
+    (None, (1.0, 0.13, 1, ["VDD", "X1"]), "CLK"),                                     # XP3
+    (None, (1.0, 0.13, 1, ["VDD", "O1"]), "CLK"),                                     # XP1
+    ((0.3, 0.13, 1, ["VSS", "O1B"]), (0.6, 0.13, 1, ["VDD", "O1B"]), "O1"),           # XB1N, XB1P
+    ((0.5, 0.13, 1, ["VSS", "DP"]), (1.0, 0.13, 1, ["VDD", "DP"]), "O1B"),            # XB3N, XB3P
+]
+MIRROR = {"X1": "X2", "O1": "O2", "O2": "O1", "O1B": "O2B", "DP": "DN"}
+# Trim inverters (input, output, NMOS W, PMOS W, L): XIN0/XIP0 ... XIN3/XIP3, two a side.
+INVERTERS = {-1: [("T0", "T0B", 0.15, 0.3, 0.13), ("T1", "T1B", 0.15, 0.3, 0.13)],
+             1: [("T2", "T2B", 0.15, 0.3, 0.13), ("T3", "T3B", 0.15, 0.3, 0.13)]}
+# Bank gate lines by (bank, weight): P under INP (drain S1), N under INN (drain S2).
+GATE = {("P", 0): "T0", ("P", 1): "T1", ("P", 2): "T2", ("P", 3): "T3B",
+        ("N", 0): "T0B", ("N", 1): "T1B", ("N", 2): "T2B", ("N", 3): "T3"}
+# Bank row slots, each half from the axis outward: slot 0 is one finger, the others two fingers
+# about one drain. Weights 2 and 3 are mirror images (centroid on the axis); weights 0 and 1
+# cannot be, so their offsets oppose: P0 and N1 left, N0 and P1 right.
+SLOTS = {-1: [("P", 0), ("N", 1), ("P", 2), ("N", 2), ("P", 3), ("N", 3), ("P", 3), ("N", 3)],
+         1: [("N", 0), ("P", 1), ("P", 2), ("N", 2), ("P", 3), ("N", 3), ("P", 3), ("N", 3)]}
+TRIM_TRACKS = ["T3", "T3B", "T2", "T2B", "T1", "T1B", "T0", "T0B"]   # bottom to top
+
+# ---------------------------------------------------------------------------------------------
+# Rows (y) and spacings
+PITCH = 0.5                    # Metal2 line pitch (0.2 wide; via pads 0.29 need 0.47)
+GAP_DEV = 0.3                  # Activ to Activ between blocks of a row
+GAP_COL = 0.8                  # between latch-block columns (gate contacts sit beside the poly)
+Y_TRIM0 = 1.3                  # lowest trim line (VSS rail 0 to 0.8)
+Y_VDDB = Y_TRIM0 + PITCH * len(TRIM_TRACKS)      # the bases' gates (VDD)
+Y_CLKB = Y_VDDB + PITCH                           # the tail's gate
+YB = Y_CLKB + 0.8              # bank row: Activ bottom
+Y_TAIL = YB + UNIT[0] / 2      # TAIL strap
+Y_SHIELD = YB + 0.7            # VSS line: the tail's sources, and a shield between TAIL and S
+Y_SA, Y_SB, Y_SC = YB + 1.4, YB + 1.9, YB + 2.4   # channel A: the S lines (see S_LINE)
+Y_SHIELD2 = YB + 2.9           # VSS line between channel A and the X straps
+YP = Y_SHIELD2 + 0.4           # pair row: Activ bottom
+Y_X1S, Y_X2S = YP + 0.2, YP + 0.65               # X1, X2 straps over the pair
+Y_SHIELD3 = YP + 1.25          # VSS line over the pair: each strap has a VSS line 0.4 um away
+Y_INP, Y_INN, Y_VSSB = YP + 2.2, YP + 2.7, YP + 3.2
+Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
+YNT = Y_XJ + 0.3 + 0.75        # latch NMOS: Activ top (the tallest NMOS finger is 0.75)
+Y_G = YNT + 0.35               # gate contacts in the gap
+# gap lines: O2B (right half only), O1, O2, O1B (left half only): O1 and O2 lie next to each
+# other and to nothing else over their lengths; trim inverters' inputs and outputs, and the X
+# precharge drains, step to Metal3 at their own heights beyond the O lines' ends
+Y_O2B, Y_O1, Y_O2, Y_O1B = Y_G + 0.5, Y_G + 1.0, Y_G + 1.5, Y_G + 2.0
+Y_INV_IN, Y_INV_OUT = Y_G + 1.0, Y_G + 2.0
+Y_PJ = Y_G + 2.5               # X precharge drains to Metal3
+YPB = Y_G + 3.0                # latch PMOS: Activ bottom
+Y_NW = YNT + 1.55              # NWell's lower edge
+Y_PG = YPB + 1.0 + 0.35        # precharge gate contacts above the PMOS
+Y_CLKU = Y_PG + 0.4            # their CLK line
+Y_VDD = Y_CLKU + 0.35          # VDD rail (0.8 tall)
+
+# ---------------------------------------------------------------------------------------------
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("cmp_p150")
+L = {k: ly.layer(*v) for k, v in {"ACTIV": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "M1": (8, 0),
+                                  "PSD": (14, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0),
+                                  "M3": (30, 0), "NWELL": (31, 0)}.items()}
+TEXT = {"M1": ly.layer(8, 25), "M2": ly.layer(10, 25), "M3": ly.layer(30, 25)}
+
+
+def box(layer, x0, y0, x1, y1):
+    """A rectangle on the kit's 5 nm grid."""
+    x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))
+    top.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def vwire(layer, x, y0, y1, w):
+    box(layer, x - w / 2, y0, x + w / 2, y1)
+
+
+def via1(x, y):
+    """Via1; Metal1 pad long in y (it sits on vertical lines), Metal2 pad long in x (on lines)."""
+    box("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box("M2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def via2(x, y):
+    """Via2; Metal2 pad long in x, Metal3 pad long in y (on verticals)."""
+    box("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("M2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    box("M3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def jump(x1, x3, y):
+    """Metal1 at x1 to Metal3 at x3 through a Metal2 piece at y (at least 0.15 um2)."""
+    via1(x1, y)
+    via2(x3, y)
+    lo, hi = min(x1, x3) - 0.145, max(x1, x3) + 0.145
+    if hi - lo < 0.5:
+        lo, hi = (lo + hi) / 2 - 0.25, (lo + hi) / 2 + 0.25
+    box("M2", lo, y - 0.15, hi, y + 0.15)
+
+
+def gate_contact(x, y):
+    """Contact on a 0.3 um poly pad, under a 0.26 um Metal1 square."""
+    box("CONT", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box("POLY", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box("M1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+def label(layer, text, x, y):
+    top.shapes(TEXT[layer]).insert(db.DText(text, x, y))
+
+
+class Lines:
+    """Horizontal Metal2 lines, each drawn from its leftmost to its rightmost via once all are known.
+    A Metal1 line that lands within 0.5 um of a via1 already on the same line is bridged to it on
+    Metal1 (two vias would need 0.22 um between them)."""
+
+    def __init__(self):
+        self.y, self.xs, self.v1, self.span = {}, {}, {}, {}
+
+    def add(self, key, y):
+        self.y[key], self.xs[key], self.v1[key] = y, [], []
+
+    def via(self, key, x, level=1):
+        y = self.y[key]
+        near = [v for v in self.v1[key] if abs(v - x) < 0.5]
+        if level == 1 and near:
+            box("M1", min(x, near[0]) - 0.105, y - 0.145, max(x, near[0]) + 0.105, y + 0.145)
+            return
+        (via1 if level == 1 else via2)(x, y)
+        self.xs[key].append(x)
+        if level == 1:
+            self.v1[key].append(x)
+
+    def draw(self):
+        for key, xs in self.xs.items():
+            if not xs and key not in self.span:
+                continue
+            lo, hi = self.span.get(key) or (min(xs) - 0.145, max(xs) + 0.145)
+            if hi - lo < 0.8:
+                lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+            box("M2", lo, self.y[key] - 0.1, hi, self.y[key] + 0.1)
+
+
+T = Lines()
+_pcells = {}
+
+
+def pcell(model, w, l, ng):
+    key = (model, round(w, 4), l, ng)
+    if key not in _pcells:
+        _pcells[key] = ly.create_cell(model, "SG13_dev", {"w": f"{w:.4g}u", "l": f"{l:g}u", "ng": str(ng)})
+    return _pcells[key]
+
+
+def shapes_of(cell, layer):
+    """Merged boxes of one layer of a PCell, left to right, in its own coordinates (um)."""
+    found = [p.bbox().to_dtype(ly.dbu) for p in db.Region(cell.shapes(ly.layer(*layer))).each_merged()]
+    return sorted(found, key=lambda b: b.left)
+
+
+def activ(cell):
+    return db.Region(cell.begin_shapes_rec(ly.layer(1, 0))).bbox().to_dtype(ly.dbu)
+
+
+class Dev:
+    """A placed PCell with its Activ from x (left edge) and y (bottom, or top with top=True);
+    mirrored = flipped left-right. Keeps its Activ box, Metal1 stripes and poly fingers, the last
+    two in the PCell's own order."""
+
+    def __init__(self, model, w, l, ng, x, y, mirror=False, align_top=False):
+        cell = pcell(model, w, l, ng)
+        act = activ(cell)
+        dy = (y - act.top) if align_top else (y - act.bottom)
+        t = (db.DCplxTrans(1, 180, True, x + act.right, dy) if mirror
+             else db.DCplxTrans(1, 0, False, x - act.left, dy))
+        top.insert(db.DCellInstArray(cell.cell_index(), t))
+        self.act = t * act
+        self.stripes = [t * b for b in shapes_of(cell, (8, 0))]
+        self.fingers = [t * b for b in shapes_of(cell, (5, 0))]
+
+
+def xc(b):
+    return (b.left + b.right) / 2
+
+
+def stripe_to(dev, i, y_end, line=None, level=1):
+    """Metal1 from stripe i to y_end beyond its Activ, with a via onto a line there."""
+    s = dev.stripes[i]
+    box("M1", s.left, min(s.bottom, y_end), s.right, max(s.top, y_end))
+    if line:
+        T.via(line, xc(s), level)
+
+
+def strap_via(dev, i, line):
+    """A via from stripe i onto a Metal2 strap over the device; a short stripe is lengthened
+    downward to Metal1's area rule (0.09 um2)."""
+    s = dev.stripes[i]
+    if s.width() * s.height() < 0.1:
+        box("M1", s.left, s.top - 0.1 / s.width(), s.right, s.top)
+    T.via(line, xc(s))
+
+
+def gate_at(dev, i, y, dx=0.0):
+    """Finger i's poly run to a contact at y, dx beside the finger's centre; returns its x."""
+    f = dev.fingers[i]
+    box("POLY", f.left, min(y, f.bottom), f.right, max(y, f.top))
+    gate_contact(xc(f) + dx, y)
+    return xc(f) + dx
+
+
+# ---------------------------------------------------------------------------------------------
+for k, net in enumerate(TRIM_TRACKS):
+    T.add(net, Y_TRIM0 + PITCH * k)
+for key, y in (("VDDB", Y_VDDB), ("CLKB", Y_CLKB), ("TAIL", Y_TAIL), ("SHIELD", Y_SHIELD),
+               ("SA-1", Y_SA), ("SA1", Y_SA), ("SB-1", Y_SB), ("SB1", Y_SB), ("SC-1", Y_SC),
+               ("SC1", Y_SC), ("SHIELD2", Y_SHIELD2), ("X1S", Y_X1S), ("X2S", Y_X2S),
+               ("INP", Y_INP), ("INN", Y_INN), ("VSSB", Y_VSSB), ("O1", Y_O1), ("O2", Y_O2),
+               ("O1B", Y_O1B), ("O2B", Y_O2B), ("SHIELD3", Y_SHIELD3), ("CLKU", Y_CLKU)):
+    T.add(key, y)
+GAP_LINES = ("O1", "O2", "O1B", "O2B")
+Y_PAD_B = YB - 0.32            # gate contacts under the bank row (Metal1 0.19 below the stripes)
+# Channel A, by half (-1 left, 1 right). The banks' drains come up to SA (low) and SB (high),
+# which swap nets at the axis, so that S1 and S2 each run half the row low and half high; the
+# pair's sources come down to SB or to SC, a short line a half (S1 left, S2 right) joined to SA
+# at the pair's ends. No line from below meets one from above.
+S_LINE = {(-1, "S1"): "SA-1", (-1, "S2"): "SB-1", (1, "S2"): "SA1", (1, "S1"): "SB1"}
+S_PAIR = {(-1, "S1"): "SC-1", (-1, "S2"): "SB-1", (1, "S2"): "SC1", (1, "S1"): "SB1"}
+
+# ---------------------------------------------------------------------------------------------
+# Bank row: the tail at the centre, a base half either side, then the units
+wt = activ(pcell("nmos", *TAIL)).width()
+tail = Dev("nmos", *TAIL, -wt / 2, YB)
+for i, net in enumerate(["VSS", "TAIL", "VSS", "TAIL", "VSS"]):
+    strap_via(tail, i, "TAIL" if net == "TAIL" else "SHIELD")
+xs = [gate_at(tail, i, Y_PAD_B) for i in range(TAIL[2])]
+box("M1", xs[0], Y_PAD_B - 0.13, xs[-1], Y_PAD_B + 0.13)
+vwire("M1", xs[1], Y_CLKB, Y_PAD_B, 0.16)
+T.via("CLKB", xs[1])
+for side in (-1, 1):            # the tail's sources and the shield to the VSS rail
+    x = side * abs(xc(tail.stripes[0]))
+    T.via("SHIELD", x, 2)
+    vwire("M3", x, 0.4, Y_SHIELD, 0.2)
+    jump(x, x, 0.4)
+
+wb = activ(pcell("nmos", BASE[0], BASE[1], 4)).width()
+x_units = wt / 2 + GAP_DEV + wb + GAP_DEV
+n_slots = len(SLOTS[-1])
+ng_bank = 2 * n_slots          # 15 units and the end dummy a half
+wu = activ(pcell("nmos", UNIT[0] * ng_bank, UNIT[1], ng_bank)).width()
+X_ROW = x_units + wu
+for side in (-1, 1):
+    m = side > 0
+    x0 = wt / 2 + GAP_DEV
+    base = Dev("nmos", BASE[0], BASE[1], 4, x0 if m else -x0 - wb, YB, mirror=m)
+    # from the row's end: P (S1-TAIL), N (TAIL-S2), N (S2-TAIL), P (TAIL-S1)
+    for i, net in enumerate(["S1", "TAIL", "S2", "TAIL", "S1"]):
+        if net == "TAIL":
+            strap_via(base, i, "TAIL")
+        else:
+            stripe_to(base, i, T.y[S_LINE[side, net]], S_LINE[side, net])
+    xs = [gate_at(base, i, Y_PAD_B) for i in range(4)]
+    box("M1", xs[0], Y_PAD_B - 0.13, xs[-1], Y_PAD_B + 0.13)
+    vwire("M1", xs[1], Y_VDDB, Y_PAD_B, 0.16)
+    T.via("VDDB", xs[1])
+
+    bank = Dev("nmos", UNIT[0] * ng_bank, UNIT[1], ng_bank, x_units if m else -x_units - wu, YB, mirror=m)
+    # Stripe 0 is at the row's end, stripe ng_bank at the axis end; finger j (1-based) lies
+    # between stripes j-1 and j. Finger 1 is the end dummy (drain, source and gate on TAIL);
+    # odd stripes are TAIL; even stripe d is the drain of fingers d and d+1 (d = ng_bank: d alone).
+    for i in range(ng_bank + 1):
+        if i == 0 or i % 2:
+            strap_via(bank, i, "TAIL")
+    for k, (b, wgt) in enumerate(SLOTS[side]):
+        d = ng_bank - 2 * k
+        net = "S1" if b == "P" else "S2"
+        stripe_to(bank, d, T.y[S_LINE[side, net]], S_LINE[side, net])
+        for j in ([d] if k == 0 else [d, d + 1]):
+            x = gate_at(bank, j - 1, Y_PAD_B)
+            vwire("M1", x, T.y[GATE[(b, wgt)]], Y_PAD_B, 0.16)
+            T.via(GATE[(b, wgt)], x)
+    x = gate_at(bank, 0, Y_PAD_B)                  # the end dummy's gate to its TAIL stripe
+    s0 = bank.stripes[0]
+    box("M1", min(s0.left, x - 0.13), Y_PAD_B - 0.13, max(s0.right, x + 0.13), Y_PAD_B + 0.13)
+    box("M1", s0.left, Y_PAD_B, s0.right, YB)
+T.span["SHIELD"] = (-X_ROW, X_ROW)
+
+# ---------------------------------------------------------------------------------------------
+# Pair row: one block on the axis, then outward an INN block and a dummy block each side
+blocks = []
+w_axis = activ(pcell("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1])).width()
+blocks.append((Dev("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1], -w_axis / 2, YP), *PAIR_AXIS[2:]))
+for side in (-1, 1):
+    x = w_axis / 2 + GAP_DEV
+    for w, ngp, nets, gate in reversed(PAIR):
+        wd = activ(pcell("nmos", w, PAIR_L, ngp)).width()
+        blocks.append((Dev("nmos", w, PAIR_L, ngp, x if side > 0 else -x - wd, YP, mirror=side > 0), nets, gate))
+        x += wd + GAP_DEV
+X_PAIR = x - GAP_DEV
+assert min(b[0].act.height() for b in blocks) >= Y_X1S - YP + 0.145 + 0.1
+for dev, nets, gate in blocks:
+    for i, net in enumerate(nets):
+        if net in ("S1", "S2"):
+            half = -1 if xc(dev.stripes[i]) < 0 else 1
+            stripe_to(dev, i, T.y[S_PAIR[half, net]], S_PAIR[half, net])
+        else:
+            strap_via(dev, i, net + "S")
+    line = {"INP": "INP", "INN": "INN", "VSS": "VSSB"}[gate]
+    for i in range(len(dev.fingers)):
+        x = gate_at(dev, i, dev.act.top + 0.32)
+        vwire("M1", x, dev.act.top + 0.32, T.y[line], 0.16)
+        T.via(line, x)
+T.span["X1S"] = T.span["X2S"] = (-X_PAIR, X_PAIR)       # equal straps
+X_SLINK = X_PAIR + 0.45
+X_VSSLINK = X_SLINK + 1.6
+for side in (-1, 1):            # each half's SC joined to its SA beyond the pair
+    T.via(f"SA{side}", side * X_SLINK, 2)
+    T.via(f"SC{side}", side * X_SLINK, 2)
+    vwire("M3", side * X_SLINK, Y_SA, Y_SC, 0.2)
+    T.span[f"SC{side}"] = sorted((side * 0.5, side * (X_SLINK + 0.145)))
+    T.via("SHIELD2", side * X_VSSLINK, 2)
+    T.via("SHIELD3", side * X_VSSLINK, 2)
+T.span["SHIELD2"] = T.span["SHIELD3"] = (-X_VSSLINK - 0.145, X_VSSLINK + 0.145)
+# the axis crossing of SA and SB: S1 steps up on Metal2, S2 steps down through Metal1
+T.span["SA-1"], T.span["SB1"] = (-X_ROW, 0.1), (-0.1, X_ROW)
+T.span["SB-1"], T.span["SA1"] = (-X_ROW, -0.355), (0.355, X_ROW)
+box("M2", -0.1, Y_SA - 0.1, 0.1, Y_SB + 0.1)
+T.via("SB-1", -0.5)
+T.via("SA1", 0.5)
+box("M1", -0.58, Y_SA - 0.08, -0.42, Y_SB)
+box("M1", -0.58, Y_SA - 0.08, 0.5, Y_SA + 0.08)
+# substrate ties beside the pair, on the VSS links
+for side in (-1, 1):
+    xt, yt = side * (X_VSSLINK - 0.9), YP + 0.5
+    box("ACTIV", xt - 0.4, yt - 0.4, xt + 0.4, yt + 0.4)
+    box("PSD", xt - 0.43, yt - 0.43, xt + 0.43, yt + 0.43)
+    for dx in (-0.18, 0.18):
+        for dy in (-0.18, 0.18):
+            box("CONT", xt + dx - 0.08, yt + dy - 0.08, xt + dx + 0.08, yt + dy + 0.08)
+    box("M1", xt - 0.31, yt - 0.31, xt + 0.31, yt + 0.31)
+    jump(xt, side * X_VSSLINK, yt)
+
+
+# ---------------------------------------------------------------------------------------------
+# Latch block: columns of an NMOS under a PMOS on the same poly lines, mirrored about the axis
+def first_finger_offset(cell, mirror):
+    act, f0 = activ(cell), shapes_of(cell, (5, 0))[0]
+    return (act.right - f0.right) if mirror else (f0.left - act.left)
+
+
+columns = []
+X_BLOCK = 0.0
+for side in (-1, 1):
+    m = side > 0
+    ren = (lambda v: MIRROR.get(v, v)) if m else (lambda v: v)
+    todo = [(n, p, ren(g)) for n, p, g in COLUMNS]
+    todo += [((wn, l, 1, ["VSS", b]), (wp, l, 1, ["VDD", b]), a) for a, b, wn, wp, l in INVERTERS[side]]
+    edge = GAP_COL / 2
+    for nmos, pmos, gate in todo:
+        wcol = max(activ(pcell("nmos", *nmos[:3])).width() if nmos else 0,
+                   activ(pcell("pmos", *pmos[:3])).width()) + 0.06
+        x = edge if m else -edge - wcol
+        n = Dev("nmos", *nmos[:3], x, YNT, mirror=m, align_top=True) if nmos else None
+        xp = n.fingers[0].left - first_finger_offset(pcell("pmos", *pmos[:3]), m) if n else x
+        p = Dev("pmos", *pmos[:3], xp, YPB, mirror=m)
+        columns.append((side, n, p, [ren(v) for v in nmos[3]] if nmos else None, [ren(v) for v in pmos[3]], gate))
+        edge += wcol + GAP_COL
+    X_BLOCK = max(X_BLOCK, edge - GAP_COL)
+X_TOP = X_BLOCK + 1.0           # room for the VDD links beyond the inverters
+
+for side, n, p, nnets, pnets, gate in columns:
+    m = side > 0
+    # poly: each NMOS finger up to its PMOS finger
+    if n:
+        for fn, fp in zip(n.fingers, p.fingers):
+            box("POLY", fp.left, fn.top, fp.right, fp.bottom)
+    # sources: PMOS up to the VDD rail; NMOS down to VSS (channel B) or, X1/X2, to Metal3 and
+    # down to the pair's straps
+    for i, net in enumerate(pnets):
+        if net == "VDD":
+            box("M1", p.stripes[i].left, p.stripes[i].top, p.stripes[i].right, Y_VDD + 0.1)
+    for i, net in enumerate(nnets or []):
+        if net == "VSS":
+            stripe_to(n, i, Y_VSSB, "VSSB")
+        elif net in ("X1", "X2"):
+            stripe_to(n, i, Y_XJ)
+            x = xc(n.stripes[i])
+            jump(x, x, Y_XJ)
+            vwire("M3", x, T.y[net + "S"], Y_XJ, 0.2)
+            T.via(net + "S", x, 2)
+    # gate: in the gap beside the outer finger (its source side), or for a precharge PMOS above
+    # it beside its drain side
+    f0 = (n or p).fingers[0]
+    out = side                                      # toward the row's end
+    if gate == "CLK":
+        x = gate_at(p, 0, Y_PG, dx=-out * (f0.width() / 2 + 0.08))
+        vwire("M1", x, Y_PG, Y_CLKU, 0.26)             # as wide as the pad: no notch
+        T.via("CLKU", x)
+    else:
+        x = gate_at(n or p, 0, Y_G, dx=out * (f0.width() / 2 + 0.08))
+        if len(p.fingers) > 1:
+            box("POLY", min(f.left for f in p.fingers), Y_G - 0.15, max(f.right for f in p.fingers), Y_G + 0.15)
+        if gate in GAP_LINES:
+            vwire("M1", x, Y_G, T.y[gate], 0.16)
+            T.via(gate, x)
+        else:                                       # a trim inverter's input: to its trim line
+            vwire("M1", x, Y_G, Y_INV_IN, 0.16)
+            x3 = x + out * 0.3
+            jump(x, x3, Y_INV_IN)
+            vwire("M3", x3, T.y[gate], Y_INV_IN, 0.2)
+            T.via(gate, x3, 2)
+    # drain: one Metal1 line from the NMOS drain to the PMOS drain, or a PMOS's drain down
+    d = [i for i, net in enumerate(pnets) if net != "VDD"][0]
+    net, sp = pnets[d], p.stripes[d]
+    if n:
+        sn = n.stripes[d]
+        box("M1", min(sn.left, sp.left), sn.top, max(sn.right, sp.right), sp.bottom)
+        x = (max(sn.left, sp.left) + min(sn.right, sp.right)) / 2
+    else:
+        x = xc(sp)
+        box("M1", sp.left, Y_PJ if net in ("X1", "X2") else T.y[net], sp.right, sp.bottom)
+    if net in GAP_LINES:
+        T.via(net, x)
+    elif net in ("X1", "X2"):                       # X precharge: to Metal3, down to the strap
+        jump(x, x, Y_PJ)
+        vwire("M3", x, T.y[net + "S"], Y_PJ, 0.2)
+        T.via(net + "S", x, 2)
+    elif net in ("DP", "DN"):
+        label("M1", net, x, (YNT + YPB) / 2)
+    else:                                           # a trim inverter's output: to its trim line
+        x3 = x - out * 0.3
+        jump(x, x3, Y_INV_OUT)
+        vwire("M3", x3, T.y[net], Y_INV_OUT, 0.2)
+        T.via(net, x3, 2)
+
+# CLK: one Metal3 on the axis from the tail's gate line to the precharge gates' line
+T.via("CLKB", 0.0, 2)
+T.via("CLKU", 0.0, 2)
+vwire("M3", 0.0, Y_CLKB, Y_CLKU, 0.2)
+
+# ---------------------------------------------------------------------------------------------
+# Rails with their ties, the well, supply links
+def tie_row(x0, x1, y0, psd):
+    """Activ 0.6 um tall with a contact every 0.4 um, under Metal1 0.8 um tall (the rail)."""
+    box("M1", x0, y0, x1, y0 + 0.8)
+    box("ACTIV", x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + 0.7)
+    if psd:
+        box("PSD", x0 + 0.07, y0 + 0.07, x1 - 0.07, y0 + 0.73)
+    for k in range(int((x1 - x0 - 0.4) / 0.4)):
+        x = x0 + 0.2 + 0.4 * k
+        box("CONT", x, y0 + 0.32, x + 0.16, y0 + 0.48)
+
+
+tie_row(-X_ROW, X_ROW, 0.0, psd=True)                     # VSS
+tie_row(-X_TOP, X_TOP, Y_VDD, psd=False)                  # VDD (well ties)
+box("NWELL", -X_TOP - 0.15, Y_NW, X_TOP + 0.15, Y_VDD + 0.95)
+for side in (-1, 1):
+    T.via("VSSB", side * X_VSSLINK, 2)                    # channel B's VSS to the rail
+    vwire("M3", side * X_VSSLINK, 0.4, Y_VSSB, 0.2)
+    jump(side * X_VSSLINK, side * X_VSSLINK, 0.4)
+    x = side * (X_TOP - 0.3)                              # VDD to the bases' gate line
+    T.via("VDDB", x, 2)
+    vwire("M3", x, Y_VDDB, Y_VDD + 0.4, 0.2)
+    jump(x, x, Y_VDD + 0.4)
+
+T.draw()
+
+# Ports, on metal in the top cell
+label("M1", "VSS", 0.0, 0.4)
+label("M1", "VDD", 0.0, Y_VDD + 0.4)
+label("M2", "INP", 0.0, Y_INP)
+label("M2", "INN", 0.0, Y_INN)
+label("M2", "CLK", 0.0, Y_CLKB)
+for net in ("T0", "T1", "T2", "T3"):
+    label("M2", net, min(T.xs[net]), T.y[net])
+
+
+def png(path, width=1600):
+    """The layout as a picture, in the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.show_layout(ly, False)
+    view.load_layer_props(os.path.join(PDK, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    bb = top.dbbox().enlarged(0.5, 0.5)
+    height = int(width * bb.height() / bb.width())
+    view.resize(width, height)
+    view.zoom_box(bb)
+    view.save_image(path, width, height)
+
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    out = next((a for a in args if a.endswith(".gds")), "build/gds/cmp_p150.gds")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+    bb = top.dbbox()
+    print(f"cmp_p150: {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2, written to {out}")
+    if "--png" in args:
+        png(args[args.index("--png") + 1])
