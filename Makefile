@@ -1,18 +1,15 @@
 # Argel: build, benches and checks. Every bench runs through signoff (signoff help spec).
-#   make cells                 regenerate the seven comparator leaves from cells/gen_cmp.py
 #   make ramp                  the whole circuit converts the 256-step ramp at tt; prints the codes
 #   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
 #   make check                 the measurement code's tests
-#   make test                  what CI runs: the tests, then `signoff run` on every configuration
+#   make layout                the outer comparator's GDS (build/gds/cmp_p150.gds) from layout/cmp_p150.py
+#   make test                  what CI runs: the tests, the layout, then `signoff run` on every configuration
 CONFIG  ?= signoff/argel.toml
 BENCH   ?= flash
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: cells ramp bench check test signoff pending crossings layout
-cells:
-	$(PYTHON) cells/gen_cmp.py
-
+.PHONY: ramp bench check test signoff pending crossings layout
 # signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
 # signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
 ramp:
@@ -36,7 +33,7 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items: unmet rows, parts not built yet)"; cat signoff/pending
 
-test: check signoff pending
+test: check layout signoff pending
 
 # The corner crossings (specification, "The check": before the corners count as closed), outside CI
 CROSSINGS ?= fast_lowv slow_passives_fast fast_passives_slow

@@ -34,11 +34,15 @@ XENC THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 CODE0 CODE1 CODE2 VDD VSS 
 * estimated wire loads: VINP and VINN each run along the seven comparators (about 150 um of
 * Metal2, 0.1 fF/um), each THERM runs to its pin and the encoder (about 40 um)
 * input decoupling: the seven comparators' tails turn on together and their source nodes pull
-* both inputs down through the pairs' gates; behind the source's 100 ohm that dip changed every
-* threshold by up to 7 % (doc/notes/comparator.md). A MIM capacitor of about 0.49 pF a side (the
-* kit's cap_cmim, 18 x 18 um) holds each input; 100 ohm x 0.5 pF = 50 ps, far above 19 MHz.
-XDCP VINP VSS cap_cmim w=18u l=18u
-XDCN VINN VSS cap_cmim w=18u l=18u
+* both inputs down through the pairs' gates; behind the source's 100 ohm that dip changes every
+* threshold (the pair's overdrive falls), and a block run of one comparator misses six sevenths
+* of it. A MIM capacitor a side (the kit's cap_cmim, 36.5 x 36.5 um, about 2 pF; drawn over the
+* comparators, between Metal5 and TopMetal1) holds each input: with 0.49 pF the whole circuit's
+* outer thresholds lay 2.5 to 3 mV from the block runs' at fast, with 2 pF 0.75 mV (doc/notes/
+* comparator.md, failure 11). 100 ohm x 2 pF = 0.2 ns: at 19 MHz a 0.03 % amplitude loss, and a
+* staircase step settles in 2.3 ns (11 time constants) before the next rising edge.
+XDCP VINP VSS cap_cmim w=36.5u l=36.5u
+XDCN VINN VSS cap_cmim w=36.5u l=36.5u
 XCWP VINP VSS cparasitic c=15f
 XCWN VINN VSS cparasitic c=15f
 XCWT0 THERM0 VSS cparasitic c=4f

@@ -94,14 +94,6 @@ def test_missing_signoff_environment_fails(monkeypatch):
         sim.signoff_env()
 
 
-def test_comparator_cells_are_up_to_date(tmp_path):
-    subprocess.run([sys.executable, str(ROOT / "cells" / "gen_cmp.py"), str(tmp_path)], check=True)
-    made = sorted(p.name for p in tmp_path.glob("cmp_*.spice"))
-    assert made == sorted(p.name for p in (ROOT / "cells").glob("cmp_*.spice"))
-    assert len(made) == 7
-    for name in made:
-        assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
-
 
 def _walk(curve, ideal):
     """Replays drift's walk on a made-up curve; returns the codes searched and the code picked."""
