@@ -3,11 +3,12 @@
     $PYTHON_EXE layout/cmp_p150.py [build/gds/cmp_p150.gds] [--png doc/plots/cmp_p150_layout.png]
 
 Floorplan, bottom to top; the cell is a mirror image about x = 0 (side 1: INP, S1, X1, O1 on the
-left), but for the unequal pair and the two smallest trim weights:
+left), but for the unequal pair, the two smallest trim weights and the bases:
   VSS rail on a row of substrate ties
   trim channel: the banks' eight gate lines (Metal2), VDD for the bank bases, CLK for the tail
   bank row: 2 x 15 units interleaved weight by weight in one common-centroid row with an end
-            dummy a side, the bases (ABBA) and the tail at its centre; TAIL on a Metal2 strap
+            dummy a side, the bases (XBP left, XBN right) and the tail at its centre; the bases'
+            poly resistors (rppd) stand upright beyond the row's ends; TAIL on a Metal2 strap
             over the row, a VSS shield line above it (TAIL falls hard at each edge)
   channel A: SA, SB (the banks' drains come up; the two lines swap S1 and S2 at the axis), SC
             (the pair's sources come down; S1 left, S2 right), a VSS shield under the pair
@@ -16,13 +17,18 @@ left), but for the unequal pair and the two smallest trim weights:
   channel B: INP, INN, VSS (the pair's gates)
   latch rows: NMOS, a gap with the O1/O2 cross wiring and the buffers' wiring, PMOS (in NWell);
             per half from the axis outward: latch, X precharge, O precharge, first buffer,
-            second buffer, trim inverters; the precharge gates' CLK line runs above the PMOS
+            second buffer; the precharge gates' CLK line runs above the PMOS
+  wings, beside the latch rows over the banks' outer parts: two rows of line decoupling, then
+            the trim line drivers (an NMOS under a PMOS a column); left the first inverters
+            (Tb -> TbB) and the TbB lines' decoupling, right the second inverters (TbB -> TbI)
+            and the TbI lines' decoupling, a mirror image
   VDD rail on a row of well ties
 Each row keeps its sources and drains on one side and its gates on the other, so that its Metal1
-lines never meet; Metal3 verticals join the channels (the X links, CLK on the axis, supplies at the
-ends). CLK couples into O1, O2, X1 and X2 only in mirror images: an imbalance of 1 fF between the
-CLK couplings of O1 and O2 moved the threshold by about 50 mV (doc/notes/layout.md).
-Units are um. The device table and the rows' order below are the parts that follow the netlist.
+lines never meet; Metal3 verticals join the channels (the X links, CLK on the axis, the drivers'
+lines, supplies at the ends). CLK couples into O1, O2, X1 and X2 only in mirror images: an
+imbalance of 1 fF between the CLK couplings of O1 and O2 moved the threshold by about 50 mV
+(doc/notes/layout.md).
+Units are um. The device tables and the rows' order below are the parts that follow the netlist.
 """
 import os
 import sys
@@ -38,14 +44,18 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 # (LVS merges parallel fingers). Nets of a PCell's Metal1 stripes are listed in the PCell's order,
 # from the row's end toward the axis (the right half's PCells are mirrored).
 TAIL = (4.0, 0.13, 4)          # XMT: 4 fingers of 1 um, centre of the bank row
-BASE = (3.0, 0.52)             # XBP, XBN: each half of the row holds 1.5 um of each, ABBA
-UNIT = (0.33, 0.52)            # XUP*, XUN*: one finger each
+BASE = (1.1, 0.52, 1)          # XBP (left), XBN (right): one finger each, beside the tail
+RES = (0.5, 2.84)              # XRP (left), XRN (right): rppd, upright beyond the row's ends
+UNIT = (0.15, 0.52)            # XUP*, XUN*: one finger each (the PCell's dogbone: 0.3 um at
+                               # the contacts, 0.15 um under the gate)
 PAIR_L = 0.45
-PAIR = [  # (W of the block, fingers, stripe nets, gate), from the row's end to the axis; the
-          # INP block sits on the axis. XM2 is two INN blocks, XMD two dummy blocks: the drains
-          # of X1 (INP + dummy, 0.38 um x 2.46 um) and X2 (INN, 0.38 um x 2.46 um) are equal.
-    (2.92 / 2, 2, ["S1", "X1", "S1"], "VSS"),      # XMD
-    (4.92 / 2, 2, ["S2", "X2", "S2"], "INN"),      # XM2
+PAIR = [  # (W of the block left, right; fingers; stripe nets; gate), from the row's end to the
+          # axis; the INP block sits on the axis. XM2 is two INN blocks, XMD two dummy blocks.
+          # Their fingers (1.5825 and 1.0825 um) are off the kit's 5 nm grid: the left block's
+          # are 5 nm narrower than the right's, so each total is the netlist's. The drains of X1
+          # (INP + dummy) and X2 (INN) are equal: 0.38 um x 3.165 um.
+    ((2.16, 2.17), 2, ["S1", "X1", "S1"], "VSS"),      # XMD 4.33 um
+    ((3.16, 3.17), 2, ["S2", "X2", "S2"], "INN"),      # XM2 6.33 um
 ]
 PAIR_AXIS = (2.0, 2, ["S1", "X1", "S1"], "INP")    # XM1
 # Latch block columns, left half from the axis outward: NMOS (W, L, fingers, stripe nets) or
@@ -58,18 +68,27 @@ COLUMNS = [
     ((0.5, 0.13, 1, ["VSS", "DP"]), (1.0, 0.13, 1, ["VDD", "DP"]), "O1B"),            # XB3N, XB3P
 ]
 MIRROR = {"X1": "X2", "O1": "O2", "O2": "O1", "O1B": "O2B", "DP": "DN"}
-# Trim inverters (input, output, NMOS W, PMOS W, L): XIN0/XIP0 ... XIN3/XIP3, two a side.
-INVERTERS = {-1: [("T0", "T0B", 0.15, 0.3, 0.13), ("T1", "T1B", 0.15, 0.3, 0.13)],
-             1: [("T2", "T2B", 0.15, 0.3, 0.13), ("T3", "T3B", 0.15, 0.3, 0.13)]}
+# Trim line drivers, one column a bit in each wing: bit, NMOS (W, fingers), PMOS (W, fingers),
+# the column's inner edge |x|. Left wing XTbA/XTbB (Tb -> TbB), right wing XTbC/XTbD (TbB -> TbI).
+DRIVERS = [
+    (3, (2.4, 2), (4.8, 2), 9.6),
+    (2, (1.2, 1), (2.4, 2), 11.8),
+    (1, (0.6, 1), (1.2, 1), 15.6),
+    (0, (0.3, 1), (0.6, 1), 17.75),
+]
+# Line decoupling (NMOS, L = 2 um, drain, source and body at VSS): bit, W, fingers, wing row
+# (0 low, 1 high), inner edge |x|. Left XCbB (on TbB), right XCbI (on TbI).
+DECAP_L = 2.0
+DECAPS = [(3, 8.0, 4, 0, 8.85), (2, 4.0, 2, 1, 9.3), (1, 2.0, 1, 1, 14.66), (0, 1.0, 1, 1, 17.64)]
 # Bank gate lines by (bank, weight): P under INP (drain S1), N under INN (drain S2).
-GATE = {("P", 0): "T0", ("P", 1): "T1", ("P", 2): "T2", ("P", 3): "T3B",
-        ("N", 0): "T0B", ("N", 1): "T1B", ("N", 2): "T2B", ("N", 3): "T3"}
+GATE = {("P", 0): "T0I", ("P", 1): "T1I", ("P", 2): "T2I", ("P", 3): "T3B",
+        ("N", 0): "T0B", ("N", 1): "T1B", ("N", 2): "T2B", ("N", 3): "T3I"}
 # Bank row slots, each half from the axis outward: slot 0 is one finger, the others two fingers
 # about one drain. Weights 2 and 3 are mirror images (centroid on the axis); weights 0 and 1
 # cannot be, so their offsets oppose: P0 and N1 left, N0 and P1 right.
 SLOTS = {-1: [("P", 0), ("N", 1), ("P", 2), ("N", 2), ("P", 3), ("N", 3), ("P", 3), ("N", 3)],
          1: [("N", 0), ("P", 1), ("P", 2), ("N", 2), ("P", 3), ("N", 3), ("P", 3), ("N", 3)]}
-TRIM_TRACKS = ["T3", "T3B", "T2", "T2B", "T1", "T1B", "T0", "T0B"]   # bottom to top
+TRIM_TRACKS = ["T3I", "T3B", "T2I", "T2B", "T1I", "T1B", "T0I", "T0B"]   # bottom to top
 
 # ---------------------------------------------------------------------------------------------
 # Rows (y) and spacings
@@ -80,7 +99,7 @@ Y_TRIM0 = 1.3                  # lowest trim line (VSS rail 0 to 0.8)
 Y_VDDB = Y_TRIM0 + PITCH * len(TRIM_TRACKS)      # the bases' gates (VDD)
 Y_CLKB = Y_VDDB + PITCH                           # the tail's gate
 YB = Y_CLKB + 0.8              # bank row: Activ bottom
-Y_TAIL = YB + UNIT[0] / 2      # TAIL strap
+Y_TAIL = YB + 0.15             # TAIL strap (on the units' contacts)
 Y_SHIELD = YB + 0.7            # VSS line: the tail's sources, and a shield between TAIL and S
 Y_SA, Y_SB, Y_SC = YB + 1.4, YB + 1.9, YB + 2.4   # channel A: the S lines (see S_LINE)
 Y_SHIELD2 = YB + 2.9           # VSS line between channel A and the X straps
@@ -92,13 +111,22 @@ Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
 YNT = Y_XJ + 0.3 + 0.75        # latch NMOS: Activ top (the tallest NMOS finger is 0.75)
 Y_G = YNT + 0.35               # gate contacts in the gap
 # gap lines: O2B (right half only), O1, O2, O1B (left half only): O1 and O2 lie next to each
-# other and to nothing else over their lengths; trim inverters' inputs and outputs, and the X
-# precharge drains, step to Metal3 at their own heights beyond the O lines' ends
+# other and to nothing else over their lengths; the X precharge drains step to Metal3 at their
+# own height beyond the O lines' ends
 Y_O2B, Y_O1, Y_O2, Y_O1B = Y_G + 0.5, Y_G + 1.0, Y_G + 1.5, Y_G + 2.0
-Y_INV_IN, Y_INV_OUT = Y_G + 1.0, Y_G + 2.0
 Y_PJ = Y_G + 2.5               # X precharge drains to Metal3
 YPB = Y_G + 3.0                # latch PMOS: Activ bottom
-Y_NW = YNT + 1.55              # NWell's lower edge
+# wings (beyond the latch rows): decoupling rows 0 and 1 (Activ bottoms), each with its gates on a
+# poly bar above it; the drivers' NMOS (tops), their gate contacts, PMOS (bottoms). Row 0 clears
+# the S lines' vias, row 1 the poly bar of row 0, the NMOS a VSS bar (Metal1) under them.
+Y_W0 = Y_SB + 0.5
+Y_W1 = Y_W0 + 2.9
+Y_WBAR = Y_W1 + 2.76           # the drivers' NMOS sources (Metal1 bar)
+Y_WN = Y_W1 + 4.25             # drivers' NMOS: Activ top (the tallest NMOS finger is 1.2)
+Y_WG = Y_WN + 0.35             # their gate contacts, and the inputs' jumps
+Y_NW = Y_WG                    # NWell's lower edge (0.35 from the NMOS, 0.35 to the PMOS)
+Y_WP = Y_WG + 0.35             # drivers' PMOS: Activ bottom
+Y_WOUT = Y_WP + 0.3            # the outputs' jumps, on the PMOS drains
 Y_PG = YPB + 1.0 + 0.35        # precharge gate contacts above the PMOS
 Y_CLKU = Y_PG + 0.4            # their CLK line
 Y_VDD = Y_CLKU + 0.35          # VDD rail (0.8 tall)
@@ -277,7 +305,7 @@ S_LINE = {(-1, "S1"): "SA-1", (-1, "S2"): "SB-1", (1, "S2"): "SA1", (1, "S1"): "
 S_PAIR = {(-1, "S1"): "SC-1", (-1, "S2"): "SB-1", (1, "S2"): "SC1", (1, "S1"): "SB1"}
 
 # ---------------------------------------------------------------------------------------------
-# Bank row: the tail at the centre, a base half either side, then the units
+# Bank row: the tail at the centre, a base either side (XBP left, XBN right), then the units
 wt = activ(pcell("nmos", *TAIL)).width()
 tail = Dev("nmos", *TAIL, -wt / 2, YB)
 for i, net in enumerate(["VSS", "TAIL", "VSS", "TAIL", "VSS"]):
@@ -292,7 +320,7 @@ for side in (-1, 1):            # the tail's sources and the shield to the VSS r
     vwire("M3", x, 0.4, Y_SHIELD, 0.2)
     jump(x, x, 0.4)
 
-wb = activ(pcell("nmos", BASE[0], BASE[1], 4)).width()
+wb = activ(pcell("nmos", *BASE)).width()
 x_units = wt / 2 + GAP_DEV + wb + GAP_DEV
 n_slots = len(SLOTS[-1])
 ng_bank = 2 * n_slots          # 15 units and the end dummy a half
@@ -301,17 +329,15 @@ X_ROW = x_units + wu
 for side in (-1, 1):
     m = side > 0
     x0 = wt / 2 + GAP_DEV
-    base = Dev("nmos", BASE[0], BASE[1], 4, x0 if m else -x0 - wb, YB, mirror=m)
-    # from the row's end: P (S1-TAIL), N (TAIL-S2), N (S2-TAIL), P (TAIL-S1)
-    for i, net in enumerate(["S1", "TAIL", "S2", "TAIL", "S1"]):
-        if net == "TAIL":
-            strap_via(base, i, "TAIL")
-        else:
-            stripe_to(base, i, T.y[S_LINE[side, net]], S_LINE[side, net])
-    xs = [gate_at(base, i, Y_PAD_B) for i in range(4)]
-    box("M1", xs[0], Y_PAD_B - 0.13, xs[-1], Y_PAD_B + 0.13)
-    vwire("M1", xs[1], Y_VDDB, Y_PAD_B, 0.16)
-    T.via("VDDB", xs[1])
+    base = Dev("nmos", *BASE, x0 if m else -x0 - wb, YB, mirror=m)
+    # one finger, from the row's end: S (S1 left, S2 right), TAIL. A base of one finger a side
+    # cannot share a centroid with its mate; the two sit 2.07 um either side of the axis.
+    s_base = "S2" if m else "S1"
+    stripe_to(base, 0, T.y[S_LINE[side, s_base]], S_LINE[side, s_base])
+    strap_via(base, 1, "TAIL")
+    x = gate_at(base, 0, Y_PAD_B)
+    vwire("M1", x, Y_VDDB, Y_PAD_B, 0.16)
+    T.via("VDDB", x)
 
     bank = Dev("nmos", UNIT[0] * ng_bank, UNIT[1], ng_bank, x_units if m else -x_units - wu, YB, mirror=m)
     # Stripe 0 is at the row's end, stripe ng_bank at the axis end; finger j (1-based) lies
@@ -334,6 +360,25 @@ for side in (-1, 1):
     box("M1", s0.left, Y_PAD_B, s0.right, YB)
 T.span["SHIELD"] = (-X_ROW, X_ROW)
 
+# The bases' poly resistors, upright 0.6 um beyond the row's ends: the lower contact on the TAIL
+# strap, the upper one down a Metal1 line beside the body to the half's low S line (S1 left, S2
+# right), so that the two are mirror images
+X_RES = X_ROW + 0.6            # the body's inner edge
+rcell = ly.create_cell("rppd", "SG13_dev", {"w": f"{RES[0]:g}u", "l": f"{RES[1]:g}u"})
+pads = shapes_of(rcell, (8, 0))
+pads.sort(key=lambda b: b.bottom)
+for side in (-1, 1):
+    x0 = X_RES if side > 0 else -X_RES - RES[0]
+    dy = Y_TAIL - (pads[0].bottom + pads[0].top) / 2
+    top.insert(db.DCellInstArray(rcell.cell_index(), db.DTrans(x0, dy)))
+    xr = x0 + RES[0] / 2
+    T.via("TAIL", xr)
+    yt = (pads[1].bottom + pads[1].top) / 2 + dy
+    xl = xr - side * (RES[0] / 2 + 0.25)           # the Metal1 line, on the body's inner side
+    box("M1", min(xl - 0.08, xr), yt - 0.15, max(xl + 0.08, xr), yt + 0.15)
+    vwire("M1", xl, T.y[S_LINE[side, "S2" if side > 0 else "S1"]], yt + 0.15, 0.16)
+    T.via(S_LINE[side, "S2" if side > 0 else "S1"], xl)
+
 # ---------------------------------------------------------------------------------------------
 # Pair row: one block on the axis, then outward an INN block and a dummy block each side
 blocks = []
@@ -341,7 +386,8 @@ w_axis = activ(pcell("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1])).width()
 blocks.append((Dev("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1], -w_axis / 2, YP), *PAIR_AXIS[2:]))
 for side in (-1, 1):
     x = w_axis / 2 + GAP_DEV
-    for w, ngp, nets, gate in reversed(PAIR):
+    for ws, ngp, nets, gate in reversed(PAIR):
+        w = ws[side > 0]
         wd = activ(pcell("nmos", w, PAIR_L, ngp)).width()
         blocks.append((Dev("nmos", w, PAIR_L, ngp, x if side > 0 else -x - wd, YP, mirror=side > 0), nets, gate))
         x += wd + GAP_DEV
@@ -371,8 +417,9 @@ for side in (-1, 1):            # each half's SC joined to its SA beyond the pai
     T.via("SHIELD3", side * X_VSSLINK, 2)
 T.span["SHIELD2"] = T.span["SHIELD3"] = (-X_VSSLINK - 0.145, X_VSSLINK + 0.145)
 # the axis crossing of SA and SB: S1 steps up on Metal2, S2 steps down through Metal1
-T.span["SA-1"], T.span["SB1"] = (-X_ROW, 0.1), (-0.1, X_ROW)
-T.span["SB-1"], T.span["SA1"] = (-X_ROW, -0.355), (0.355, X_ROW)
+X_SA = X_RES - 0.25 + 0.145    # SA reaches the resistors' Metal1 lines
+T.span["SA-1"], T.span["SB1"] = (-X_SA, 0.1), (-0.1, X_ROW)
+T.span["SB-1"], T.span["SA1"] = (-X_ROW, -0.355), (0.355, X_SA)
 box("M2", -0.1, Y_SA - 0.1, 0.1, Y_SB + 0.1)
 T.via("SB-1", -0.5)
 T.via("SA1", 0.5)
@@ -403,7 +450,6 @@ for side in (-1, 1):
     m = side > 0
     ren = (lambda v: MIRROR.get(v, v)) if m else (lambda v: v)
     todo = [(n, p, ren(g)) for n, p, g in COLUMNS]
-    todo += [((wn, l, 1, ["VSS", b]), (wp, l, 1, ["VDD", b]), a) for a, b, wn, wp, l in INVERTERS[side]]
     edge = GAP_COL / 2
     for nmos, pmos, gate in todo:
         wcol = max(activ(pcell("nmos", *nmos[:3])).width() if nmos else 0,
@@ -415,7 +461,6 @@ for side in (-1, 1):
         columns.append((side, n, p, [ren(v) for v in nmos[3]] if nmos else None, [ren(v) for v in pmos[3]], gate))
         edge += wcol + GAP_COL
     X_BLOCK = max(X_BLOCK, edge - GAP_COL)
-X_TOP = X_BLOCK + 1.0           # room for the VDD links beyond the inverters
 
 for side, n, p, nnets, pnets, gate in columns:
     m = side > 0
@@ -449,15 +494,8 @@ for side, n, p, nnets, pnets, gate in columns:
         x = gate_at(n or p, 0, Y_G, dx=out * (f0.width() / 2 + 0.08))
         if len(p.fingers) > 1:
             box("POLY", min(f.left for f in p.fingers), Y_G - 0.15, max(f.right for f in p.fingers), Y_G + 0.15)
-        if gate in GAP_LINES:
-            vwire("M1", x, Y_G, T.y[gate], 0.16)
-            T.via(gate, x)
-        else:                                       # a trim inverter's input: to its trim line
-            vwire("M1", x, Y_G, Y_INV_IN, 0.16)
-            x3 = x + out * 0.3
-            jump(x, x3, Y_INV_IN)
-            vwire("M3", x3, T.y[gate], Y_INV_IN, 0.2)
-            T.via(gate, x3, 2)
+        vwire("M1", x, Y_G, T.y[gate], 0.16)
+        T.via(gate, x)
     # drain: one Metal1 line from the NMOS drain to the PMOS drain, or a PMOS's drain down
     d = [i for i, net in enumerate(pnets) if net != "VDD"][0]
     net, sp = pnets[d], p.stripes[d]
@@ -474,18 +512,91 @@ for side, n, p, nnets, pnets, gate in columns:
         jump(x, x, Y_PJ)
         vwire("M3", x, T.y[net + "S"], Y_PJ, 0.2)
         T.via(net + "S", x, 2)
-    elif net in ("DP", "DN"):
+    else:                                           # DP, DN: the ports
         label("M1", net, x, (YNT + YPB) / 2)
-    else:                                           # a trim inverter's output: to its trim line
-        x3 = x - out * 0.3
-        jump(x, x3, Y_INV_OUT)
-        vwire("M3", x3, T.y[net], Y_INV_OUT, 0.2)
-        T.via(net, x3, 2)
 
 # CLK: one Metal3 on the axis from the tail's gate line to the precharge gates' line
 T.via("CLKB", 0.0, 2)
 T.via("CLKU", 0.0, 2)
 vwire("M3", 0.0, Y_CLKB, Y_CLKU, 0.2)
+
+# ---------------------------------------------------------------------------------------------
+# Wings: each bit's driver column above its line's decoupling. Left (side -1): XTbA/XTbB,
+# Tb -> TbB, and XCbB; right: XTbC/XTbD, TbB -> TbI, and XCbI. A column's output steps to Metal3
+# on its PMOS drain (inner side) and drops to its trim line, taking its decoupling's gate on the
+# way; a right column's input comes up on Metal3 (outer side) from the TbB line; a left column's
+# input is the port Tb, on Metal2. Both decoupling rows and the NMOS sources have a Metal1 VSS
+# bar, joined by one Metal3 link to the VSS rail.
+X_WVSS = 9.0                   # the wings' VSS link, on decoupling row 0's first stripe
+X_WVDD = 8.55                  # VDD down to the bases' gate line (Metal3)
+x_out = {}
+x_ends = [X_RES + RES[0] + 0.38]   # the resistors' pSD
+for side in (-1, 1):
+    m = side > 0
+    for bit, (wn, fn), (wp, fp), u in DRIVERS:
+        wcol = activ(pcell("pmos", wp, 0.13, fp)).width()    # never narrower than its NMOS
+        x = u + wcol - activ(pcell("nmos", wn, 0.13, fn)).width() if m else -u - wcol
+        n = Dev("nmos", wn, 0.13, fn, x, Y_WN, mirror=m, align_top=True)   # outer edges aligned
+        xp = n.fingers[0].left - first_finger_offset(pcell("pmos", wp, 0.13, fp), m)
+        p = Dev("pmos", wp, 0.13, fp, xp, Y_WP, mirror=m)
+        x_ends.append(u + wcol + 0.31)
+        for f in p.fingers:                         # every finger to the gate row
+            box("POLY", f.left, Y_WG - 0.15, f.right, f.bottom)
+        for f in n.fingers:
+            box("POLY", f.left, f.top, f.right, Y_WG + 0.15)
+        box("POLY", min(f.left for f in p.fingers), Y_WG - 0.15, max(f.right for f in p.fingers), Y_WG + 0.15)
+        for i in range(0, len(p.stripes), 2):        # sources: PMOS up to VDD, NMOS down to the bar
+            box("M1", p.stripes[i].left, p.stripes[i].top, p.stripes[i].right, Y_VDD + 0.1)
+        for i in range(0, len(n.stripes), 2):
+            box("M1", n.stripes[i].left, Y_WBAR - 0.08, n.stripes[i].right, n.stripes[i].bottom)
+        sn, sp = n.stripes[1], p.stripes[1]         # drain: NMOS straight up to PMOS
+        box("M1", min(sn.left, sp.left), sn.top, max(sn.right, sp.right), sp.bottom)
+        xg = gate_at(n, 0, Y_WG, dx=side * (n.fingers[0].width() / 2 + 0.08))
+        box("M1", xg - side * 0.13, Y_WG - 0.145, xg + side * 0.21, Y_WG + 0.145)   # 0.09 um2
+        out_net = f"T{bit}I" if m else f"T{bit}B"
+        if m:                                       # input from the TbB line
+            xi = xg + side * 0.3
+            jump(xg, xi, Y_WG)
+            vwire("M3", xi, T.y[f"T{bit}B"], Y_WG, 0.2)
+            T.via(f"T{bit}B", xi, 2)
+        else:                                       # input: the port Tb
+            via1(xg, Y_WG)
+            box("M2", xg + 0.145, Y_WG - 0.15, xg - 0.45, Y_WG + 0.15)
+            label("M2", f"T{bit}", xg - 0.25, Y_WG)
+        xo = xc(sp) - side * 0.5
+        jump(xc(sp), xo, Y_WOUT)
+        vwire("M3", xo, T.y[out_net], Y_WOUT, 0.2)
+        T.via(out_net, xo, 2)
+        x_out[side, bit] = xo
+    # decoupling: poly bar over each device's fingers, one contact, up to its line's Metal3
+    bar_end = {}
+    for bit, w, ng, row, u in DECAPS:
+        y0 = (Y_W0, Y_W1)[row]
+        wd = activ(pcell("nmos", w, DECAP_L, ng)).width()
+        c = Dev("nmos", w, DECAP_L, ng, u if m else -u - wd, y0, mirror=m)
+        x_ends.append(u + wd)
+        for st in c.stripes:
+            box("M1", st.left, y0 - 0.16, st.right, st.bottom)
+        bar_end[row] = max(bar_end.get(row, 0), u + wd)
+        yt = c.act.top
+        lo, hi = min(f.left for f in c.fingers), max(f.right for f in c.fingers)
+        box("POLY", lo, yt + 0.08, hi, yt + 0.5)
+        xo = x_out[side, bit]
+        xcnt = min(max(xo, lo + 0.15), hi - 0.15)
+        gate_contact(xcnt, yt + 0.35)
+        box("M1", xcnt - 0.17, yt + 0.205, xcnt + 0.17, yt + 0.495)                 # 0.09 um2
+        jump(xcnt, xo, yt + 0.35)
+    xv = side * X_WVSS
+    for row, y0 in ((0, Y_W0), (1, Y_W1)):
+        box("M1", xv - side * 0.105, y0 - 0.16, side * bar_end[row], y0)
+    jump(xv, xv, Y_W0 + 0.3)                        # on row 0's first stripe
+    box("M1", xv - 0.105, Y_W0 - 0.16, xv + 0.105, Y_W0 + 0.3)   # no notch beside the stripe
+    jump(xv, xv, Y_W1 - 0.08)
+    box("M1", xv - side * 0.105, Y_WBAR - 0.08, side * (DRIVERS[-1][3] + 0.81), Y_WBAR + 0.08)
+    jump(xv, xv, Y_WBAR)
+    jump(xv, xv, 0.4)
+    vwire("M3", xv, 0.4, Y_WBAR, 0.2)
+X_EDGE = max(x_ends) + 0.2
 
 # ---------------------------------------------------------------------------------------------
 # Rails with their ties, the well, supply links
@@ -500,14 +611,14 @@ def tie_row(x0, x1, y0, psd):
         box("CONT", x, y0 + 0.32, x + 0.16, y0 + 0.48)
 
 
-tie_row(-X_ROW, X_ROW, 0.0, psd=True)                     # VSS
-tie_row(-X_TOP, X_TOP, Y_VDD, psd=False)                  # VDD (well ties)
-box("NWELL", -X_TOP - 0.15, Y_NW, X_TOP + 0.15, Y_VDD + 0.95)
+tie_row(-X_EDGE, X_EDGE, 0.0, psd=True)                   # VSS
+tie_row(-X_EDGE, X_EDGE, Y_VDD, psd=False)                # VDD (well ties)
+box("NWELL", -X_EDGE - 0.15, Y_NW, X_EDGE + 0.15, Y_VDD + 0.95)
 for side in (-1, 1):
     T.via("VSSB", side * X_VSSLINK, 2)                    # channel B's VSS to the rail
     vwire("M3", side * X_VSSLINK, 0.4, Y_VSSB, 0.2)
     jump(side * X_VSSLINK, side * X_VSSLINK, 0.4)
-    x = side * (X_TOP - 0.3)                              # VDD to the bases' gate line
+    x = side * X_WVDD                                     # VDD to the bases' gate line
     T.via("VDDB", x, 2)
     vwire("M3", x, Y_VDDB, Y_VDD + 0.4, 0.2)
     jump(x, x, Y_VDD + 0.4)
@@ -520,8 +631,6 @@ label("M1", "VDD", 0.0, Y_VDD + 0.4)
 label("M2", "INP", 0.0, Y_INP)
 label("M2", "INN", 0.0, Y_INN)
 label("M2", "CLK", 0.0, Y_CLKB)
-for net in ("T0", "T1", "T2", "T3"):
-    label("M2", net, min(T.xs[net]), T.y[net])
 
 
 def png(path, width=1600):
