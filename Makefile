@@ -2,24 +2,32 @@
 #   make ramp                  the whole circuit converts the 256-step ramp at tt; prints the codes
 #   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
 #   make check                 the measurement code's tests
+#   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
+#   make crossings             flash at the corner crossings (outside CI)
 #   make layout                the outer comparator's GDS (build/gds/cmp_p150.gds) from layout/cmp_p150.py
 #   make test                  what CI runs: the tests, the layout, then `signoff run` on every configuration
 CONFIG  ?= signoff/argel.toml
 BENCH   ?= flash
 CORNER  ?= tt
 PYTHON  ?= python3
+# the EDA tools' Python, with the klayout module (the machine's $PYTHON_EXE)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: ramp bench check test signoff pending crossings layout
+.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout
 # signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
 # signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
-ramp:
+ramp: layout
 	@rm -f build/signoff/argel.sim.flash/spec/flash/tt/flash.json build/signoff/ramp.log build/signoff/ramp.exit
 	@mkdir -p build/signoff
 	{ signoff sim $(CONFIG) flash --corner tt; echo $$? > build/signoff/ramp.exit; } 2>&1 | tee build/signoff/ramp.log
 	$(PYTHON) benches/show_ramp.py build/signoff/argel.sim.flash/spec/flash/tt/flash.json \
 	  --signoff-log build/signoff/ramp.log --signoff-exit "$$(cat build/signoff/ramp.exit)"
 
-bench:
+# the plain decks' copy of the outer comparator's sibling replicas, from the comparators' netlists
+benches:
+	$(PYTHON) benches/argelsim.py siblings 6 > benches/siblings_p150.inc
+
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 check:
@@ -37,11 +45,16 @@ test: check layout signoff pending
 
 # The corner crossings (specification, "The check": before the corners count as closed), outside CI
 CROSSINGS ?= fast_lowv slow_passives_fast fast_passives_slow
-crossings:
+crossings: layout
 	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml flash --corner $$c --out build/signoff/cross_$$c; done
+
+# The outer comparator trimmed on 40 fixed-seed mismatched dies at slow and at fast, outside CI
+# (about 60 CPU-minutes); the worst error and the distribution go in the README
+trim-mismatch: layout
+	@for c in slow fast; do signoff sim signoff/trim_mismatch/argel_trim_mismatch.toml trim_mismatch --corner $$c --out build/signoff/trim_mismatch_$$c; done
 
 # The outer comparator's layout (layout/cmp_p150.py, the kit's PCells through KLayout's Python);
 # the GDS goes under build/ and is never committed
 layout:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the EDA tools' Python with the klayout module) is not set"; exit 1; }
+	@test -x "$(PYTHON_EXE)" || { echo "PYTHON_EXE=$(PYTHON_EXE): no such program (the EDA tools' Python with the klayout module)"; exit 1; }
 	$(PYTHON_EXE) layout/cmp_p150.py build/gds/cmp_p150.gds

@@ -1,20 +1,26 @@
-"""Decks and the ngspice runner shared by Argel's command benches (flash, mismatch, resolve, drift).
+"""Decks and the ngspice runner shared by Argel's command benches (flash, drift).
 
 Two decks are written here:
-- the block run: one comparator with its SR latch, the real clock driver (its other six
-  comparators' clock gates as a load), the THERM pin load and an encoder input as the latch's
-  load; a closed-loop binary search of its threshold at each trim code asked for (reference
-  thesis, section 4.4: a SAR search of the static offset), twelve probes over its own ideal
-  transition +-320 mV (design-review finding R2);
-- the whole circuit: the macro `argel` on transistors, with its trim codes loaded, over the
-  256-step staircase, one conversion a step.
+- the block run: one comparator with its SR latch, the real clock driver, the THERM pin load and
+  an encoder input as the latch's load, its trim pins driven through kit inverters and their
+  wire (as the fuse register will drive them, design review D3), and small replicas of the six
+  sibling comparators' front ends (their kickback on the shared inputs). In ONE transient, a
+  closed-loop search of its threshold at each trim code asked for (reference thesis, section
+  4.4: a SAR search of the static offset): after each conversion the bench reads the decision
+  and moves the input (ngspice `stop when time`, `alter`, `resume`), so one probe costs one
+  conversion. The first code is searched over its ideal transition +-256 mV in eleven probes
+  (design-review finding R2), each later code over the 32 mV below and above the code before
+  (-24 .. +8 mV: the threshold falls 3 to 16 mV a code) in seven probes, both to 0.25 mV. Then,
+  optionally, the model's timing figures at code 0: the decision delay (CLK pin to the SR latch
+  output) and the aperture (when the comparator samples its input).
+- the whole circuit: the macro `argel` on transistors, with its trim codes loaded through kit
+  inverters, over the 256-step staircase, one conversion a step.
 Every bench feeds the inputs through 100 ohm a side and the clock through a kit buffer from an
 80 ps edge, and loads every pin with a kit inverter and 10 fF.
 """
 import os
 import pathlib
 import re
-import functools
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,20 +28,39 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import MeasError, probes  # noqa: E402
+
 COMPARATORS = ("cmp_m150", "cmp_m100", "cmp_m50", "cmp_z0", "cmp_p50", "cmp_p100", "cmp_p150")
 IDEAL_MV = tuple((k - 3) * 50.0 for k in range(7))
 OUTER = 6              # cmp_p150, the outer comparator of the untrimmed and resolve rows
 VCM = 0.8              # V, the input common mode
 PERIOD_NS = 5.0        # 200 MS/s
-SEARCH_UNIT_MV = 2 * probes.SPAN_MV / 2 ** probes.STEPS   # the search's last step (0.156 mV);
-                                                          # its interval is kept in these units
-SEARCH_HALF = round(probes.SPAN_MV / SEARCH_UNIT_MV)     # the window, +-2048 units
+T0_NS = 1.0            # the clock PWL's first rising edge starts here
+MOVE_NS = 2.7          # the input moves 0.2 ns after CLK falls (CLK falls at 2.5 ns)
 TSTEP = "100p"         # largest time step: thresholds at 100 ps agree with 40 ps within 0.3 mV and with
                        # 10 ps within 1 mV (doc/notes/comparator.md); the truncation-error control
-                       # (reltol 1e-4) sets the step inside each evaluation
+                       # (RELTOL) sets the step inside each evaluation
+RELTOL = "3e-4"        # against 1e-4: the 16 thresholds of cmp_p150 at fast within 0.5 mV, 29 % less CPU
+                       # in the block runs and 22 % in the ramp (doc/notes/comparator.md, failure 14)
+RETRY_TSTEP = "40p"    # a run whose transient stopped short is run again, whole, with this step
+STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its time
 
+# the search, in units of 1/8 mV (exact integers in ngspice's control language)
+UNIT_MV = 0.125
+FIRST_HALF = 2048      # first code: ideal +-256 mV
+FIRST_STEPS = 11       # 512 mV / 2**11 = 0.25 mV
+TRACK_BELOW = 192      # later codes: 24 mV below the code before ...
+TRACK_ABOVE = 64       # ... to 8 mV above it
+TRACK_STEPS = 7        # 32 mV / 2**7 = 0.25 mV
+PREDICT_HALF = 32      # codes after the second: +-4 mV about t(C-1) - (t(C-2) - t(C-1)) (the steps
+PREDICT_STEPS = 5      # change by 1 to 2 mV from code to code), 8 mV / 2**5 = 0.25 mV
 
-RETRY_TSTEP = "20p"    # largest time step of a probe run again after its transient stopped short
+# the model's timing figures (block run, code 0)
+DELAY_OVERDRIVE_MV = 20.0   # the decision delay is timed 20 mV past the threshold, both ways
+DELAY_CONVERSIONS = 4       # t + 20, t - 20, t + 20, t - 20 mV: the latch output moves in each
+APERTURE_SWING_MV = 20.0    # the input steps from t + 20 to t - 20 mV near the clock edge
+APERTURE_LO_PS = -300.0     # the step's time, from the clock PWL's edge start, is bisected
+APERTURE_HI_PS = 340.0      # over this window
+APERTURE_STEPS = 7          # 640 ps / 2**7 = 5 ps
 
 
 class BenchError(RuntimeError):
@@ -70,43 +95,52 @@ def write_spiceinit(folder):
 
 
 _ERROR = re.compile(r"^(?!.*Warning).*\b(error|Error|ERROR|fatal|aborted|singular)\b", re.M)
+_ABORT = "simulation(s) aborted"
+
+
+def _ngspice(deck, folder, name, timeout_s):
+    """Runs ngspice on one deck; returns (exit code, its standard output, its error output).
+    The two streams go to separate files (NAME.log, NAME.err): written to one file, ngspice's
+    notes on stderr landed inside the deck's printed lines (doc/notes/comparator.md, failure 12)."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        try:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                  stderr=err, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice timed out after {timeout_s} s") from None
+    read = lambda ext: (folder / f"{name}.{ext}").read_text(errors="replace")  # noqa: E731
+    return proc.returncode, read("log"), read("err")
 
 
 def run(deck, folder, name, timeout_s=3600):
-    """Runs one deck in its own folder and returns its log; any ngspice error fails the bench."""
+    """Runs one deck in its own folder and returns its printed output; any ngspice error, in
+    either stream, fails the bench.
+
+    A transient that stops short ('timestep too small', met about once in 10,000 conversions at
+    fast: doc/notes/comparator.md, failure 9) leaves an 'aborted' line; the whole deck is then run
+    again once with a smaller largest time step, and that run's output is kept beside the first
+    (NAME.first.log, NAME.first.err). A second abort fails the bench."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        try:
-            proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice timed out after {timeout_s} s") from None
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {proc.returncode} (see {folder / name}.log)")
-    check_log(text, f"{name} (see {folder / name}.log)")
-    return text
-
-
-_ABORT = "tran simulation(s) aborted"
+    code, out, err = _ngspice(deck, folder, name, timeout_s)
+    if _ABORT in out + err:
+        for ext in ("log", "err"):
+            (folder / f"{name}.{ext}").rename(folder / f"{name}.first.{ext}")
+        deck = deck.replace(f"tran {TSTEP} ", f"tran {RETRY_TSTEP} ")
+        code, out, err = _ngspice(deck, folder, name, timeout_s)
+        print(f"# {name}: transient stopped short; run again with a {RETRY_TSTEP} step")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited {code} (see {folder / name}.log and .err)")
+    check_log(out + "\n" + err, f"{name} (see {folder / name}.log and .err)")
+    return out
 
 
 def check_log(text, where):
-    """Fails on any ngspice error; aborted transients pass only when as many retry lines answer
-    them (block_deck runs such a probe again with a smaller time step). ngspice writes the abort
-    to stderr and the retry to stdout, so their order in the log is not kept: they are counted. A
-    retry that aborts too leaves an abort unanswered; its failed measure is an error line too."""
-    aborts = text.count(_ABORT)
-    retries = sum(1 for ln in text.splitlines() if ln.startswith("retry "))
-    if aborts != retries:
-        raise BenchError(f"{where}: {aborts} aborted transients, {retries} retried")
+    """Fails on any ngspice error line, an aborted transient among them."""
     for line in text.splitlines():
-        if _ABORT in line:
-            continue
         bad = _ERROR.search(line)
         if bad:
             raise BenchError(f"{where}: ngspice reported '{bad.group(0).strip()}'")
@@ -126,70 +160,119 @@ def trim_bits(code):
     return tuple((u >> b) & 1 for b in range(4))
 
 
-def clock_pwl(edges_ns, high_ns=2.5, edge_ps=80):
-    """A 50 % clock as a PWL with 80 ps edges, rising at each time of edges_ns."""
-    pts = ["0 0"]
-    e = edge_ps / 1000.0
-    for t in edges_ns:
-        pts += [f"{t:.4f}n 0", f"{t + e:.4f}n {{vdd}}", f"{t + high_ns:.4f}n {{vdd}}",
-                f"{t + high_ns + e:.4f}n 0"]
-    return "pwl(" + " ".join(pts) + ")"
+def trim_drivers(pins, prefix, codes, vdd):
+    """Each trim pin driven as the fuse register will drive it: a kit inverter (the register's
+    output stage) and 10 fF of wire. pins: the comparators' pin nets, 4 per code; the inverter's
+    input is a DC source at the complement of the bit (altered by a search)."""
+    lines = []
+    for pin4, code in zip(pins, codes):
+        for b, (pin, bit) in enumerate(zip(pin4, trim_bits(code))):
+            lines += [f"V{prefix}{pin} {prefix}{pin} 0 dc {(1 - bit) * vdd:.4f}",
+                      f"XD{pin} {pin} {prefix}{pin} vdd 0 sg13g2_inv_1",
+                      f"XW{pin} {pin} 0 cparasitic c=10f"]
+    return lines
 
 
-@functools.lru_cache(maxsize=None)
-def _gen():
-    """cells/gen_cmp.py, loaded once: its pair table and sizes feed the sibling replicas."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("gen_cmp", ROOT / "cells" / "gen_cmp.py")
-    gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gen)
-    return gen
+# --- sibling replicas, sized from the comparators' own netlists --------------------------------
+
+_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
 
 
-def _pair(k):
-    """(INP device width, INN device width, dummy width, dummy side) of comparator k, um."""
-    gen = _gen()
-    _, wide, side = gen.PAIRS[COMPARATORS[k]]
-    w1 = wide if side == "INP" else gen.NARROW
-    w2 = wide if side == "INN" else gen.NARROW
-    return w1, w2, wide - gen.NARROW, side
+def cell_devices(name):
+    """{instance: (n1, n2, n3, n4, model, {param: value})} of the kit devices in cells/NAME.spice:
+    MOS as (d, g, s, b), the poly resistor rppd as (plus, minus, body, None)."""
+    path = ROOT / "cells" / f"{name}.spice"
+    out = {}
+    for line in path.read_text().splitlines():
+        tok = line.split()
+        if not tok or not tok[0].startswith("X"):
+            continue
+        model = next((t for t in tok if t in _MODELS), None)
+        if model is None:
+            continue
+        i = tok.index(model)
+        nodes = (tok[1:i] + [None] * 4)[:4]
+        params = dict(kv.split("=", 1) for kv in tok[i + 1:] if "=" in kv)
+        out[tok[0]] = (*nodes, model, params)
+    if not out:
+        raise BenchError(f"no devices read from {path}")
+    return out
 
 
 def kickback_replica(k):
     """The other six comparators' front ends, one small replica each (kit devices).
 
-    In the converter the seven comparators share VINP and VINN behind 100 ohm; when their tails
-    turn on, their source nodes fall and pull both inputs down through the pairs' gates. A block
-    run with one comparator misses six of those seven kickbacks and read the outer thresholds
-    about 10 mV closer to zero than the whole circuit (doc/notes/comparator.md). Each replica has
-    its comparator's pair and dummy, its tail, its two banks at code 0 as one device each, the
-    precharge of its integration nodes and their latch load as a capacitor; no latch, buffers or
-    SR latch (their load on the inputs is nil).
+    In the converter the seven comparators share VINP and VINN; when their tails turn on, their
+    source nodes fall and pull both inputs down through the pairs' gates. A block run with one
+    comparator misses six of those seven kickbacks (doc/notes/comparator.md, failure 6). Each
+    replica copies, from its comparator's netlist, the input pair and dummy (XM1, XM2, XMD), the
+    tail (XMT), the precharge of the integration nodes (XP3, XP4) and both banks as they stand at
+    code 0: the bases (XBP, XBN, XRP, XRN), the weight-8 unit under INP (XUP3) and the weights 1,
+    2, 4 under INN (XUN0..XUN2, of one finger width: one device of their summed fingers), their
+    gates at VDD; the latch's load on the integration nodes is 2.5 fF. No latch, buffers or SR
+    latch (their load on the inputs is nil). Replicas lumped into three (one for the negative
+    thresholds, one for the positive) lay 0.5 to 0.75 mV farther from the whole circuit at fast
+    than these (doc/notes/comparator.md, failure 11).
     """
-    def dev(name, d, g, s_, b, model, w, l):
-        return (f"{name} {d} {g} {s_} {b} {model} w={w:.4g}u l={l}u ng=1 as={w * 0.34:.4g}p "
-                f"ad={w * 0.34:.4g}p ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u")
-    gen = _gen()
-    L_PAIR, UNIT_UM = gen.L_PAIR, gen.UNIT_UM
-    lines = ["* kickback replicas of the six sibling comparators' front ends (see argelsim.py)"]
+    lines = ["* kickback replicas of the six sibling comparators' front ends (argelsim.py)"]
+    ren = {"INP": "inp", "INN": "inn", "CLK": "cki", "VDD": "vdd", "VSS": "0"}
     for j in range(7):
         if j == k:
             continue
-        w1, w2, wd, side = _pair(j)
+        devs = cell_devices(COMPARATORS[j])
         r = f"r{j}"
-        lines += [dev(f"XRM1_{j}", f"{r}x1", "inp", f"{r}s1", "0", "sg13_lv_nmos", w1, L_PAIR),
-                  dev(f"XRM2_{j}", f"{r}x2", "inn", f"{r}s2", "0", "sg13_lv_nmos", w2, L_PAIR)]
-        if side:
-            x, sn = (f"{r}x1", f"{r}s1") if side == "INN" else (f"{r}x2", f"{r}s2")
-            lines.append(dev(f"XRD_{j}", x, "0", sn, "0", "sg13_lv_nmos", wd, L_PAIR))
-        lines += [dev(f"XRT_{j}", f"{r}t", "cki", "0", "0", "sg13_lv_nmos", 4.0, 0.13),
-                  dev(f"XRB1_{j}", f"{r}s1", "vdd", f"{r}t", "0", "sg13_lv_nmos", 3.0 + 8 * UNIT_UM, 0.52),
-                  dev(f"XRB2_{j}", f"{r}s2", "vdd", f"{r}t", "0", "sg13_lv_nmos", 3.0 + 7 * UNIT_UM, 0.52),
-                  dev(f"XRP1_{j}", f"{r}x1", "cki", "vdd", "vdd", "sg13_lv_pmos", 1.0, 0.13),
-                  dev(f"XRP2_{j}", f"{r}x2", "cki", "vdd", "vdd", "sg13_lv_pmos", 1.0, 0.13),
-                  f"XRC1_{j} {r}x1 0 cparasitic c=2.5f",
-                  f"XRC2_{j} {r}x2 0 cparasitic c=2.5f"]
+        need = ["XM1", "XM2", "XMT", "XP3", "XP4", "XBP", "XBN", "XRP", "XRN", "XUP3", "XUN0",
+                "XUN1", "XUN2"]
+        missing = [n for n in need if n not in devs]
+        if missing:
+            raise BenchError(f"{COMPARATORS[j]}: no {', '.join(missing)} in its netlist")
+        for n in ("XM1", "XM2", "XMD", "XMT", "XP3", "XP4", "XBP", "XBN", "XRP", "XRN", "XUP3"):
+            if n not in devs:
+                continue
+            d, g, s_, b, model, p = devs[n]
+            nodes = (d, g, s_) if model == "rppd" else (d, "VDD" if n == "XUP3" else g, s_, b)
+            params = " ".join(f"{a}={v}" for a, v in p.items())
+            lines.append(f"{n}{r} {' '.join(_net(x, r, ren) for x in nodes)} {model} {params}")
+        units = [devs[n] for n in ("XUN0", "XUN1", "XUN2")]
+        if {(d[5]["l"], round(_um(d[5]["w"]) / int(d[5]["ng"]), 4)) for d in units}.__len__() != 1:
+            raise BenchError(f"{COMPARATORS[j]}: the INN bank's units differ in size")
+        w = sum(_um(d[5]["w"]) for d in units)
+        ng = sum(int(d[5]["ng"]) for d in units)
+        lines.append(f"XUNr{r} {_net('S2', r, ren)} vdd {_net('TAIL', r, ren)} 0 sg13_lv_nmos "
+                     f"w={w:.4g}u l={units[0][5]['l']} ng={ng} as={w * 0.34 / 2:.4g}p "
+                     f"ad={w * 0.34 / 2:.4g}p ps={ng * 0.68:.4g}u pd={ng * 0.68:.4g}u")
+        lines += [f"XRC1_{j} {r}x1 0 cparasitic c=2.5f", f"XRC2_{j} {r}x2 0 cparasitic c=2.5f"]
+        for node, ff in replica_wire_loads(COMPARATORS[j]).items():
+            lines.append(f"XRW{node}_{j} {_net(node, r, ren)} 0 cparasitic c={ff:g}f")
     return lines
+
+
+# The drawn cmp_p150's node capacitances from its extraction (doc/notes/layout.md); its netlist
+# carries none (its extraction brings them), and the schematics carry these as wire loads.
+DRAWN_WIRE_FF = {"X1": 6.0, "X2": 6.0, "S1": 16.0, "S2": 16.0, "TAIL": 11.0}
+REPLICA_NODES = ("X1", "X2", "S1", "S2", "TAIL")
+
+
+def replica_wire_loads(name):
+    """{node: fF}: the wire loads (cparasitic to VSS) that comparator NAME's netlist puts on the
+    nodes its replica copies; for a drawn cell (no such loads), its extraction's, DRAWN_WIRE_FF.
+    Without them the block runs read the outer thresholds up to 3.7 mV farther from zero than the
+    whole circuit at fast (doc/notes/comparator.md, failure 11)."""
+    found = {}
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 5 and tok[0].startswith("X") and tok[3] == "cparasitic" and tok[2] == "VSS":
+            if tok[1] in REPLICA_NODES:
+                found[tok[1]] = float(tok[4].split("=", 1)[1].rstrip("f"))
+    return found or dict(DRAWN_WIRE_FF)
+
+
+def _net(n, r, ren):
+    return ren.get(n, f"{r}{n.lower()}")
+
+
+def _um(value):
+    return float(value.rstrip("u"))
 
 
 def _header(env, includes=(), temp=None):
@@ -200,15 +283,117 @@ def _header(env, includes=(), temp=None):
     return lines
 
 
-def block_deck(k, codes, env, temp=None, search=True, timed=None):
-    """The block run of comparator k.
+def conversion_edge_ns(n):
+    """The clock PWL's rising edge of conversion n starts here (conversion 0 is the warm-up)."""
+    return T0_NS + PERIOD_NS * n
 
-    search: the closed-loop search of its threshold at each code of `codes`, printing one line
-    'probe k code vin_mv q vdd' per probe (read by meas.probes).
-    timed: instead of a search, a list of (code, [vin_mv per conversion]) for one transient whose
-    CLK and SR latch output are written to timed.txt (the resolve bench).
+
+def _clock():
+    return [f"VCK ckin 0 pulse(0 {{vdd}} {T0_NS}n 80p 80p {PERIOD_NS / 2 - 0.08:.2f}n {PERIOD_NS}n)",
+            "XBCK ckp ckin vdd 0 sg13g2_buf_4"]
+
+
+class _Control:
+    """The .control block of a block run. Each printed line follows an empty echo: ngspice's
+    progress note ('Reference value : ...') ends without a newline, and a line printed after it
+    would not start with its key (doc/notes/comparator.md, failure 12). Conversion n (its clock edge at T0_NS + n PERIOD_NS)
+    is read at its stop, MOVE_NS after its edge, where the inputs and trim pins for conversion
+    n + 1 are set; ngspice counts the conversions (set variable n), since a search may retry."""
+
+    def __init__(self, k, env):
+        self.k, self.vdd, self.lines = k, env["vdd"], []
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def set_input(self, expr_mv):
+        self.add(f"let vmv = {expr_mv}",
+                 f"let vpv = {VCM} + vmv*0.5e-3",
+                 f"let vnv = {VCM} - vmv*0.5e-3",
+                 "alter vp dc = vpv",
+                 "alter vn dc = vnv")
+
+    def set_code(self, code):
+        for b, bit in enumerate(trim_bits(code)):
+            self.add(f"alter vdtt{b} dc = {(1 - bit) * self.vdd:.4f}")
+
+    def next_conversion(self):
+        self.add("let n = $n + 1", "set n = \"$&n\"")
+
+    def stop_at(self, from_edge):
+        """Stop (and resume to) `from_edge` (an expression, ns) after conversion n's clock edge.
+
+        'stop when time = T' alone was missed at slow: the transient stepped on T but the
+        condition, an exact comparison, never held, and the run went on to its end (doc/notes/
+        comparator.md, failure 12). So each stop is also 'time ge T', the stops before it are
+        deleted, and a transient that ends short of T or stops more than STOP_SLACK_NS after it
+        prints an error line, which fails the bench."""
+        self.add(f"let ts = ({T0_NS} + {PERIOD_NS}*$n + {from_edge})*1e-9",
+                 "delete all", "stop when time = $&ts", "stop when time ge $&ts", "resume",
+                 "let tl = time[length(time)-1]",
+                 "if tl lt ts - 1e-13", "echo",
+                 "echo ERROR: the transient ended before its stop at $&ts s", "end",
+                 f"if tl gt ts + {STOP_SLACK_NS}e-9", "echo",
+                 "echo ERROR: the transient stopped at $&tl s, past its stop at $&ts s", "end")
+
+    def convert(self):
+        """Run to the next conversion's stop and read its decision into qv."""
+        self.next_conversion()
+        self.stop_at(MOVE_NS)
+        self.add("let qv = v(q)[length(v(q))-1]")
+
+    def bisect(self, code, steps):
+        """The bisection of [lo, hi] (set variables, units) in `steps` probes, printed."""
+        k = self.k
+        self.add(f"let wlo = $lo*{UNIT_MV}", f"let whi = $hi*{UNIT_MV}",
+                 "echo", f"echo window {k} {code} $&wlo $&whi {steps}",
+                 "set wl = \"$lo\"", "set wh = \"$hi\"",
+                 f"repeat {steps}", "let m = ($lo + $hi)/2", "set m = \"$&m\"")
+        self.set_input(f"$m*{UNIT_MV}")
+        self.convert()
+        self.add("echo", f"echo probe {k} {code} $&vmv $&qv {self.vdd}",
+                 "if qv gt $vdd/2", "set hi = \"$m\"", "else", "set lo = \"$m\"", "end", "end")
+
+    def search(self, code, i):
+        """The i-th code's search; leaves its result (units) in r, the one before in rp.
+
+        i = 0: its ideal +-256 mV in eleven probes. i = 1: 24 mV below to 8 mV above the code
+        before, seven probes. Later: +-4 mV about the code before less the step before it, five
+        probes; a result within a step of that window's edge is searched again as for i = 1."""
+        ideal_u = round(IDEAL_MV[self.k] / UNIT_MV)
+        self.set_code(code)
+        if i == 0:
+            self.add(f"set lo = {ideal_u - FIRST_HALF}", f"set hi = {ideal_u + FIRST_HALF}")
+            self.bisect(code, FIRST_STEPS)
+        elif i == 1:
+            self._track()
+            self.bisect(code, TRACK_STEPS)
+        else:
+            self.add(f"let lo = 2*$r - $rp - {PREDICT_HALF}", "set lo = \"$&lo\"",
+                     f"let hi = 2*$r - $rp + {PREDICT_HALF}", "set hi = \"$&hi\"")
+            self.bisect(code, PREDICT_STEPS)
+            self.add("let edge = ($lo eq $wl) + ($hi eq $wh)", "if edge gt 0")
+            self._track()
+            self.bisect(code, TRACK_STEPS)
+            self.add("end")
+        self.add("set rp = \"$r\"", "let r = $lo + 1", "set r = \"$&r\"")
+
+    def _track(self):
+        self.add(f"let lo = $r - {TRACK_BELOW}", "set lo = \"$&lo\"",
+                 f"let hi = $r + {TRACK_ABOVE}", "set hi = \"$&hi\"")
+
+
+def block_deck(k, codes, env, temp=None, timing=False):
+    """The block run of comparator k: its threshold searched at each code of `codes`, in order,
+    in one transient; with timing, then at code 0 (which must be among them) its decision delay
+    and aperture.
+
+    Prints 'window k code lo hi steps' (in units of UNIT_MV) and one line
+    'probe k code vin_mv q vdd' per probe (read by meas.probes), 'aperture k step_ps q vdd' per
+    aperture probe; with timing it writes the CLK pin and the latch output to timed.txt.
     """
-    ideal = IDEAL_MV[k]
+    if timing and 0 not in codes:
+        raise BenchError("the timing figures are taken at code 0: search it too")
     lines = [f"* Argel block run: {COMPARATORS[k]} with its SR latch, clock driver and loads"]
     lines += _header(env, temp=temp)
     lines += [
@@ -218,28 +403,22 @@ def block_deck(k, codes, env, temp=None, search=True, timed=None):
         f"VN inn_s 0 dc {VCM}",
         "RP inp_s inp 100",
         "RN inn_s inn 100",
-        "* input route, 15 fF a side; the other six comparators' gates and kickback: the replica",
+        "* input route, 15 fF a side; the other six comparators' gates and kickback: the replicas",
         "XCIP inp 0 cparasitic c=15f",
         "XCIN inn 0 cparasitic c=15f",
         "* the macro's input decoupling (cells/argel.spice)",
-        "XDCP inp 0 cap_cmim w=18u l=18u",
-        "XDCN inn 0 cap_cmim w=18u l=18u",
-        "* clock: an 80 ps PWL edge into a kit buffer (the CLK pin), then the real clock driver;",
+    ]
+    lines += [ln.replace("VINP", "inp").replace("VINN", "inn").replace("VSS", "0")
+              for ln in macro_decoupling()]
+    lines += [
+        "* clock: 80 ps PWL edges into a kit buffer (the CLK pin), then the real clock driver;",
         "* the other six comparators' tails and integration-node precharge gates are in their",
         "* replicas, their output-node precharge gates (two each) are 18 fF",
     ]
-    edges = [1.0, 6.0] if timed is None else [1.0 + PERIOD_NS * i for i in range(len(timed[1]))]
-    lines += [
-        f"VCK ckin 0 {clock_pwl(edges)}",
-        "XBCK ckp ckin vdd 0 sg13g2_buf_4",
-        "XCD ckp cki vdd 0 clkdrv",
-        "XCKL cki 0 cparasitic c=18f",
-    ]
+    lines += _clock()
+    lines += ["XCD ckp cki vdd 0 clkdrv", "XCKL cki 0 cparasitic c=18f"]
     lines += kickback_replica(k)
-    first = codes[0] if search else timed[0]
-    bits = trim_bits(first)
-    for b in range(4):
-        lines.append(f"VT{b} t{b} 0 dc {bits[b] * env['vdd']:.4f}")
+    lines += trim_drivers([("t0", "t1", "t2", "t3")], "dt", [codes[0]], env["vdd"])
     lines += [
         f"XDUT inp inn cki t0 t1 t2 t3 dp dn vdd 0 {COMPARATORS[k]}",
         "XLAT dp dn q vdd 0 sr_latch",
@@ -247,109 +426,93 @@ def block_deck(k, codes, env, temp=None, search=True, timed=None):
         "XPIN qpin q vdd 0 sg13g2_inv_1",
         "XCQ q 0 cparasitic c=14f",
         "XFA q 0 0 fas faco vdd 0 full_adder",
-        ".option reltol=1e-4 method=gear",
+        f".option reltol={RELTOL} method=gear",
     ]
-    if timed is not None:
-        vins = timed[1]
-        pts = []
-        for i, v in enumerate(vins):
-            # the input moves 0.2 ns after CLK falls, settled long before the next rising edge
-            t_on = 0.0 if i == 0 else edges[i - 1] + 2.7
-            vp, vn = VCM + v * 0.5e-3, VCM - v * 0.5e-3
-            pts.append((t_on, vp, vn))
-        pwl_p, pwl_n = [], []
-        for i, (t_on, vp, vn) in enumerate(pts):
-            if i:
-                prev = pts[i - 1]
-                pwl_p.append(f"{t_on:.4f}n {prev[1]:.6f}")
-                pwl_n.append(f"{t_on:.4f}n {prev[2]:.6f}")
-                t_on += 0.08
-            pwl_p.append(f"{t_on:.4f}n {vp:.6f}")
-            pwl_n.append(f"{t_on:.4f}n {vn:.6f}")
-        lines = [ln for ln in lines if not ln.startswith(("VP ", "VN "))]
-        lines += [f"VP inp_s 0 pwl({' '.join(pwl_p)})", f"VN inn_s 0 pwl({' '.join(pwl_n)})"]
-        tstop = edges[-1] + PERIOD_NS - 0.4
-        lines += [
-            ".control",
-            "save v(ckp) v(q)",
-            f"tran {TSTEP} {tstop:.3f}n",
-            "wrdata timed.txt v(ckp) v(q)",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
-    code_list = " ".join(str(c) for c in codes)
-    lines += [
-        ".control",
-        "save v(q)",
-        f"set vdd = {env['vdd']}",
-        f"foreach code {code_list}",
-        "  let u = $code + 8",
-        "  let b0 = (u - 2*floor(u/2))*$vdd",
-        "  let b1 = (floor(u/2) - 2*floor(u/4))*$vdd",
-        "  let b2 = (floor(u/4) - 2*floor(u/8))*$vdd",
-        "  let b3 = (1 - floor(u/8))*$vdd",
-        "  alter vt0 dc = b0",
-        "  alter vt1 dc = b1",
-        "  alter vt2 dc = b2",
-        "  alter vt3 dc = b3",
-        "* the interval in units of the last step (exact integers); state in set variables,",
-        "* since 'destroy all' removes the vectors of the current plot",
-        f"  set lo = -{SEARCH_HALF}",
-        f"  set hi = {SEARCH_HALF}",
-        f"  repeat {probes.STEPS}",
-        "    let m = ($lo + $hi)/2",
-        "    set m = \"$&m\"",
-        f"    let vmv = {ideal} + $m*{SEARCH_UNIT_MV}",
-        f"    let vpv = {VCM} + vmv*0.5e-3",
-        f"    let vnv = {VCM} - vmv*0.5e-3",
-        "    alter vp dc = vpv",
-        "    alter vn dc = vnv",
-        "* two conversions of the same input; the second (from a periodic precharge, as in",
-        "* the converter) decides",
-        f"    tran {TSTEP} 9.6n",
-        "* a transient that stops short ('timestep too small', met once in about 10,000 probes at",
-        "* fast) is run again with a 20 ps step; the runner accepts an abort only when a retry line",
-        "* answers it, so a retry that fails too fails the bench",
-        "    let tend = time[length(time)-1]",
-        "    if tend lt 9.59e-9",
-        f"      echo retry {k} $code $&vmv",
-        f"      tran {RETRY_TSTEP} 9.6n",
-        "    end",
-        "    meas tran q find v(q) at=9.5n",
-        f"    echo probe {k} $code $&vmv $&q $vdd",
-        "    let dec = q gt $vdd/2",
-        "    if dec",
-        "      set hi = \"$m\"",
-        "    else",
-        "      set lo = \"$m\"",
-        "    end",
-        "    destroy all",
-        "  end",
-        "end",
-        ".endc",
-        ".end",
-    ]
+    c = _Control(k, env)
+    for i, code in enumerate(codes):
+        c.search(code, i)
+        if code == 0:
+            c.add("set r0 = \"$r\"")
+    if timing:
+        _timing(c)
+    # the most conversions the searches can take (every predicted window retried), then timing
+    most = FIRST_STEPS + min(len(codes) - 1, 1) * TRACK_STEPS
+    most += max(len(codes) - 2, 0) * (PREDICT_STEPS + TRACK_STEPS)
+    most += (DELAY_CONVERSIONS + APERTURE_STEPS) if timing else 0
+    tstop = conversion_edge_ns(most) + MOVE_NS + 0.1
+    lines += [".control", "save v(q) v(ckp)", f"set vdd = {env['vdd']}",
+              "* conversion 0 is a warm-up; each later one is read at its stop",
+              "set n = 0", "set r = 0", "set rp = 0",
+              f"stop when time = {conversion_edge_ns(0) + MOVE_NS:.4f}n",
+              f"tran {TSTEP} {tstop:.4f}n"]
+    lines += c.lines
+    if timing:
+        lines.append("wrdata timed.txt v(ckp) v(q)")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def search(k, codes, env, folder, temp=None):
-    """Deck and folder of comparator k's search (a job for run_parallel)."""
-    return (block_deck(k, codes, env, temp=temp), folder, f"search_{COMPARATORS[k]}")
+def _timing(c):
+    """Decision delay and aperture of the block run's comparator at code 0 (threshold r0)."""
+    c.set_code(0)
+    c.add("let n1 = $n + 1", "echo", f"echo timing {c.k} $&n1 {DELAY_CONVERSIONS}")
+    for i in range(DELAY_CONVERSIONS):
+        sign = 1 if i % 2 == 0 else -1
+        c.set_input(f"$r0*{UNIT_MV} + {sign * DELAY_OVERDRIVE_MV}")
+        c.convert()
+    # aperture: the input sits 20 mV above the threshold and steps to 20 mV below at a time
+    # bisected about the clock edge; a step before the comparator samples gives a 0
+    c.add(f"set alo = {APERTURE_LO_PS:.0f}", f"set ahi = {APERTURE_HI_PS:.0f}",
+          f"repeat {APERTURE_STEPS}", "let am = ($alo + $ahi)/2", "set am = \"$&am\"")
+    c.set_input(f"$r0*{UNIT_MV} + {APERTURE_SWING_MV}")
+    c.next_conversion()
+    c.stop_at("$am*1e-3")
+    c.set_input(f"$r0*{UNIT_MV} - {APERTURE_SWING_MV}")
+    c.stop_at(MOVE_NS)
+    c.add("let qv = v(q)[length(v(q))-1]", "echo", f"echo aperture {c.k} $am $&qv {c.vdd}",
+          "if qv gt $vdd/2", "set ahi = \"$am\"", "else", "set alo = \"$am\"", "end", "end")
+
+
+def macro_decoupling():
+    """The input decoupling lines of cells/argel.spice (the block run carries the same)."""
+    text = (ROOT / "cells" / "argel.spice").read_text()
+    found = [ln for ln in text.splitlines() if ln.startswith("XDC")]
+    if len(found) != 2:
+        raise BenchError(f"cells/argel.spice: {len(found)} input decoupling lines (XDC...), expected 2")
+    return found
+
+
+def search(k, codes, env, folder, temp=None, timing=False):
+    """Deck and folder of comparator k's block run (a job for run_parallel)."""
+    return (block_deck(k, codes, env, temp=temp, timing=timing), folder,
+            f"block_{COMPARATORS[k]}")
 
 
 def thresholds_from_log(k, codes, log):
-    """{code: threshold mV} of comparator k from its search's log, which must hold exactly the
-    searches of `codes`."""
+    """{code: threshold mV} of comparator k from its block run's log, which must hold exactly the
+    searches of `codes`, in order, each window placed where the search puts it (_Control.search)."""
+    wins = probes.parse_windows(log)
     found = probes.parse_probes(log)
-    if set(found) != {(k, c) for c in codes}:
-        raise MeasError(f"{COMPARATORS[k]}: probes for {sorted(found)}, expected codes {list(codes)}")
-    return {c: probes.threshold(found[(k, c)], IDEAL_MV[k]) for c in codes}
-
-
-def threshold_at(k, code, env, folder):
-    """Comparator k's threshold at one code, mV, from its block run's search."""
-    return thresholds_from_log(k, [code], run(*search(k, [code], env, folder)))[code]
+    if set(found) != {(k, c) for c in codes} or list(wins) != [(k, c) for c in codes]:
+        raise MeasError(f"{COMPARATORS[k]}: searches for {sorted(found)}, expected codes {list(codes)}")
+    out, prev = {}, []
+    u = UNIT_MV
+    for i, c in enumerate(codes):
+        got = wins[(k, c)]
+        track = (prev[-1] - TRACK_BELOW * u, prev[-1] + TRACK_ABOVE * u, TRACK_STEPS) if prev else None
+        if i == 0:
+            want = [(IDEAL_MV[k] - FIRST_HALF * u, IDEAL_MV[k] + FIRST_HALF * u, FIRST_STEPS)]
+        elif i == 1:
+            want = [track]
+        else:
+            pred = 2 * prev[-1] - prev[-2]
+            want = [(pred - PREDICT_HALF * u, pred + PREDICT_HALF * u, PREDICT_STEPS), track][:len(got)]
+        if len(got) != len(want) or any(abs(a - b) > 1e-6 for g, w in zip(got, want)
+                                         for a, b in zip(g, w)):
+            raise MeasError(f"{COMPARATORS[k]} code {c}: windows {got}, the search puts them at {want}")
+        out[c] = probes.threshold_in_windows(found[(k, c)], got)
+        prev.append(out[c])
+    return out
 
 
 def bench_main(name, main):
@@ -362,22 +525,22 @@ def bench_main(name, main):
 
 
 # the whole circuit's ramp
-RAMP_WARMUP = 2        # conversions before step 0 (the first one starts from the operating point)
-RAMP_T0_NS = 1.0       # first rising edge at the clock PWL
+RAMP_WARMUP = 1        # a conversion at the step before the segment first (from the operating point, with
+                       # CLK low: the comparators precharged; it sets every SR latch as an unbroken ramp did)
 SAMPLE_NS = 4.8        # THERM and CODE of conversion i are read 0.2 ns before the next rising edge
 PINS = [f"therm{k}" for k in range(7)] + ["code0", "code1", "code2"]
 
 
 def ramp_edge_ns(i):
     """Rising CLK edge (at the PWL) of conversion i; i < 0 are the warm-up conversions."""
-    return RAMP_T0_NS + PERIOD_NS * (i + RAMP_WARMUP)
+    return T0_NS + PERIOD_NS * (i + RAMP_WARMUP)
 
 
 def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
     """The macro on transistors over a staircase, one conversion a step, trim codes loaded.
 
-    steps_mv: the steps of this transient (a segment of the ramp); warm_mv: the input of the two
-    warm-up conversions before them (the step before the segment), so that every SR latch holds
+    steps_mv: the steps of this transient (a segment of the ramp); warm_mv: the input of the
+    warm-up conversion before them (the step before the segment), so that every SR latch holds
     what it held there in an unbroken ramp.
     """
     n = len(steps_mv)
@@ -395,28 +558,25 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
             pp.append(f"0 {vp:.6f}")
             pn.append(f"0 {vn:.6f}")
         else:
-            t_on = ramp_edge_ns(i - 1) + 2.7
+            t_on = ramp_edge_ns(i - 1) + MOVE_NS
             pp += [f"{t_on:.4f}n {last[0]:.6f}", f"{t_on + 0.08:.4f}n {vp:.6f}"]
             pn += [f"{t_on:.4f}n {last[1]:.6f}", f"{t_on + 0.08:.4f}n {vn:.6f}"]
         last = (vp, vn)
     lines += [f"VSP inp_s 0 pwl({' '.join(pp)})", f"VSN inn_s 0 pwl({' '.join(pn)})",
               "RSP inp_s vinp 100", "RSN inn_s vinn 100",
-              "* clock: 80 ps PWL edges into a kit buffer driving the CLK pin",
-              f"VCK ckin 0 {clock_pwl([ramp_edge_ns(i) for i in range(-RAMP_WARMUP, n)])}",
-              "XBCK clk ckin vdd 0 sg13g2_buf_4",
-              "* trim pins, static (fuses)"]
-    trims = []
-    for k, code in enumerate(codes):
-        for b, bit in enumerate(trim_bits(code)):
-            lines.append(f"VTR{k}_{b} trim{k}_{b} 0 dc {bit * env['vdd']:.4f}")
-            trims.append(f"trim{k}_{b}")
-    lines.append(f"XDUT vinp vinn clk {' '.join(trims)} {' '.join(PINS)} vdd 0 argel")
+              "* clock: 80 ps PWL edges into a kit buffer driving the CLK pin"]
+    lines += [ln.replace("ckp", "clk") for ln in _clock()]
+    lines.append("* trim pins: the fuse register's outputs (kit inverters) and their wires")
+    trims = [[f"trim{k}_{b}" for b in range(4)] for k in range(7)]
+    lines += trim_drivers(trims, "f", codes, env["vdd"])
+    flat = " ".join(p for four in trims for p in four)
+    lines.append(f"XDUT vinp vinn clk {flat} {' '.join(PINS)} vdd 0 argel")
     lines.append("* each THERM and CODE pin loads a kit inverter (the consumer's gate) and 10 fF")
     for p in PINS:
         lines += [f"XLD_{p} ld_{p} {p} vdd 0 sg13g2_inv_1", f"XCL_{p} {p} 0 cparasitic c=10f"]
-    tstop = ramp_edge_ns(n - 1) + PERIOD_NS
-    vecs = " ".join(f"v({p})" for p in PINS)
-    lines += [".option reltol=1e-4 method=gear",
+    tstop = ramp_edge_ns(n) + 0.5     # past the last conversion's closing clock edge
+    vecs = "v(clk) " + " ".join(f"v({p})" for p in PINS)
+    lines += [f".option reltol={RELTOL} method=gear",
               ".control",
               f"save {vecs}",
               f"tran {TSTEP} {tstop:.3f}n",
@@ -427,3 +587,22 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
 
 def ramp_sample_times_s(n):
     return [(ramp_edge_ns(i) + SAMPLE_NS) * 1e-9 for i in range(n)]
+
+
+def siblings_include(k):
+    """benches/siblings_<cell>.inc, the plain decks' copy of the kickback replicas of comparator
+    k's six siblings: `python3 benches/argelsim.py siblings K` writes it to stdout (make benches);
+    a test holds the committed file equal to this."""
+    head = [f"* GENERATED by benches/argelsim.py (kickback_replica({k})) from the comparators' "
+            "netlists: `make benches`",
+            f"* writes it; do not edit. The six siblings of {COMPARATORS[k]}, their front ends "
+            "only (see argelsim.py).",
+            "* included by benches/outer_block.inc; nodes inp, inn, cki, vdd."]
+    return "\n".join(head + kickback_replica(k)[1:]) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "siblings":
+        sys.stdout.write(siblings_include(int(sys.argv[2])))
+    else:
+        sys.exit("usage: python3 benches/argelsim.py siblings K")

@@ -45,8 +45,8 @@ def bracket_codes(env, folder):
     todo = {k: 0 for k in range(7)}
     walk = 0
     while todo:
-        got = flash.measure_curves(env, folder / f"walk{walk:02d}",
-                                   codes=[todo.get(k) for k in range(7)], only=set(todo))
+        got, _ = flash.block_runs(env, folder / f"walk{walk:02d}",
+                                  codes={k: [c] for k, c in todo.items()}, timed=False)
         walk += 1
         for k, pts in got.items():
             known[k].update(pts)
@@ -58,7 +58,8 @@ def bracket_codes(env, folder):
 def main():
     env = sim.signoff_env()
     codes = bracket_codes(env, env["dir"] / "at27")
-    hot = flash.measure_curves(env, env["dir"] / "at105", temp=HOT_C, codes=codes)
+    hot, _ = flash.block_runs(env, env["dir"] / "at105", temp=HOT_C,
+                              codes={k: [codes[k]] for k in range(7)}, timed=False)
     err = max(abs(hot[k][codes[k]] - sim.IDEAL_MV[k]) for k in range(7))
     print(f"error_105c_mv = {err:.3f}")
     print("# codes picked at 27 C: " + " ".join(str(c) for c in codes))

@@ -1,17 +1,21 @@
 #!/usr/bin/env python3
 """The `flash` bench: Argel's main function at one corner, on transistors.
 
-1. Block runs: each comparator's threshold at all 16 trim codes (one ngspice run per comparator,
-   seven workers of one thread each), by the closed-loop search of benches/argelsim.py.
-2. Each 16-code curve: monotonic (finding R1), its smallest and largest step, its range
-   (t(-8) - t(0) and t(0) - t(7), a case of the second review).
+1. Block runs: each comparator's threshold at all 16 trim codes, then its decision delay and
+   aperture at code 0, in one transient per comparator (seven ngspice workers of one thread), by
+   the closed-loop search of benches/argelsim.py; these are the figures the model will take.
+2. Each 16-code curve: monotonic (finding R1), its smallest and largest step, the carry step
+   (code -1 to 0) against its two neighbours (D3), its range t(-8) - t(0) and t(0) - t(7) (D1).
 3. The stand-in trim search: each comparator's code nearest its ideal transition, from its curve
    (until the model and the RTL search exist, design plan "Benches").
-4. The whole circuit with those codes over the 256-step staircase; the seven transitions read off
-   it to +-0.78 mV (half a step); missing codes and backward steps counted.
+4. The whole circuit with those codes over the 256-step staircase (eight transients side by
+   side): missing codes and backward steps; the seven transitions read off it, each known to
+   +-0.78 mV (half a staircase step), so that the errors printed are bounds: the reading's
+   distance plus 0.78 mV (D4); the block runs' thresholds at the chosen codes against the ramp's
+   transitions (D2); the output timing at the THERM and CODE pins.
 
-Prints figures (name = value) and writes flash.json in $SIGNOFF_DIR. Exits non-zero when a
-simulation or a measurement fails.
+Prints figures (name = value), the model's figures as a table of '#' lines, and writes
+flash.json in $SIGNOFF_DIR. Exits non-zero when a simulation or a measurement fails.
 """
 import json
 
@@ -19,34 +23,57 @@ import numpy as np
 
 import argelsim as sim
 from argelsim import COMPARATORS, IDEAL_MV, OUTER
-from meas import curve, ramp
+from meas import block, curve, ramp, timing
 
 ALL_CODES = list(range(-8, 8))
-
-
-def measure_curves(env, folder, temp=None, codes=None, only=None):
-    """dict k -> {code: threshold mV} from the block runs.
-
-    codes: None for all 16 codes of every comparator, or one code per comparator (a list);
-    only: the comparators to run (default all seven).
-    """
-    ks = sorted(only) if only is not None else list(range(7))
-    jobs, wanted = [], {}
-    for k in ks:
-        wanted[k] = ALL_CODES if codes is None else [codes[k]]
-        jobs.append(sim.search(k, wanted[k], env, folder / COMPARATORS[k], temp=temp))
-    logs = sim.run_parallel(jobs)
-    return {k: sim.thresholds_from_log(k, wanted[k], log) for k, log in zip(ks, logs)}
-
-
 SEGMENT = 32   # steps a transient: eight transients of the ramp run side by side
 
 
-def convert_ramp(codes, env, folder):
-    """The whole circuit over the 256-step staircase with `codes` loaded -> bits (256 x 10).
+def block_runs(env, folder, temp=None, codes=None, timed=True):
+    """The block runs, seven ngspice workers. codes: None for all 16 codes of each comparator
+    (searched from -8 up), or {k: [codes]} for the comparators k to run. Returns (curves,
+    params): k -> {code: mV}; k -> the timing figures at code 0 (timed only)."""
+    codes = {k: ALL_CODES for k in range(7)} if codes is None else codes
+    ks = sorted(codes)
+    jobs = [sim.search(k, codes[k], env, folder / COMPARATORS[k], temp=temp, timing=timed)
+            for k in ks]
+    logs = sim.run_parallel(jobs)
+    curves, params = {}, {}
+    for k, log in zip(ks, logs):
+        curves[k] = sim.thresholds_from_log(k, codes[k], log)
+        if timed:
+            params[k] = timing_figures(k, log, folder / COMPARATORS[k], env["vdd"])
+    return curves, params
 
-    The ramp runs as eight transients of 32 steps, side by side; each starts with two warm-up
-    conversions at the step before it, so its latches hold what they held in an unbroken ramp.
+
+def timing_figures(k, log, folder, vdd):
+    """Decision delays (rise, fall) and aperture of comparator k at code 0, from its block run."""
+    line = [ln for ln in log.splitlines() if ln.startswith(f"timing {k} ")]
+    if len(line) != 1:
+        raise sim.MeasError(f"{COMPARATORS[k]}: {len(line)} timing lines in the block run's log")
+    first = int(float(line[0].split()[2]))     # the first of the delay conversions
+    t, w = ramp.read_waves(folder / "timed.txt", 2)
+    clk, q = w[:, 0], w[:, 1]
+    edge = lambda n: sim.conversion_edge_ns(n) * 1e-9   # noqa: E731
+    # conversions first.. first+3 take t+20, t-20, t+20, t-20 mV: q falls in the second and the
+    # fourth and rises in the third, whatever it held before
+    rise, fall = block.decision_delays(t, clk, q, vdd, edge(first + 2) - 0.1e-9,
+                                       edge(first + 1) - 0.1e-9)
+    # the CLK pin's 50 % crossing, from the clock PWL's edge start (conversion first + 2)
+    t50 = timing.crossing(t, clk, 0.5 * vdd, "rise", edge(first + 2) - 0.1e-9)
+    clk_delay_ps = (t50 - edge(first + 2)) * 1e12
+    steps = block.parse_aperture(log, k)
+    ap = block.aperture_ps(steps, sim.APERTURE_LO_PS, sim.APERTURE_HI_PS, clk_delay_ps)
+    return {"delay_rise_ns": rise, "delay_fall_ns": fall, "aperture_ps": ap,
+            "clk_pin_delay_ps": clk_delay_ps}
+
+
+def convert_ramp(codes, env, folder):
+    """The whole circuit over the 256-step staircase with `codes` loaded.
+
+    Returns (bits 256 x 10, output timing: settle PinTime, earliest-change PinTime). The ramp runs
+    as eight transients of 32 steps, side by side; each starts with a warm-up conversion at the
+    step before it, so its latches hold what they held in an unbroken ramp.
     """
     stairs = [ramp.step_mv(i) for i in range(ramp.RAMP_STEPS)]
     jobs = []
@@ -55,55 +82,98 @@ def convert_ramp(codes, env, folder):
         deck = sim.ramp_deck(codes, env, stairs[s:s + SEGMENT], warm)
         jobs.append((deck, folder / f"seg{s:03d}", "ramp"))
     sim.run_parallel(jobs, workers=8)
-    rows = []
+    rows, settles, changes = [], [], []
+    after = sim.ramp_edge_ns(0) * 1e-9 - 0.1e-9      # time from the segment's first conversion on
     for s in range(0, ramp.RAMP_STEPS, SEGMENT):
-        t, waves = ramp.read_waves(folder / f"seg{s:03d}" / "ramp.txt", len(sim.PINS))
+        t, waves = ramp.read_waves(folder / f"seg{s:03d}" / "ramp.txt", 1 + len(sim.PINS))
         n = len(stairs[s:s + SEGMENT])
-        rows.append(ramp.sample(t, waves, sim.ramp_sample_times_s(n)))
+        # the warm-up conversion's levels, then the segment's own
+        times = [(sim.ramp_edge_ns(-1) + sim.SAMPLE_NS) * 1e-9] + sim.ramp_sample_times_s(n)
+        seg = ramp.sample(t, waves[:, 1:], times)
+        rows.append(seg[1:])
+        clk, pins = waves[:, 0], waves[:, 1:]
+        if not np.ptp(ramp.to_bits(seg, env["vdd"], columns=sim.PINS), axis=0).any():
+            continue    # no pin moves in this segment (a staircase within one code): nothing to time
+        settles.append(timing.settle_after_edge(t, clk, pins, env["vdd"], sim.PINS, after))
+        changes.append(timing.earliest_change_after_edge(t, clk, pins, env["vdd"], sim.PINS, after))
+    if not settles:
+        raise sim.MeasError("no pin moved anywhere on the ramp: no output timing")
     levels = np.vstack(rows)
-    return ramp.to_bits(levels, env["vdd"], columns=sim.PINS)
+    bits = ramp.to_bits(levels, env["vdd"], columns=sim.PINS)
+    return bits, max(settles, key=lambda p: p.ns), min(changes, key=lambda p: p.ns)
 
 
-def main():
-    env = sim.signoff_env()
-    folder = env["dir"]
-    curves = measure_curves(env, folder / "blocks")
-    result = {"corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": env["SIGNOFF_TEMP"],
-              "thresholds_mv": {COMPARATORS[k]: curves[k] for k in range(7)}}
-    steps, ups, downs, nonmono, codes = [], [], [], 0, []
+def curve_figures(curves):
+    """Steps, carry, ranges and monotonicity over the seven curves, and the stand-in's codes."""
+    steps, ups, downs, carries, nonmono, codes = [], [], [], [], 0, []
     for k in range(7):
         c = curves[k]
         steps += curve.steps(c)
         up, down = curve.trim_range(c)
         ups.append(up)
         downs.append(down)
+        carries.append(curve.carry_ratio(c))
         nonmono += curve.check_monotonic(c)
         codes.append(curve.nearest_code(c, IDEAL_MV[k]))
-    result.update(codes=codes, trim_up_mv=ups, trim_down_mv=downs)
+    return {"step_min_mv": min(steps), "step_max_mv": max(steps),
+            "carry_dev_pct": max(abs(r - 1.0) for r in carries) * 100.0,
+            "monotonic_faults": nonmono,
+            "trim_up_min_mv": min(ups), "trim_down_min_mv": min(downs),
+            "trim_up_mv": ups[OUTER], "trim_down_mv": downs[OUTER],
+            "carry_ratios": carries, "trim_up_all_mv": ups, "trim_down_all_mv": downs,
+            "codes": codes}
 
-    bits = convert_ramp(codes, env, folder / "ramp")
+
+def main():
+    env = sim.signoff_env()
+    folder = env["dir"]
+    curves, params = block_runs(env, folder / "blocks")
+    fig = curve_figures(curves)
+    codes = fig["codes"]
+    bits, settle, change = convert_ramp(codes, env, folder / "ramp")
     therm = bits[:, :7]
     code_out = bits[:, 7] + 2 * bits[:, 8] + 4 * bits[:, 9]
     faults = ramp.code_faults(code_out)
     trans = ramp.transitions(therm)
     err = ramp.trim_error(trans)
-    result.update(ramp_codes=[int(x) for x in code_out], transitions_mv=trans,
-                  code_faults=faults, trim_error_mv=err, bubbles=ramp.bubbles(therm))
+    at_codes = [curves[k][codes[k]] for k in range(7)]
+    block_err = ramp.model_error(trans, at_codes)
+    result = {"corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": env["SIGNOFF_TEMP"],
+              "thresholds_mv": {COMPARATORS[k]: curves[k] for k in range(7)},
+              "timing": {COMPARATORS[k]: params[k] for k in range(7)},
+              "ramp_codes": [int(x) for x in code_out], "transitions_mv": trans,
+              "block_thresholds_at_codes_mv": at_codes, "code_faults": faults,
+              "trim_error_mv": err, "block_error_mv": block_err, "bubbles": ramp.bubbles(therm),
+              "settle": settle._asdict(), "earliest_change": change._asdict(), **fig}
     (folder / "flash.json").write_text(json.dumps(result, indent=1))
 
     print(f"code_faults = {faults}")
     print(f"trim_error_mv = {err:.3f}")
-    print(f"step_min_mv = {min(steps):.3f}")
-    print(f"step_max_mv = {max(steps):.3f}")
-    print(f"monotonic_faults = {nonmono}")
-    # the outer comparator's range (the one with the untrimmed row), and the least of all seven
-    print(f"trim_up_mv = {ups[OUTER]:.3f}")
-    print(f"trim_down_mv = {downs[OUTER]:.3f}")
-    print(f"trim_up_min_mv = {min(ups):.3f}")
-    print(f"trim_down_min_mv = {min(downs):.3f}")
+    print(f"block_error_mv = {block_err:.3f}")
+    for name in ("step_min_mv", "step_max_mv", "carry_dev_pct", "trim_up_min_mv",
+                 "trim_down_min_mv", "trim_up_mv", "trim_down_mv"):
+        print(f"{name} = {fig[name]:.3f}")
+    print(f"monotonic_faults = {fig['monotonic_faults']}")
     print(f"bubbles = {ramp.bubbles(therm)}")
-    print("# transitions read off the ramp to +-0.78 mV (half a staircase step); codes "
-          + " ".join(str(c) for c in codes))
+    print(f"settle_ns = {settle.ns:.4f}")
+    print(f"setup_margin_ns = {sim.PERIOD_NS - settle.ns:.4f}")
+    print(f"hold_ns = {change.ns:.4f}")
+    print(f"aperture_ps_min = {min(p['aperture_ps'] for p in params.values()):.1f}")
+    print(f"aperture_ps_max = {max(p['aperture_ps'] for p in params.values()):.1f}")
+    print(f"delay_ns_max = {max(max(p['delay_rise_ns'], p['delay_fall_ns']) for p in params.values()):.4f}")
+    print(f"# errors are bounds: the ramp's reading (+-0.78 mV, half a staircase step) included;"
+          f" codes {' '.join(str(c) for c in codes)}; latest settling {settle.pin} in conversion"
+          f" {settle.conversion}, earliest change {change.pin} in conversion {change.conversion}")
+    print("# block runs (the model's figures): threshold in mV at codes -8..7; decision delay"
+          " (CLK pin 50 % to THERM 50 %, 20 mV past) rise/fall ns; aperture ps after the CLK pin")
+    for k in range(7):
+        p = params[k]
+        print(f"# {COMPARATORS[k]:8s} " + " ".join(f"{curves[k][c]:7.2f}" for c in ALL_CODES)
+              + f" | {p['delay_rise_ns']:.3f}/{p['delay_fall_ns']:.3f} | {p['aperture_ps']:+.0f}")
+    for k in range(7):
+        print(f"# {COMPARATORS[k]:8s} block {at_codes[k]:+8.2f} ramp {trans[k]:+8.2f} mV at code"
+              f" {codes[k]:+d}, carry ratio {fig['carry_ratios'][k]:.3f}, range"
+              f" +{fig['trim_up_all_mv'][k]:.1f}/-{fig['trim_down_all_mv'][k]:.1f}")
 
 
 if __name__ == "__main__":

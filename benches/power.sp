@@ -1,7 +1,8 @@
 Argel power: the whole converter on transistors at 200 MS/s, worst activity, then stopped
-* 42 conversions (two warm-up) with the input alternating between code 0 (-175 mV) and code 7
+* 22 conversions (two warm-up) with the input alternating between code 0 (-175 mV) and code 7
 * (+175 mV): every comparator, latch and encoder output toggles each conversion. Power is the
-* macro's own supply averaged over the 40 whole conversions after the warm-up; then the clock
+* macro's own supply averaged over the 20 whole conversions after the warm-up (the activity
+* repeats every two conversions); then the clock
 * stops low, then high, and the supply current is read from the same transient (an operating
 * point can leave the latches metastable). Bench instruments (clock buffer, pin loads) run from
 * their own supply VDDB, so that only the macro's current is measured.
@@ -14,42 +15,72 @@ VSP inp_s 0 pulse({0.8-0.0875} {0.8+0.0875} 3.7n 80p 80p 4.92n 10n)
 VSN inn_s 0 pulse({0.8+0.0875} {0.8-0.0875} 3.7n 80p 80p 4.92n 10n)
 RSP inp_s vinp 100
 RSN inn_s vinn 100
-* clock: 80 ps edges, running until 209 ns, low until 236 ns, then high (a bench instrument
+* clock: 80 ps edges, running until 109 ns, low until 136 ns, then high (a bench instrument
 * shapes the kit buffer's input; nothing ideal reaches the macro)
 VCKP ckp 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
-VRUN run 0 pwl(0 1 209n 1 209.08n 0)
-VHLD hld 0 pwl(0 0 236n 0 236.08n 1)
+VRUN run 0 pwl(0 1 109n 1 109.08n 0)
+VHLD hld 0 pwl(0 0 136n 0 136.08n 1)
 BCK ckin 0 v = v(ckp)*v(run) + {vdd}*v(hld)
 XBCK clk ckin vddb 0 sg13g2_buf_4
-* trim pins at code 0
-VTR0_0 tr0_0 0 dc 0
-VTR0_1 tr0_1 0 dc 0
-VTR0_2 tr0_2 0 dc 0
-VTR0_3 tr0_3 0 dc 0
-VTR1_0 tr1_0 0 dc 0
-VTR1_1 tr1_1 0 dc 0
-VTR1_2 tr1_2 0 dc 0
-VTR1_3 tr1_3 0 dc 0
-VTR2_0 tr2_0 0 dc 0
-VTR2_1 tr2_1 0 dc 0
-VTR2_2 tr2_2 0 dc 0
-VTR2_3 tr2_3 0 dc 0
-VTR3_0 tr3_0 0 dc 0
-VTR3_1 tr3_1 0 dc 0
-VTR3_2 tr3_2 0 dc 0
-VTR3_3 tr3_3 0 dc 0
-VTR4_0 tr4_0 0 dc 0
-VTR4_1 tr4_1 0 dc 0
-VTR4_2 tr4_2 0 dc 0
-VTR4_3 tr4_3 0 dc 0
-VTR5_0 tr5_0 0 dc 0
-VTR5_1 tr5_1 0 dc 0
-VTR5_2 tr5_2 0 dc 0
-VTR5_3 tr5_3 0 dc 0
-VTR6_0 tr6_0 0 dc 0
-VTR6_1 tr6_1 0 dc 0
-VTR6_2 tr6_2 0 dc 0
-VTR6_3 tr6_3 0 dc 0
+* trim pins at code 0 (all low), each from a kit inverter (the fuse register's output stage,
+* on the bench supply) and 10 fF of wire
+VTRI tri 0 {vdd}
+XTR0_0 tr0_0 tri vddb 0 sg13g2_inv_1
+XTW0_0 tr0_0 0 cparasitic c=10f
+XTR0_1 tr0_1 tri vddb 0 sg13g2_inv_1
+XTW0_1 tr0_1 0 cparasitic c=10f
+XTR0_2 tr0_2 tri vddb 0 sg13g2_inv_1
+XTW0_2 tr0_2 0 cparasitic c=10f
+XTR0_3 tr0_3 tri vddb 0 sg13g2_inv_1
+XTW0_3 tr0_3 0 cparasitic c=10f
+XTR1_0 tr1_0 tri vddb 0 sg13g2_inv_1
+XTW1_0 tr1_0 0 cparasitic c=10f
+XTR1_1 tr1_1 tri vddb 0 sg13g2_inv_1
+XTW1_1 tr1_1 0 cparasitic c=10f
+XTR1_2 tr1_2 tri vddb 0 sg13g2_inv_1
+XTW1_2 tr1_2 0 cparasitic c=10f
+XTR1_3 tr1_3 tri vddb 0 sg13g2_inv_1
+XTW1_3 tr1_3 0 cparasitic c=10f
+XTR2_0 tr2_0 tri vddb 0 sg13g2_inv_1
+XTW2_0 tr2_0 0 cparasitic c=10f
+XTR2_1 tr2_1 tri vddb 0 sg13g2_inv_1
+XTW2_1 tr2_1 0 cparasitic c=10f
+XTR2_2 tr2_2 tri vddb 0 sg13g2_inv_1
+XTW2_2 tr2_2 0 cparasitic c=10f
+XTR2_3 tr2_3 tri vddb 0 sg13g2_inv_1
+XTW2_3 tr2_3 0 cparasitic c=10f
+XTR3_0 tr3_0 tri vddb 0 sg13g2_inv_1
+XTW3_0 tr3_0 0 cparasitic c=10f
+XTR3_1 tr3_1 tri vddb 0 sg13g2_inv_1
+XTW3_1 tr3_1 0 cparasitic c=10f
+XTR3_2 tr3_2 tri vddb 0 sg13g2_inv_1
+XTW3_2 tr3_2 0 cparasitic c=10f
+XTR3_3 tr3_3 tri vddb 0 sg13g2_inv_1
+XTW3_3 tr3_3 0 cparasitic c=10f
+XTR4_0 tr4_0 tri vddb 0 sg13g2_inv_1
+XTW4_0 tr4_0 0 cparasitic c=10f
+XTR4_1 tr4_1 tri vddb 0 sg13g2_inv_1
+XTW4_1 tr4_1 0 cparasitic c=10f
+XTR4_2 tr4_2 tri vddb 0 sg13g2_inv_1
+XTW4_2 tr4_2 0 cparasitic c=10f
+XTR4_3 tr4_3 tri vddb 0 sg13g2_inv_1
+XTW4_3 tr4_3 0 cparasitic c=10f
+XTR5_0 tr5_0 tri vddb 0 sg13g2_inv_1
+XTW5_0 tr5_0 0 cparasitic c=10f
+XTR5_1 tr5_1 tri vddb 0 sg13g2_inv_1
+XTW5_1 tr5_1 0 cparasitic c=10f
+XTR5_2 tr5_2 tri vddb 0 sg13g2_inv_1
+XTW5_2 tr5_2 0 cparasitic c=10f
+XTR5_3 tr5_3 tri vddb 0 sg13g2_inv_1
+XTW5_3 tr5_3 0 cparasitic c=10f
+XTR6_0 tr6_0 tri vddb 0 sg13g2_inv_1
+XTW6_0 tr6_0 0 cparasitic c=10f
+XTR6_1 tr6_1 tri vddb 0 sg13g2_inv_1
+XTW6_1 tr6_1 0 cparasitic c=10f
+XTR6_2 tr6_2 tri vddb 0 sg13g2_inv_1
+XTW6_2 tr6_2 0 cparasitic c=10f
+XTR6_3 tr6_3 tri vddb 0 sg13g2_inv_1
+XTW6_3 tr6_3 0 cparasitic c=10f
 XDUT vinp vinn clk tr0_0 tr0_1 tr0_2 tr0_3 tr1_0 tr1_1 tr1_2 tr1_3 tr2_0 tr2_1 tr2_2 tr2_3 tr3_0 tr3_1 tr3_2 tr3_3 tr4_0 tr4_1 tr4_2 tr4_3 tr5_0 tr5_1 tr5_2 tr5_3 tr6_0 tr6_1 tr6_2 tr6_3 therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 vdd 0 argel
 * pin loads: a kit inverter and 10 fF each
 XLD_therm0 ld_therm0 therm0 vddb 0 sg13g2_inv_1
@@ -72,14 +103,14 @@ XLD_code1 ld_code1 code1 vddb 0 sg13g2_inv_1
 XCL_code1 code1 0 cparasitic c=10f
 XLD_code2 ld_code2 code2 vddb 0 sg13g2_inv_1
 XCL_code2 code2 0 cparasitic c=10f
-.option reltol=1e-4 method=gear
+.option reltol=3e-4 method=gear
 .control
 save i(vdd) v(vdd) v(clk) v(therm6) v(code2)
-tran 40p 266n
-meas tran iconv avg i(vdd) from=11n to=211n
-meas tran vsup avg v(vdd) from=11n to=211n
-meas tran ilow avg i(vdd) from=220n to=235n
-meas tran ihigh avg i(vdd) from=250n to=265n
+tran 100p 166n
+meas tran iconv avg i(vdd) from=11n to=111n
+meas tran vsup avg v(vdd) from=11n to=111n
+meas tran ilow avg i(vdd) from=120n to=135n
+meas tran ihigh avg i(vdd) from=150n to=165n
 let pmw = -iconv*vsup*1000
 let lowua = -ilow*1e6
 let highua = -ihigh*1e6

@@ -58,9 +58,10 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 * during integration (the pair's headroom at ss -40 C)
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal input pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma). The width
-* ratio sets the built-in threshold; the wide device (on INP: a negative threshold) was set so
-* that code 0 sits at ideal -4 mV midway between -40 and 105 C at ss 1.08 V, as the outer
-* comparator's untrimmed row asks of cmp_p150. Drawn as fingers (1.0 um and 1.5 um); the kit's
+* ratio sets the built-in threshold; the wide device (on INP: a negative threshold) and the dummy
+* are cmp_p150's mirror image (6.0 and 4.0 um), whose widths were set on its extraction so that
+* code 0 sits near the untrimmed window's centre midway between -40 and 105 C at ss 1.08 V; here
+* the same holds mirrored. Drawn as cmp_p150 is, in fingers (1.0 um and 1.5 um); the kit's
 * narrow-width dependence moves the threshold by about 17 mV between fingered and single devices,
 * so the fingers are written here as drawn.
 XM1 X1 INP S1 VSS sg13_lv_nmos w=6u l=0.45u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
@@ -125,12 +126,15 @@ XUN0 S2 T0B TAIL VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.
 XUN1 S2 T1B TAIL VSS sg13_lv_nmos w=0.3u l=0.52u ng=2 as=0.102p ad=0.051p ps=1.66u pd=0.68u
 XUN2 S2 T2B TAIL VSS sg13_lv_nmos w=0.6u l=0.52u ng=4 as=0.153p ad=0.102p ps=2.34u pd=1.36u
 XUN3 S2 T3I TAIL VSS sg13_lv_nmos w=1.2u l=0.52u ng=8 as=0.255p ad=0.204p ps=3.7u pd=2.72u
-* estimated wire loads of the schematic (a drawn cell's extraction replaces them)
-XCX1 X1 VSS cparasitic c=1f
-XCX2 X2 VSS cparasitic c=1f
-XCO1 O1 VSS cparasitic c=1f
-XCO2 O2 VSS cparasitic c=1f
-XCS1 S1 VSS cparasitic c=2f
-XCS2 S2 VSS cparasitic c=2f
-XCT TAIL VSS cparasitic c=2f
+* estimated wire loads of the schematic: the drawn cmp_p150's extracted node capacitances (make
+* layout; signoff extract), the same circuit in the same floorplan (a drawn cell's extraction
+* replaces them). The integration nodes' load sets the threshold as much as their balance: 6 fF
+* on X1 and X2 moved cmp_p150's threshold by +15 mV (doc/notes/layout.md).
+XCX1 X1 VSS cparasitic c=6f
+XCX2 X2 VSS cparasitic c=6f
+XCO1 O1 VSS cparasitic c=4.4f
+XCO2 O2 VSS cparasitic c=4.4f
+XCS1 S1 VSS cparasitic c=16f
+XCS2 S2 VSS cparasitic c=16f
+XCT TAIL VSS cparasitic c=11f
 .ends cmp_m150

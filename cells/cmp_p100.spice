@@ -60,15 +60,15 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * unequal input pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma). The width
 * ratio sets the built-in threshold; the wide device (on INN: a positive threshold) was set so
 * that code 0 sits at ideal -4 mV midway between -40 and 105 C at ss 1.08 V, as the outer
-* comparator's untrimmed row asks of cmp_p150. Drawn as fingers (1.0 um and 1.0275 um); the kit's
+* comparator's untrimmed row asks of cmp_p150. Drawn as fingers (1.0 um and 0.98 um); the kit's
 * narrow-width dependence moves the threshold by about 17 mV between fingered and single devices,
 * so the fingers are written here as drawn.
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=4.11u l=0.45u ng=4 as=1.048p ad=0.6987p ps=4.095u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=3.92u l=0.45u ng=4 as=0.9996p ad=0.6664p ps=4u pd=1.36u
 * dummy, off, on the narrow side's integration node: it equalises the two nodes' drain
 * capacitance; without it the wide device's own drain load cancels its extra current and the
 * threshold saturates (notes, failure 1)
-XMD X1 VSS S1 VSS sg13_lv_nmos w=2.11u l=0.45u ng=4 as=0.5381p ad=0.3587p ps=3.095u pd=1.36u
+XMD X1 VSS S1 VSS sg13_lv_nmos w=1.92u l=0.45u ng=4 as=0.4896p ad=0.3264p ps=3u pd=1.36u
 * regenerative latch: NMOS and PMOS cross pairs 1.5/0.2 um: their threshold mismatch (7 and 4 mV)
 * reaches the input divided by the pair's gain; at 1/0.13 um the latch doubled the pair's share of
 * the offset sigma (notes, failure 7)
@@ -125,12 +125,15 @@ XUN0 S2 T0B TAIL VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.
 XUN1 S2 T1B TAIL VSS sg13_lv_nmos w=0.3u l=0.52u ng=2 as=0.102p ad=0.051p ps=1.66u pd=0.68u
 XUN2 S2 T2B TAIL VSS sg13_lv_nmos w=0.6u l=0.52u ng=4 as=0.153p ad=0.102p ps=2.34u pd=1.36u
 XUN3 S2 T3I TAIL VSS sg13_lv_nmos w=1.2u l=0.52u ng=8 as=0.255p ad=0.204p ps=3.7u pd=2.72u
-* estimated wire loads of the schematic (a drawn cell's extraction replaces them)
-XCX1 X1 VSS cparasitic c=1f
-XCX2 X2 VSS cparasitic c=1f
-XCO1 O1 VSS cparasitic c=1f
-XCO2 O2 VSS cparasitic c=1f
-XCS1 S1 VSS cparasitic c=2f
-XCS2 S2 VSS cparasitic c=2f
-XCT TAIL VSS cparasitic c=2f
+* estimated wire loads of the schematic: the drawn cmp_p150's extracted node capacitances (make
+* layout; signoff extract), the same circuit in the same floorplan (a drawn cell's extraction
+* replaces them). The integration nodes' load sets the threshold as much as their balance: 6 fF
+* on X1 and X2 moved cmp_p150's threshold by +15 mV (doc/notes/layout.md).
+XCX1 X1 VSS cparasitic c=6f
+XCX2 X2 VSS cparasitic c=6f
+XCO1 O1 VSS cparasitic c=4.4f
+XCO2 O2 VSS cparasitic c=4.4f
+XCS1 S1 VSS cparasitic c=16f
+XCS2 S2 VSS cparasitic c=16f
+XCT TAIL VSS cparasitic c=11f
 .ends cmp_p100

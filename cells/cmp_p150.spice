@@ -43,7 +43,9 @@ XT3B T3B T3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=6.16
 XT3C T3I T3B VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=3.76u pd=0.68u
 XT3D T3I T3B VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.816p ps=6.16u pd=0.68u
 * decoupling of each line: NMOS gate capacitance, 2 um^2 (about 30 fF) a unit, L = 2 um. The high
-* lines dip 9 mV at slow during integration with it, 45 mV without (notes, failure 10).
+* lines dip 9 mV at slow during integration with it, 45 mV without (schematic, notes, failure 10);
+* drawn and extracted, 8 to 11 mV at slow and 11 to 15 mV at fast (bench trim_dip, row
+* trim_line_dip of signoff/cmp_p150.toml).
 XC0B VSS T0B VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC0I VSS T0I VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC1B VSS T1B VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -58,17 +60,19 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 * during integration (the pair's headroom at ss -40 C)
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal input pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma). The width
-* ratio sets the built-in threshold; the wide device was set so that code 0 sits at ideal -4 mV
-* (the untrimmed window's centre) midway between -40 and 105 C at ss 1.08 V. Drawn as fingers
-* about a common centroid (1.0 um and 1.5825 um); the kit's narrow-width dependence moves the
-* threshold by about 17 mV between fingered and single devices, so the fingers are written here as
-* drawn.
+* ratio sets the built-in threshold; the wide device (and the dummy with it, W - 2 um) was set so
+* that code 0 of the extraction sits near the untrimmed window's centre, ideal -4 mV, midway between
+* its means at -40 and 105 C at ss 1.08 V (mismatch bench, 40 samples: -30.5 and +4.5 mV with
+* 5.46 um; +0.54 um moves both about +11 mV). Drawn as fingers about a common centroid (1.0 um and
+* 1.5 um); the kit's narrow-width dependence moves the threshold by about 17 mV between fingered
+* and single devices, so the fingers are written here as drawn. Offset sigma at ss -40 C
+* (extracted, 40 samples, each group's mismatch alone): latch 7.3 mV, pair 5.4 mV, banks 1.4 mV.
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=6.33u l=0.45u ng=4 as=1.614p ad=1.076p ps=5.205u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=6u l=0.45u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 * dummy, off, on the narrow side's integration node: it equalises the two nodes' drain
 * capacitance; without it the wide device's own drain load cancels its extra current and the
 * threshold saturates (notes, failure 1)
-XMD X1 VSS S1 VSS sg13_lv_nmos w=4.33u l=0.45u ng=4 as=1.104p ad=0.7361p ps=4.205u pd=1.36u
+XMD X1 VSS S1 VSS sg13_lv_nmos w=4u l=0.45u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * regenerative latch: NMOS and PMOS cross pairs 1.5/0.2 um: their threshold mismatch (7 and 4 mV)
 * reaches the input divided by the pair's gain; at 1/0.13 um the latch doubled the pair's share of
 * the offset sigma (notes, failure 7)

@@ -118,12 +118,15 @@ XUN0 S2 T0B TAIL VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.
 XUN1 S2 T1B TAIL VSS sg13_lv_nmos w=0.3u l=0.52u ng=2 as=0.102p ad=0.051p ps=1.66u pd=0.68u
 XUN2 S2 T2B TAIL VSS sg13_lv_nmos w=0.6u l=0.52u ng=4 as=0.153p ad=0.102p ps=2.34u pd=1.36u
 XUN3 S2 T3I TAIL VSS sg13_lv_nmos w=1.2u l=0.52u ng=8 as=0.255p ad=0.204p ps=3.7u pd=2.72u
-* estimated wire loads of the schematic (a drawn cell's extraction replaces them)
-XCX1 X1 VSS cparasitic c=1f
-XCX2 X2 VSS cparasitic c=1f
-XCO1 O1 VSS cparasitic c=1f
-XCO2 O2 VSS cparasitic c=1f
-XCS1 S1 VSS cparasitic c=2f
-XCS2 S2 VSS cparasitic c=2f
-XCT TAIL VSS cparasitic c=2f
+* estimated wire loads of the schematic: the drawn cmp_p150's extracted node capacitances (make
+* layout; signoff extract), the same circuit in the same floorplan (a drawn cell's extraction
+* replaces them). The integration nodes' load sets the threshold as much as their balance: 6 fF
+* on X1 and X2 moved cmp_p150's threshold by +15 mV (doc/notes/layout.md).
+XCX1 X1 VSS cparasitic c=6f
+XCX2 X2 VSS cparasitic c=6f
+XCO1 O1 VSS cparasitic c=4.4f
+XCO2 O2 VSS cparasitic c=4.4f
+XCS1 S1 VSS cparasitic c=16f
+XCS2 S2 VSS cparasitic c=16f
+XCT TAIL VSS cparasitic c=11f
 .ends cmp_z0

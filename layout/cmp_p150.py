@@ -51,11 +51,10 @@ UNIT = (0.15, 0.52)            # XUP*, XUN*: one finger each (the PCell's dogbon
 PAIR_L = 0.45
 PAIR = [  # (W of the block left, right; fingers; stripe nets; gate), from the row's end to the
           # axis; the INP block sits on the axis. XM2 is two INN blocks, XMD two dummy blocks.
-          # Their fingers (1.5825 and 1.0825 um) are off the kit's 5 nm grid: the left block's
-          # are 5 nm narrower than the right's, so each total is the netlist's. The drains of X1
-          # (INP + dummy) and X2 (INN) are equal: 0.38 um x 3.165 um.
-    ((2.16, 2.17), 2, ["S1", "X1", "S1"], "VSS"),      # XMD 4.33 um
-    ((3.16, 3.17), 2, ["S2", "X2", "S2"], "INN"),      # XM2 6.33 um
+          # Their fingers (1.5 and 1.0 um) lie on the kit's 5 nm grid. The drains of X1
+          # (INP + dummy) and X2 (INN) are equal: 0.38 um x 3.0 um.
+    ((2.0, 2.0), 2, ["S1", "X1", "S1"], "VSS"),        # XMD 4.0 um
+    ((3.0, 3.0), 2, ["S2", "X2", "S2"], "INN"),        # XM2 6.0 um
 ]
 PAIR_AXIS = (2.0, 2, ["S1", "X1", "S1"], "INP")    # XM1
 # Latch block columns, left half from the axis outward: NMOS (W, L, fingers, stripe nets) or

@@ -71,3 +71,13 @@ def nearest_code(curve, ideal_mv):
     best = min(abs(t[c] - ideal) for c in CODES)
     tied = [c for c in CODES if abs(t[c] - ideal) <= best + _TIE_MV]
     return min(tied, key=lambda c: (abs(c), c))
+
+
+def carry_ratio(curve):
+    """The carry step t(-1) - t(0), where every bank line swaps (design review D3), over the mean
+    of its two neighbours t(-2) - t(-1) and t(0) - t(1); 1 on an even curve."""
+    t = _checked(curve)
+    neighbours = 0.5 * ((t[-2] - t[-1]) + (t[0] - t[1]))
+    if neighbours <= 0.0:
+        raise MeasError(f"the carry's neighbouring steps average {neighbours:.4g} mV: no ratio")
+    return (t[-1] - t[0]) / neighbours

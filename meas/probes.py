@@ -132,3 +132,63 @@ def threshold(probes, ideal_mv, span_mv=SPAN_MV, steps=STEPS):
             f"search ends at {result:.4f} mV, within one step ({step:.4f} mV) of the window "
             f"{ideal - span:.4f} .. {ideal + span:.4f} mV: no crossing inside it")
     return result
+
+
+WINDOW_PREFIX = "window "
+
+
+def parse_windows(text):
+    """Window lines of a deck's output -> dict[(comp, code)] -> list[(lo_mv, hi_mv, steps)], each
+    code's windows in the order printed (a search that ended at its window's edge is searched
+    again in another window). A deck prints 'window <comp> <code> <lo_mv> <hi_mv> <steps>' before
+    each bisection's probes; a line that does not parse, lo >= hi, or no window at all raises."""
+    if not isinstance(text, str):
+        raise MeasError(f"window text must be a string, got {type(text).__name__}")
+    found = {}
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith(WINDOW_PREFIX):
+            continue
+        fields = line.split()
+        if len(fields) != 6:
+            raise MeasError(f"line {lineno}: a window line is 'window comp code lo_mv hi_mv steps' "
+                            f"(6 fields), got {len(fields)}: {line.strip()!r}")
+        comp = _integral(fields[1], "comp", COMPARATORS, lineno)
+        code = _integral(fields[2], "code", CODES, lineno)
+        lo = _number(fields[3], "lo_mv", lineno)
+        hi = _number(fields[4], "hi_mv", lineno)
+        steps = _integral(fields[5], "steps", range(1, 31), lineno)
+        if not lo < hi:
+            raise MeasError(f"line {lineno}: window {lo} .. {hi} mV is empty")
+        found.setdefault((comp, code), []).append((lo, hi, steps))
+    if not found:
+        raise MeasError("no window line in the text (lines starting with 'window ')")
+    return found
+
+
+def threshold_in_windows(probes, windows):
+    """The threshold of one code searched in one or more windows, in order: the probes are split
+    by each window's step count and replayed; every window but the last must end within a step
+    of its edge (the reason it was searched again), and the last gives the threshold."""
+    try:
+        probes = list(probes)
+        windows = list(windows)
+    except TypeError:
+        raise MeasError("probes and windows must be lists") from None
+    if not windows:
+        raise MeasError("no window given")
+    need = sum(w[2] for w in windows)
+    if len(probes) != need:
+        raise MeasError(f"{len(probes)} probes given, the windows make {need}")
+    at = 0
+    for i, (lo, hi, steps) in enumerate(windows):
+        part = probes[at:at + steps]
+        at += steps
+        centre, span = 0.5 * (lo + hi), 0.5 * (hi - lo)
+        if i == len(windows) - 1:
+            return threshold(part, centre, span, steps)
+        try:
+            found = threshold(part, centre, span, steps)
+        except NoCrossing:
+            continue
+        raise MeasError(f"window {i + 1} ({lo} .. {hi} mV) found {found:.4f} mV inside it, "
+                        "yet the deck searched again")

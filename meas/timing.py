@@ -85,15 +85,22 @@ def crossing(t, v, level, direction, after):
         f"(it ends at {ta[-1]:.6g} s)")
 
 
-def resolve(t, clk, out, vdd, t_edge_after, direction):
+def resolve(t, clk, out, vdd, t_edge_after, direction, fraction=None):
     """ns from the CLK pin's first rising 50 % crossing after t_edge_after to out crossing 90 % of
-    vdd ('rise') or 10 % ('fall') in the same conversion."""
+    vdd ('rise') or 10 % ('fall') in the same conversion; with `fraction`, to out crossing that
+    fraction of vdd in either direction (0.5: the decision delay that the model takes)."""
     v = positive(vdd, "vdd")
     _direction(direction)
     ta, clka = _wave(t, clk, "clk")
     _, outa = _wave(t, out, "out")
     t_clk = crossing(ta, clka, 0.5 * v, "rise", t_edge_after)
-    level = 0.9 * v if direction == "rise" else 0.1 * v
+    if fraction is None:
+        level = 0.9 * v if direction == "rise" else 0.1 * v
+    else:
+        f = real(fraction, "fraction")
+        if not 0.0 < f < 1.0:
+            raise MeasError(f"fraction must lie between 0 and 1, got {f}")
+        level = f * v
     at_edge = _value_at(ta, outa, t_clk)
     if (direction == "rise" and at_edge >= level) or (direction == "fall" and at_edge <= level):
         raise NoCrossing(

@@ -29,25 +29,33 @@ def test_trim_bits_known_codes():
 
 
 def test_search_deck_sets_the_same_pins_as_trim_bits():
-    # the block deck computes the trim levels in ngspice's control language; the same formulas
-    # must give trim_bits for every code
-    deck = sim.block_deck(6, list(range(-8, 8)), ENV)
-    forms = dict(re.findall(r"let (b\d) = \((.*)\)\*\$vdd", deck))
-    assert sorted(forms) == ["b0", "b1", "b2", "b3"]
-    for c in range(-8, 8):
-        u = c + 8
-        got = tuple(int(eval(forms[f"b{b}"], {"floor": math.floor, "u": u})) for b in range(4))
-        assert got == sim.trim_bits(c), c
+    # each trim pin is driven by a kit inverter whose input the deck alters: the complement of
+    # trim_bits, in the order of the codes searched (and code 0 again for the timing figures)
+    codes = list(range(-8, 8))
+    deck = sim.block_deck(6, codes, ENV, timing=True)
+    got = re.findall(r"^alter vdtt(\d) dc = (\S+)$", deck, re.M)
+    assert len(got) == 4 * (len(codes) + 1)
+    for i, code in enumerate(codes + [0]):
+        four = got[4 * i:4 * i + 4]
+        assert [int(b) for b, _ in four] == [0, 1, 2, 3]
+        want = tuple(round((1 - bit) * 1.2, 4) for bit in sim.trim_bits(code))
+        assert tuple(float(v) for _, v in four) == want, code
+    # the first code's inverters start at the same levels
+    for b, bit in enumerate(sim.trim_bits(-8)):
+        assert f"Vdtt{b} dtt{b} 0 dc {(1 - bit) * 1.2:.4f}" in deck
+        assert f"XDt{b} t{b} dtt{b} vdd 0 sg13g2_inv_1" in deck
 
 
 def test_search_deck_window_and_units():
     deck = sim.block_deck(0, [0], ENV)
-    # interval of +-2048 units of 640/2**12 mV = +-320 mV about comparator 0's ideal, -150 mV
-    assert "set lo = -2048" in deck and "set hi = 2048" in deck
-    assert f"let vmv = -150.0 + $m*{sim.SEARCH_UNIT_MV}" in deck
-    assert sim.SEARCH_UNIT_MV == pytest.approx(0.15625)
-    assert sim.SEARCH_UNIT_MV * 2048 == pytest.approx(320.0)
-    assert "cmp_m150" in deck and "repeat 12" in deck
+    # the first code: +-2048 units of 1/8 mV = +-256 mV about comparator 0's ideal, -150 mV,
+    # in eleven probes (0.25 mV)
+    assert "set lo = -3248" in deck and "set hi = 848" in deck
+    assert sim.UNIT_MV * sim.FIRST_HALF == pytest.approx(256.0)
+    assert "repeat 11" in deck and "cmp_m150" in deck
+    assert 2 * sim.FIRST_HALF / 2 ** sim.FIRST_STEPS == 2       # the last interval: 2 units
+    assert (sim.TRACK_BELOW + sim.TRACK_ABOVE) / 2 ** sim.TRACK_STEPS == 2
+    assert 2 * sim.PREDICT_HALF / 2 ** sim.PREDICT_STEPS == 2
 
 
 def _pwl_points(deck, name):
@@ -145,45 +153,106 @@ def test_ngspice_error_in_the_log_fails_the_run(tmp_path, monkeypatch):
         sim.run("broken deck\nXNOPE a b nosuchsubckt\n.tran 1n 2n\n.end\n", tmp_path, "broken")
 
 
-def test_an_aborted_probe_with_its_retry_passes_and_without_fails():
-    good = ("probe 5 -7 100 1.4e-05 1.32\n"
-            'doAnalyses: TRAN:  Timestep too small; time = 8.2e-10: trouble with node "inn"\n'
-            "tran simulation(s) aborted\n"
-            "retry 5 -7 260\n"
-            "probe 5 -7 260 1.32015 1.32\n")
-    sim.check_log(good, "case")
-    # the retry's own transient aborts too: no retry line answers the second abort
-    twice = good.replace("retry 5 -7 260\n", "retry 5 -7 260\ntran simulation(s) aborted\n")
+def test_an_aborted_transient_is_run_again_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    aborted = ('doAnalyses: TRAN:  Timestep too small; trouble with node "inn"\n'
+               "tran simulation(s) aborted\nprobe 5 -7 260 1.32015 1.32\n")
+    calls = []
+
+    def fake(deck, folder, name, timeout_s, logs):
+        calls.append(deck)
+        (folder / f"{name}.log").write_text(logs[len(calls) - 1])
+        (folder / f"{name}.err").write_text("")
+        return 0, logs[len(calls) - 1], ""
+
+    deck = f"x\ntran {sim.TSTEP} 9n\n"
+    monkeypatch.setattr(sim, "_ngspice", lambda *a: fake(*a, [aborted, "probe 5 -7 260 1.3 1.32\n"]))
+    assert "probe" in sim.run(deck, tmp_path, "b")
+    assert f"tran {sim.RETRY_TSTEP} 9n" in calls[1] and (tmp_path / "b.first.log").exists()
+    calls.clear()
+    monkeypatch.setattr(sim, "_ngspice", lambda *a: fake(*a, [aborted, aborted]))
     with pytest.raises(sim.BenchError):
-        sim.check_log(twice, "case")
+        sim.run(deck, tmp_path, "b")
     with pytest.raises(sim.BenchError):
-        sim.check_log("tran simulation(s) aborted\nprobe 5 -7 260 0.02 1.32\n", "case")
-    # the order of the two lines in the log is not kept (stderr and stdout)
-    sim.check_log("retry 5 -7 260\nNote: x\ntran simulation(s) aborted\nprobe 5 -7 260 1.32 1.32\n", "case")
+        sim.check_log("tran simulation(s) aborted\n", "case")
     with pytest.raises(sim.BenchError):
-        sim.check_log("Error: measure  q  find(AT) : out of interval\n", "case")
+        sim.check_log("ERROR: the transient ended before its stop at 5e-08 s\n", "case")
 
 
-def test_search_deck_retries_a_short_transient():
-    deck = sim.block_deck(5, [-7], ENV)
-    assert "if tend lt 9.59e-9" in deck and f"tran {sim.RETRY_TSTEP} 9.6n" in deck
-    assert "echo retry 5 $code $&vmv" in deck
+def test_search_deck_fails_a_transient_that_ends_short():
+    deck = sim.block_deck(5, [-7, -6, -5], ENV)
+    stops = deck.count("stop when time = $&ts")
+    assert stops == deck.count("echo ERROR: the transient ended before its stop") > 0
+    # the transient's end covers every conversion the searches can take (each predicted
+    # window searched again) after the warm-up
+    most = sim.FIRST_STEPS + sim.TRACK_STEPS + sim.PREDICT_STEPS + sim.TRACK_STEPS
+    tstop = float(re.search(r"^tran \S+ (\S+)n$", deck, re.M).group(1))
+    assert tstop >= sim.conversion_edge_ns(most) + sim.MOVE_NS
+
+
+def _deck_log(k, curve_mv, codes):
+    """The lines a block run prints for comparator k whose threshold at code c is curve_mv[c]:
+    the deck's searches replayed (units of 1/8 mV)."""
+    u = sim.UNIT_MV
+    lines, r, rp = [], None, None
+
+    def bisect(code, lo, hi, steps):
+        lines.append(f"window {k} {code} {lo * u:g} {hi * u:g} {steps}")
+        for _ in range(steps):
+            m = (lo + hi) // 2
+            dec = m * u > curve_mv[code]
+            lines.append(f"probe {k} {code} {m * u:g} {1.2 if dec else 0.0} 1.2")
+            lo, hi = (lo, m) if dec else (m, hi)
+        return lo, hi
+
+    for i, code in enumerate(codes):
+        if i == 0:
+            c = round(sim.IDEAL_MV[k] / u)
+            lo, hi = bisect(code, c - sim.FIRST_HALF, c + sim.FIRST_HALF, sim.FIRST_STEPS)
+        elif i == 1:
+            lo, hi = bisect(code, r - sim.TRACK_BELOW, r + sim.TRACK_ABOVE, sim.TRACK_STEPS)
+        else:
+            wl, wh = 2 * r - rp - sim.PREDICT_HALF, 2 * r - rp + sim.PREDICT_HALF
+            lo, hi = bisect(code, wl, wh, sim.PREDICT_STEPS)
+            if lo == wl or hi == wh:
+                lo, hi = bisect(code, r - sim.TRACK_BELOW, r + sim.TRACK_ABOVE, sim.TRACK_STEPS)
+        rp, r = r, lo + 1
+    return "\n".join(lines) + "\n"
+
+
+def test_thresholds_from_log_follows_the_searches():
+    codes = list(range(-8, 8))
+    even = {c: 146.3 - 10.0 * c for c in codes}
+    got = sim.thresholds_from_log(6, codes, _deck_log(6, even, codes))
+    for c in codes:
+        assert got[c] == pytest.approx(even[c], abs=0.125 + 1e-9), c
+    # a step 7 mV larger at code 2 leaves the predicted window (searched again), and so does
+    # code 3, predicted from that step; code 4 is back on the prediction
+    kinked = {c: even[c] - (7.0 if c >= 2 else 0.0) for c in codes}
+    log = _deck_log(6, kinked, codes)
+    assert [log.count(f"window 6 {c} ") for c in (1, 2, 3, 4)] == [1, 2, 2, 1]
+    got = sim.thresholds_from_log(6, codes, log)
+    for c in codes:
+        assert got[c] == pytest.approx(kinked[c], abs=0.125 + 1e-9), c
 
 
 def test_thresholds_from_log_needs_exactly_the_codes_searched():
-    lines = []
-    for code in (0, 1):
-        lo, hi = -sim.SEARCH_HALF, sim.SEARCH_HALF
-        for _ in range(12):
-            m = (lo + hi) // 2
-            vin = 150.0 + m * sim.SEARCH_UNIT_MV
-            dec = vin > 146.3 - 10.0 * code
-            lines.append(f"probe 6 {code} {vin:g} {1.2 if dec else 0.0} 1.2")
-            lo, hi = (lo, m) if dec else (m, hi)
-    log = "\n".join(lines) + "\n"
-    got = sim.thresholds_from_log(6, [0, 1], log)
-    assert got[0] == pytest.approx(146.3, abs=0.16) and got[1] == pytest.approx(136.3, abs=0.16)
     from meas import MeasError
-    for codes in ([0], [0, 1, 2]):
+    curve = {c: 146.3 - 10.0 * c for c in range(-8, 8)}
+    log = _deck_log(6, curve, [0, 1])
+    got = sim.thresholds_from_log(6, [0, 1], log)
+    assert got[0] == pytest.approx(146.3, abs=0.13) and got[1] == pytest.approx(136.3, abs=0.13)
+    for codes in ([0], [0, 1, 2], [1, 0]):
         with pytest.raises(MeasError):
             sim.thresholds_from_log(6, codes, log)
+    # a window placed where the search does not put it
+    with pytest.raises(MeasError):
+        sim.thresholds_from_log(6, [0, 1], log.replace("window 6 1 ", "window 6 1 1", 1))
+
+
+def test_sibling_replicas_include_is_up_to_date():
+    # the plain decks (mismatch, resolve) include the outer comparator's sibling replicas; the
+    # committed copy must be what the comparators' netlists give now (`make benches`)
+    got = (ROOT / "benches" / "siblings_p150.inc").read_text()
+    assert got == sim.siblings_include(6)
+    assert got.startswith("* GENERATED by benches/argelsim.py")

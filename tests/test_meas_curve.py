@@ -130,3 +130,43 @@ def test_garbled_curve_raises(bad):
 def test_nearest_code_rejects_bad_ideal():
     with pytest.raises(MeasError):
         nearest_code(ideal_curve(), float("inf"))
+
+
+def test_carry_ratio_known_answers():
+    from meas.curve import carry_ratio
+    even = {c: 100.0 - 10.0 * c for c in range(-8, 8)}
+    assert carry_ratio(even) == pytest.approx(1.0)
+    short = dict(even)
+    for c in range(0, 8):           # the step from -1 to 0 is 4 mV instead of 10
+        short[c] += 6.0
+    # neighbours: t(-2)-t(-1) = 10, t(0)-t(1) = 10; carry 4: ratio 0.4
+    assert carry_ratio(short) == pytest.approx(0.4)
+    long_ = dict(even)
+    for c in range(0, 8):
+        long_[c] -= 5.0             # carry 15 against 10
+    assert carry_ratio(long_) == pytest.approx(1.5)
+
+
+def test_carry_ratio_unequal_neighbours_both_orders():
+    from meas.curve import carry_ratio
+    t = {c: 100.0 - 10.0 * c for c in range(-8, 8)}
+    a = dict(t)
+    for c in range(-8, -1):
+        a[c] += 4.0                 # t(-2) - t(-1) = 14, t(0) - t(1) = 10: mean 12, carry 10
+    assert carry_ratio(a) == pytest.approx(10.0 / 12.0)
+    b = dict(t)
+    for c in range(1, 8):
+        b[c] -= 4.0                 # t(-2) - t(-1) = 10, t(0) - t(1) = 14: same mean
+    assert carry_ratio(b) == pytest.approx(10.0 / 12.0)
+
+
+def test_carry_ratio_missing_code_or_flat_neighbours_fails():
+    from meas import MeasError
+    from meas.curve import carry_ratio
+    t = {c: 100.0 - 10.0 * c for c in range(-8, 8)}
+    del t[1]
+    with pytest.raises(MeasError):
+        carry_ratio(t)
+    flat = {c: 5.0 for c in range(-8, 8)}
+    with pytest.raises(MeasError):
+        carry_ratio(flat)

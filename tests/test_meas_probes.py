@@ -198,3 +198,55 @@ def test_threshold_rejects_bad_arguments():
         threshold([(0.0, "yes")] + good[1:], 0.0)
     with pytest.raises(MeasError):
         threshold(None, 0.0)
+
+
+def _windowed(lo, hi, steps, true_mv):
+    """What a deck probes in the window lo..hi for a threshold at true_mv."""
+    out = []
+    for _ in range(steps):
+        vin = 0.5 * (lo + hi)
+        dec = vin > true_mv
+        out.append((vin, dec))
+        lo, hi = (lo, vin) if dec else (vin, hi)
+    return out
+
+
+def test_parse_windows_in_order_with_repeats():
+    from meas.probes import parse_windows
+    text = ("window 6 0 -106 406 11\nprobe 6 0 150 0.0 1.2\nwindow 6 1 134.5 166.5 7\n"
+            "window 6 2 120 128 5\nwindow 6 2 112.5 144.5 7\n")
+    got = parse_windows(text)
+    assert list(got) == [(6, 0), (6, 1), (6, 2)]
+    assert got[(6, 2)] == [(120.0, 128.0, 5), (112.5, 144.5, 7)]
+
+
+@pytest.mark.parametrize("bad", ["window 6 0 -106 406\n", "window 6 0 10 5 7\n", "window 9 0 1 2 3\n",
+                                 "window 6 0 a 2 3\n", "no windows here\n", "window 6 0 1 2 2.5\n"])
+def test_parse_windows_garbled_raises(bad):
+    from meas.probes import parse_windows
+    with pytest.raises(MeasError):
+        parse_windows(bad)
+
+
+def test_threshold_in_windows_known_answers():
+    from meas.probes import threshold_in_windows
+    one = _windowed(120.0, 128.0, 5, 123.3)
+    assert threshold_in_windows(one, [(120.0, 128.0, 5)]) == pytest.approx(123.3, abs=0.125)
+    # the first window misses (the threshold lies 3 mV below it): searched again in a wider one
+    miss = _windowed(120.0, 128.0, 5, 117.0) + _windowed(112.5, 144.5, 7, 117.0)
+    got = threshold_in_windows(miss, [(120.0, 128.0, 5), (112.5, 144.5, 7)])
+    assert got == pytest.approx(117.0, abs=0.125)
+
+
+def test_threshold_in_windows_inconsistent_raises():
+    from meas.probes import threshold_in_windows
+    # the first window held the threshold, yet the deck searched again
+    twice = _windowed(120.0, 128.0, 5, 123.3) + _windowed(112.5, 144.5, 7, 123.3)
+    with pytest.raises(MeasError, match="searched again"):
+        threshold_in_windows(twice, [(120.0, 128.0, 5), (112.5, 144.5, 7)])
+    with pytest.raises(MeasError, match="probes given"):
+        threshold_in_windows(_windowed(120.0, 128.0, 4, 123.3), [(120.0, 128.0, 5)])
+    # the last window misses too: no crossing, no figure
+    with pytest.raises(NoCrossing):
+        threshold_in_windows(_windowed(120.0, 128.0, 5, 160.0) + _windowed(112.5, 144.5, 7, 160.0),
+                             [(120.0, 128.0, 5), (112.5, 144.5, 7)])

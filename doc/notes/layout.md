@@ -50,10 +50,9 @@ meet. Metal3 verticals join the channels:
   2.07 um either side of the axis; their rppd stand 0.6 um beyond the row's ends. Neither pair can
   share a centroid.
 - The pair is one row about a common centroid: the INP block (2 x 1.0 um) on the axis, an INN
-  block and a dummy block either side. XM2's 1.5825 um and XMD's 1.0825 um fingers are off the
-  kit's 5 nm grid, so the left blocks have fingers of 1.58 and 1.08 um and the right blocks 1.585
-  and 1.085 um: the totals are the netlist's 6.33 and 4.33 um, and X1's drain (1.0 + 1.08 +
-  1.085 um) equals X2's (1.58 + 1.585 um) at 0.38 um x 3.165 um.
+  block (2 x 1.365 um) and a dummy block (2 x 0.865 um) either side; both finger widths lie on
+  the kit's 5 nm grid. The totals are the netlist's 5.46 um (XM2) and 3.46 um (XMD), and X1's
+  drain (INP and dummy) equals X2's at 0.38 um x 2.73 um.
 
 **S lines.** The banks' drains come up and the pair's sources come down, so no line from below
 meets one from above. The two long bank lines swap nets at the axis: S1 is low on the left and
