@@ -3,7 +3,7 @@
 #   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
 #   make check                 the measurement code's tests
 #   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
-#   make crossings             flash at the corner crossings (outside CI)
+#   make crossings             each block's shortest bench and flash at the corner crossings (outside CI)
 #   make layout                the outer comparator's GDS (build/gds/cmp_p150.gds) from layout/cmp_p150.py
 #   make test                  what CI runs: the tests, the layout, then `signoff run` on every configuration
 CONFIG  ?= signoff/argel.toml
@@ -43,10 +43,13 @@ pending:
 
 test: check layout signoff pending
 
-# The corner crossings (specification, "The check": before the corners count as closed), outside CI
-CROSSINGS ?= fast_lowv slow_passives_fast fast_passives_slow
+# The corner crossings (specification, "The check": before the corners count as closed), outside CI:
+# each block's shortest bench (the comparators: reach; the SR latch, clock driver and encoder: their
+# benches; the whole converter: power, one transient) and flash, at each crossing
+CROSSINGS ?= slow_passives_fast fast_lowv fast_passives_slow
+CROSS_BENCHES ?= reach sr_latch_tb clkdrv_tb ones7_tb power flash
 crossings: layout
-	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml flash --corner $$c --out build/signoff/cross_$$c; done
+	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml $(CROSS_BENCHES) --corner $$c --out build/signoff/cross_$$c; done
 
 # The outer comparator trimmed on 40 fixed-seed mismatched dies at slow and at fast, outside CI
 # (about 60 CPU-minutes); the worst error and the distribution go in the README

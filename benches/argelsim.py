@@ -39,8 +39,10 @@ MOVE_NS = 2.7          # the input moves 0.2 ns after CLK falls (CLK falls at 2.
 TSTEP = "100p"         # largest time step: thresholds at 100 ps agree with 40 ps within 0.3 mV and with
                        # 10 ps within 1 mV (doc/notes/comparator.md); the truncation-error control
                        # (RELTOL) sets the step inside each evaluation
-RELTOL = "3e-4"        # against 1e-4: the 16 thresholds of cmp_p150 at fast within 0.5 mV, 29 % less CPU
-                       # in the block runs and 22 % in the ramp (doc/notes/comparator.md, failure 14)
+RELTOL = "1e-3"        # against 1e-4: cmp_p150's 16 thresholds at fast within 1.25 mV (the 100 ps step
+                       # alone is within 1 mV of 10 ps); block runs and ramp share it, and flash's
+                       # block-to-ramp distance stayed 1.8 to 1.9 mV; about half the CPU of 1e-4
+                       # (doc/notes/comparator.md, failure 14)
 RETRY_TSTEP = "40p"    # a run whose transient stopped short is run again, whole, with this step
 STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its time
 

@@ -7,15 +7,15 @@ VDRV vdrv 0 {vdd}
 VIN clkin 0 PWL(0n 0 1n 0 1.08n {vdd} 3.5n {vdd} 3.58n 0 6n 0 6.08n {vdd} 8.5n {vdd} 8.58n 0 11n 0 11.08n {vdd} 13.5n {vdd} 13.58n 0 16n 0 16.08n {vdd} 18.5n {vdd} 18.58n 0 21n 0 21.08n {vdd} 25n {vdd} 25.08n 0)
 XBUF CLK clkin vdrv 0 sg13g2_buf_4
 XDUT CLK CKI vdd 0 clkdrv
-* CKI's load, bench devices, not cells: per comparator one tail NMOS (w=4u ng=2, drain and source
+* CKI's load, bench devices, not cells: per comparator one tail NMOS (w=4u ng=4, drain and source
 * at VSS) and four precharge PMOS (w=1u, drain and source at VDD); 7 comparators.
-XT1 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT2 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT3 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT4 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT5 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT6 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XT7 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XT1 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
+XT2 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
+XT3 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
+XT4 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
+XT5 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
+XT6 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
+XT7 0 CKI 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 XPC1 vdd CKI vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPC2 vdd CKI vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPC3 vdd CKI vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -40,4 +40,4 @@ XLAT dp dn q vdd 0 sr_latch
 XPIN qpin q vdd 0 sg13g2_inv_1
 XCQ q 0 cparasitic c=14f
 XFA q 0 0 fas faco vdd 0 full_adder
-.option reltol=3e-4 method=gear
+.option reltol=1e-3 method=gear

@@ -103,7 +103,7 @@ XLD_code1 ld_code1 code1 vddb 0 sg13g2_inv_1
 XCL_code1 code1 0 cparasitic c=10f
 XLD_code2 ld_code2 code2 vddb 0 sg13g2_inv_1
 XCL_code2 code2 0 cparasitic c=10f
-.option reltol=3e-4 method=gear
+.option reltol=1e-3 method=gear
 .control
 save i(vdd) v(vdd) v(clk) v(therm6) v(code2)
 tran 100p 166n

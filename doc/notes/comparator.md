@@ -108,17 +108,111 @@ Fix: a probe whose transient ends before 9.59 ns is run again with a 20 ps step 
 a retry that fails too fails the bench (tests/test_benches.py). The whole-circuit and resolve
 transients have no retry: an abort there fails the bench.
 
+## Failure 10: the carry step short, and trim lines that dipped (design review D3)
+
+Cause: the first cut drove each bank's gate lines from minimum local inverters (0.15/0.3 um). At
+the tail's turn-on the units' channels fall with the source nodes and pull the high lines down:
+T3B dipped to 0.84 V of 1.08 V at slow, just as the pair decides (design review D3), and the benches
+drove the pins from ideal sources. With the pins driven by kit inverters and 10 fF of wire (every
+bench now), and larger local inverters not sized in proportion to their units, the lines of the
+weight-8 units dipped by another fraction than those of the weight-1 unit, and the carry step
+(code -1 to 0, where every line swaps) came out 25 % short of its neighbours.
+Fix: per trim bit two inverters inside the comparator (TbB, TbI), each sized 0.3/0.6 um per unit
+of its weight, and an NMOS gate decoupling of 2 um^2 (about 30 fF) per unit on every line, so every
+high line dips by the same fraction. Schematic block run of cmp_p150 at slow: 9 mV dip with the
+decoupling, 45 mV without. Drawn and extracted (bench trim_dip of signoff/cmp_p150.toml, code 0):
+8.4 to 11.4 mV at slow, 10.2 to 13.8 mV at tt, 11.4 to 15.4 mV at fast (the weight-1 line dips
+most: its inverter is the kit's minimum, not in proportion); the low lines rise by at most 0.5 mV.
+The carry ratio is now 0.94 to 1.03 at the three corners (flash's `carry_dev_pct`, row trim_carry).
+
+## Failure 11: block runs away from the whole circuit (design review D2)
+
+Cause: the block runs, from which the model will take its thresholds, lay 4.5 mV from the whole
+circuit at fast. Three parts of it were found, one at a time, by block runs against the ramp:
+(a) the clock: in the macro the clock driver carries seven comparators' clock gates; a block run
+with one comparator and no sibling load on CKI gave a faster clock edge, and the outer threshold
+read 3.8 mV lower at slow; (b) lumped sibling replicas (one for the negative thresholds, one for the
+positive) lay 0.5 to 0.75 mV farther from the whole circuit at fast than one replica per sibling;
+(c) once the six schematic comparators carried the drawn cell's wire loads (X 6 fF, S 16 fF,
+TAIL 11 fF), the replicas, which did not, kicked the shared inputs differently: cmp_p150's block
+run at fast read +149.0 mV at code +5 where the ramp read +145.3 (4.5 mV with the reading's
+0.78 mV; flash at fast, full signoff run of 15:06 UTC).
+Fix: every block run carries one replica per sibling, read from that comparator's netlist, with
+its tail and integration-node precharge on the real clock driver, 18 fF for the siblings' output
+precharge gates, and the sibling's wire loads on the nodes it copies (for the drawn cmp_p150, its
+extraction's). cmp_p150's code +5 at fast then read +146.6 mV; the worst distance over the seven
+is 2.2 mV at fast with the reading (flash at fast, `signoff sim` 15:27 UTC).
+
+## Failure 12 (bench): a stop that never held, and log lines cut in two
+
+Cause: (a) in one-transient searches, `stop when time = T` alone was missed at slow: the transient
+stepped on T, the exact comparison never held, and the run went on to its end with every later
+probe read at the wrong time; (b) ngspice's progress note ("Reference value : ...") ends without
+a newline, and with stdout and stderr in one file a printed probe line began in the middle of it,
+so the parser saw too few probes.
+Fix: every stop is also `stop when time ge T`, the stops before it are deleted, and a transient
+that ends short of its stop or stops more than 0.11 ns past it prints an ERROR line, which fails
+the bench; the two streams go to separate files, and an empty `echo` precedes every printed line.
+Tests in tests/test_benches.py read the decks for both.
+
+## Failure 13: the outer comparator's offset on its extraction (untrimmed_outer_mismatch)
+
+Cause: drawn and extracted, cmp_p150's untrimmed threshold at slow missed the row: -57.9 .. -9.4 mV
+at -40 C (sigma 10.2) and -26.9 .. +28.1 mV at 105 C (sigma 11.8) against -54 .. +46 mV; on its
+schematic the same bench gave sigma 6.5 and 8.2 mV. Each device group's mismatch alone, the rest
+off (40 samples at -40 C, mm_ok = 0 on the others): latch 7.3 mV, pair 5.4 mV, bases and poly
+resistors 1.2 mV, units 0.8 mV, the rest 0.6 mV on the extraction; latch 6.6 and pair 4.6 mV on
+the schematic. The latch's 1.5/0.2 um devices reach the input almost undivided at ss -40 C. The
+means lay at -30.5 (-40 C) and +4.5 mV (105 C), centred 9 mV below the window's centre.
+Fix, so far: the pair re-centred on the extraction (wide device 5.46 to 6.0 um, dummy 4.0 um;
+cmp_m150 mirrored): -48.25 .. +0.25 mV at -40 C and -14.75 .. +40.25 mV at 105 C, 5.75 mV inside
+both ends (mismatch bench, 15:40 UTC). Not done: a larger latch, the cure of the sigma, needs the
+layout's latch columns redrawn and the seven comparators re-centred; the margin is thin.
+
+## Failure 14 (bench): CI over its time
+
+Cause: `signoff run signoff/argel.toml` took 101 CPU-minutes (6073 s user, full run of 15:06 UTC,
+shared in part with other simulations): flash at fast alone 21.6 CPU-minutes (9.5 in seven block
+runs, 12.3 in the eight ramp segments), mismatch 12.6.
+Fix: reltol 1e-3 for 1e-4 in the block runs, the ramp and the plain decks of the outer block
+(mismatch, resolve) and power. Against 1e-4, cmp_p150's 16 thresholds at fast moved by at most
+1.25 mV (3e-4: 0.5 mV), a block run took 35 s for 68 s and a ramp segment 44 s for 83 s; the
+stated accuracy of the 100 ps step is already 1 mV against 10 ps. The block runs and the ramp share
+the setting, and flash's block-to-ramp distance (row block_agreement) read 1.91 and 1.84 mV at tt
+and fast with it, 1.78 and 1.97 with 3e-4 (`signoff sim` flash runs, 16:05 to 16:12 UTC); a ramp
+at 1e-3 against one at 3e-4 moved one of the seven transitions by one staircase step. mismatch's
+search in eight probes (0.5 mV) for nine: 6.0 CPU-minutes for 12.6, its range -49.75 .. +40.25 mV
+against -48.25 .. +40.25 with 3e-4. power over 20 conversions for 40 (the activity repeats every
+two). The README gives each bench's CPU.
+
+## Failure 15: trim steps coarse and uneven where the die is fast (design review D1)
+
+Cause: the first cut's bank base was 9.1 unit conductances (3/0.33 um), not about 20, so each unit
+moved the branch resistance by a share that grew toward the ends of the curve (end steps 1.75 times
+the centre ones), and the step, the branch current times a unit's share of the bank resistance,
+more than doubled from slow to fast: largest step 20.8 mV at fast and 27.0 mV at the crossing
+ff 1.08 V 105 C.
+Fix: units of 0.15/0.52 um; a base of about 25 unit conductances, a MOS in triode in parallel with
+a p+ poly resistor (the MOS resistance rises with temperature and falls from slow to fast, the
+poly's hardly moves with temperature and follows the corner the other way), scaled per comparator
+to its branch current. Steps with the drawn cmp_p150 (full signoff run of 15:06 UTC, before the
+reltol change): 9.4 to 14.1 mV at tt, 7.1 to 10.6 at slow, 10.0 to 14.9 at fast; carry ratio
+0.94 to 1.03; least range over the seven +62.0/-56.0 mV at slow. The README gives the CI run's.
+
 ## Sizing summary
+
+As the netlists in cells/ write them (each device's reason beside it there).
 
 | device | size | why |
 |---|---|---|
-| input pair | narrow 2/0.45 um, wide 2.64 to 5.02/0.45 um | L 0.45 um for matching; ratio sets the threshold |
-| dummy | w_wide - 2 um, 0.45 um, off | equal integration-node capacitance |
-| tail | 4/0.13 um | TAIL falls in about 50 ps; little drop during integration |
-| latch | NMOS and PMOS 1.5/0.2 um | matching (7 and 4 mV sigma); small against the integration nodes |
+| input pair | narrow 2/0.45 um (2 fingers), wide 2.83 to 6.0/0.45 um (4 fingers; cmp_z0 2 and 2) | L 0.45 um for matching; the ratio sets the threshold |
+| dummy | wide - 2 um, 0.45 um, off | equal integration-node capacitance |
+| tail | 4/0.13 um, 4 fingers | TAIL falls in about 50 ps; little drop during integration |
+| latch | NMOS and PMOS 1.5/0.2 um, 2 fingers | matching (7 and 4 mV sigma); the largest offset share on the extraction (failure 13) |
 | precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |
 | output buffers | 0.3/0.6 um then 0.5/1 um a side | state-independent load on the latch's outputs |
-| bank base | 3/0.52 um a side, always on | about 20 units: a unit is a few percent of a branch |
-| bank units | 15 a side, 0.33/0.52 um, separate instances | the trim step and range at ss -40 C; independent mismatch |
-| input decoupling (in `argel`) | cap_cmim 18 x 18 um a side | takes the seven comparators' kickback |
-| local inverters | 0.15/0.3 um | static drive of the INN bank by ~u |
+| bank base | NMOS 0.87 to 1.1/0.52 um (gate at VDD) in parallel with rppd 0.5 x 2.84 to 3.64 um, a side | about 25 unit conductances against 15 units; the MOS and poly mix holds the step within a factor 1.3 from slow to fast; scaled to each comparator's branch current |
+| bank units | 15 a side, weights 1, 2, 4, 8 as fingers of 0.15/0.52 um | the trim step and range at every corner |
+| trim line drivers | two inverters per bit, 0.3/0.6 um per unit of weight | every line dips by the same fraction (failure 10) |
+| trim line decoupling | NMOS gate, 2 um^2 per unit, L = 2 um | dip 9 mV at slow for 45 mV without (failure 10) |
+| input decoupling (in `argel`) | cap_cmim 36.5 x 36.5 um a side (about 2 pF) | takes the seven comparators' kickback |

@@ -53,7 +53,7 @@ to allow for them.
 
 Two tapered inverters, so CKI is in phase with CLK, and CKI's wire (30 fF, kit cparasitic) is inside
 the cell. A side run with an ideal ramp put CKI's load at about 110 fF at tt: about 80 fF of gate from
-the 7 tails (NMOS w=4u ng=2) and 28 precharge devices (PMOS w=1u), plus the wire.
+the 7 tails (NMOS w=4u ng=4) and 28 precharge devices (PMOS w=1u), plus the wire.
 
 | stage | NMOS | PMOS | fan-out | why |
 |---|---|---|---|---|
