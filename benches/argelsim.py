@@ -97,7 +97,10 @@ def write_spiceinit(folder):
 
 
 _ERROR = re.compile(r"^(?!.*Warning).*\b(error|Error|ERROR|fatal|aborted|singular)\b", re.M)
-_ABORT = "simulation(s) aborted"
+# ngspice ends an aborted transient with "tran simulation(s) aborted" in batch runs and with
+# "simulation aborted" when the transient was resumed from a stop (seen in a block run at fast,
+# make trim-mismatch, sample 19: "Timestep too small ... node inp")
+_ABORT = re.compile(r"simulation(\(s\))? aborted")
 
 
 def _ngspice(deck, folder, name, timeout_s):
@@ -128,7 +131,7 @@ def run(deck, folder, name, timeout_s=3600):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     code, out, err = _ngspice(deck, folder, name, timeout_s)
-    if _ABORT in out + err:
+    if _ABORT.search(out + err):
         for ext in ("log", "err"):
             (folder / f"{name}.{ext}").rename(folder / f"{name}.first.{ext}")
         deck = deck.replace(f"tran {TSTEP} ", f"tran {RETRY_TSTEP} ")

@@ -179,6 +179,26 @@ def test_an_aborted_transient_is_run_again_once(tmp_path, monkeypatch):
         sim.check_log("ERROR: the transient ended before its stop at 5e-08 s\n", "case")
 
 
+def test_an_abort_after_a_resume_is_run_again_too(tmp_path, monkeypatch):
+    # a transient resumed from a stop ends with "simulation aborted" (make trim-mismatch, fast,
+    # sample 19); it is retried with the smaller step like the batch form
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    aborted = ('doAnalyses: TRAN:  Timestep too small; time = 1.41501e-07, timestep = 1.25e-22: '
+               'trouble with node "inp"\nsimulation aborted\n')
+    calls = []
+
+    def fake(deck, folder, name, timeout_s):
+        calls.append(deck)
+        out = aborted if len(calls) == 1 else "probe 6 -5 253 1.3 1.32\n"
+        (folder / f"{name}.log").write_text(out)
+        (folder / f"{name}.err").write_text("")
+        return 0, out, ""
+
+    monkeypatch.setattr(sim, "_ngspice", fake)
+    assert "probe" in sim.run(f"x\ntran {sim.TSTEP} 9n\n", tmp_path, "b")
+    assert len(calls) == 2 and f"tran {sim.RETRY_TSTEP} 9n" in calls[1]
+
+
 def test_search_deck_fails_a_transient_that_ends_short():
     deck = sim.block_deck(5, [-7, -6, -5], ENV)
     stops = deck.count("stop when time = $&ts")
