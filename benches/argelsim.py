@@ -305,8 +305,8 @@ class _Control:
     is read at its stop, MOVE_NS after its edge, where the inputs and trim pins for conversion
     n + 1 are set; ngspice counts the conversions (set variable n), since a search may retry."""
 
-    def __init__(self, k, env):
-        self.k, self.vdd, self.lines = k, env["vdd"], []
+    def __init__(self, k, env, node="q"):
+        self.k, self.vdd, self.lines, self.node = k, env["vdd"], [], node
 
     def add(self, *lines):
         self.lines += lines
@@ -345,7 +345,7 @@ class _Control:
         """Run to the next conversion's stop and read its decision into qv."""
         self.next_conversion()
         self.stop_at(MOVE_NS)
-        self.add("let qv = v(q)[length(v(q))-1]")
+        self.add(f"let qv = v({self.node})[length(v({self.node}))-1]")
 
     def bisect(self, code, steps):
         """The bisection of [lo, hi] (set variables, units) in `steps` probes, printed."""
@@ -588,6 +588,72 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
               f"wrdata {out} {vecs}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# the whole circuit's transitions by closed-loop search (design review D2)
+WHOLE_HALF = 16        # units: +-2 mV about the ramp's reading of a transition (itself within 0.78 mV)
+WHOLE_STEPS = 5        # 4 mV / 2**5 = 0.125 mV
+
+
+def whole_search_deck(codes, env, centres_mv):
+    """The macro on transistors with `codes` loaded and each of its seven transitions searched in
+    ONE transient by the block runs' closed-loop bisection (stop, alter, resume), reading THERMk:
+    transition k over centres_mv[k] +- 2 mV in five probes (0.125 mV), k = 0..6 in turn, after a
+    warm-up conversion. The block runs' thresholds at the chosen codes are held against these
+    (flash's block_error_mv): the ramp reads a transition only to +-0.78 mV, which with the
+    numerical spread of the reltol left too little of the 2.5 mV (doc/notes/comparator.md,
+    failure 16). Prints window and probe lines as the block runs do (comparator k, its code)."""
+    lines = ["* Argel whole circuit: the macro on transistors, each transition searched"]
+    lines += _header(env, includes=("cells/ones7.spice", "cells/argel.spice"))
+    lines += ["VDD vdd 0 {vdd}",
+              "* the source: two DC sources (altered by the search) and 100 ohm a side",
+              f"VP inp_s 0 dc {VCM}", f"VN inn_s 0 dc {VCM}",
+              "RSP inp_s vinp 100", "RSN inn_s vinn 100",
+              "* clock: 80 ps PWL edges into a kit buffer driving the CLK pin"]
+    lines += [ln.replace("ckp", "clk") for ln in _clock()]
+    lines.append("* trim pins: the fuse register's outputs (kit inverters) and their wires")
+    trims = [[f"trim{k}_{b}" for b in range(4)] for k in range(7)]
+    lines += trim_drivers(trims, "f", codes, env["vdd"])
+    flat = " ".join(p for four in trims for p in four)
+    lines.append(f"XDUT vinp vinn clk {flat} {' '.join(PINS)} vdd 0 argel")
+    lines.append("* each THERM and CODE pin loads a kit inverter (the consumer's gate) and 10 fF")
+    for p in PINS:
+        lines += [f"XLD_{p} ld_{p} {p} vdd 0 sg13g2_inv_1", f"XCL_{p} {p} 0 cparasitic c=10f"]
+    c = _Control(0, env)
+    for k in range(7):
+        c.k, c.node = k, f"therm{k}"
+        centre = round(centres_mv[k] / UNIT_MV)
+        c.add(f"set lo = {centre - WHOLE_HALF}", f"set hi = {centre + WHOLE_HALF}")
+        c.bisect(codes[k], WHOLE_STEPS)
+    tstop = conversion_edge_ns(7 * WHOLE_STEPS) + MOVE_NS + 0.1
+    lines += [f".option reltol={RELTOL} method=gear", ".control",
+              "save " + " ".join(f"v(therm{k})" for k in range(7)), f"set vdd = {env['vdd']}",
+              "* conversion 0 is a warm-up; each later one is read at its stop",
+              "set n = 0",
+              f"stop when time = {conversion_edge_ns(0) + MOVE_NS:.4f}n",
+              f"tran {TSTEP} {tstop:.4f}n"]
+    lines += c.lines
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def whole_thresholds_from_log(codes, centres_mv, log):
+    """{k: transition mV} of the whole circuit from whole_search_deck's log: exactly one window
+    per comparator, where the deck puts it, and its probes."""
+    wins = probes.parse_windows(log)
+    found = probes.parse_probes(log)
+    want = {(k, codes[k]) for k in range(7)}
+    if set(wins) != want or set(found) != want:
+        raise MeasError(f"whole-circuit search: windows {sorted(wins)}, expected {sorted(want)}")
+    out = {}
+    for k in range(7):
+        c = round(centres_mv[k] / UNIT_MV) * UNIT_MV
+        w = [(c - WHOLE_HALF * UNIT_MV, c + WHOLE_HALF * UNIT_MV, WHOLE_STEPS)]
+        got = wins[(k, codes[k])]
+        if len(got) != 1 or any(abs(a - b) > 1e-6 for a, b in zip(got[0], w[0])):
+            raise MeasError(f"{COMPARATORS[k]}: window {got}, the search puts it at {w}")
+        out[k] = probes.threshold_in_windows(found[(k, codes[k])], got)
+    return out
 
 
 def ramp_sample_times_s(n):

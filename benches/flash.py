@@ -12,7 +12,10 @@
    side): missing codes and backward steps; the seven transitions read off it, each known to
    +-0.78 mV (half a staircase step), so that the errors printed are bounds: the reading's
    distance plus 0.78 mV (D4); the block runs' thresholds at the chosen codes against the ramp's
-   transitions (D2); the output timing at the THERM and CODE pins.
+   transitions (printed, block_ramp_error_mv); the output timing at the THERM and CODE pins.
+5. The whole circuit again, with the same codes, each transition searched closed-loop about the
+   ramp's reading (+-2 mV, 0.125 mV; one transient): the block runs' thresholds against these
+   are block_error_mv, the bound of the row block_agreement (D2).
 
 Prints figures (name = value), the model's figures as a table of '#' lines, and writes
 flash.json in $SIGNOFF_DIR. Exits non-zero when a simulation or a measurement fails.
@@ -103,6 +106,15 @@ def convert_ramp(codes, env, folder):
     return bits, max(settles, key=lambda p: p.ns), min(changes, key=lambda p: p.ns)
 
 
+def whole_transitions(codes, ramp_mv, env, folder):
+    """The whole circuit's seven transitions with `codes` loaded, each searched about the ramp's
+    reading of it (argelsim.whole_search_deck, one transient); a list, mV."""
+    deck = sim.whole_search_deck(codes, env, ramp_mv)
+    log = sim.run(deck, folder, "whole")
+    found = sim.whole_thresholds_from_log(codes, ramp_mv, log)
+    return [found[k] for k in range(7)]
+
+
 def curve_figures(curves):
     """Steps, carry, ranges and monotonicity over the seven curves, and the stand-in's codes."""
     steps, ups, downs, carries, nonmono, codes = [], [], [], [], 0, []
@@ -137,19 +149,24 @@ def main():
     trans = ramp.transitions(therm)
     err = ramp.trim_error(trans)
     at_codes = [curves[k][codes[k]] for k in range(7)]
-    block_err = ramp.model_error(trans, at_codes)
+    ramp_err = ramp.model_error(trans, at_codes)
+    whole = whole_transitions(codes, trans, env, folder / "whole")
+    block_err = ramp.searched_error(whole, at_codes, sim.UNIT_MV * 2 * sim.WHOLE_HALF
+                                    / 2 ** sim.WHOLE_STEPS)
     result = {"corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": env["SIGNOFF_TEMP"],
               "thresholds_mv": {COMPARATORS[k]: curves[k] for k in range(7)},
               "timing": {COMPARATORS[k]: params[k] for k in range(7)},
               "ramp_codes": [int(x) for x in code_out], "transitions_mv": trans,
-              "block_thresholds_at_codes_mv": at_codes, "code_faults": faults,
-              "trim_error_mv": err, "block_error_mv": block_err, "bubbles": ramp.bubbles(therm),
+              "block_thresholds_at_codes_mv": at_codes, "whole_transitions_mv": whole,
+              "code_faults": faults, "trim_error_mv": err, "block_error_mv": block_err,
+              "block_ramp_error_mv": ramp_err, "bubbles": ramp.bubbles(therm),
               "settle": settle._asdict(), "earliest_change": change._asdict(), **fig}
     (folder / "flash.json").write_text(json.dumps(result, indent=1))
 
     print(f"code_faults = {faults}")
     print(f"trim_error_mv = {err:.3f}")
     print(f"block_error_mv = {block_err:.3f}")
+    print(f"block_ramp_error_mv = {ramp_err:.3f}")
     for name in ("step_min_mv", "step_max_mv", "carry_dev_pct", "trim_up_min_mv",
                  "trim_down_min_mv", "trim_up_mv", "trim_down_mv"):
         print(f"{name} = {fig[name]:.3f}")
@@ -171,7 +188,8 @@ def main():
         print(f"# {COMPARATORS[k]:8s} " + " ".join(f"{curves[k][c]:7.2f}" for c in ALL_CODES)
               + f" | {p['delay_rise_ns']:.3f}/{p['delay_fall_ns']:.3f} | {p['aperture_ps']:+.0f}")
     for k in range(7):
-        print(f"# {COMPARATORS[k]:8s} block {at_codes[k]:+8.2f} ramp {trans[k]:+8.2f} mV at code"
+        print(f"# {COMPARATORS[k]:8s} block {at_codes[k]:+8.2f} whole {whole[k]:+8.3f} ramp"
+              f" {trans[k]:+8.2f} mV at code"
               f" {codes[k]:+d}, carry ratio {fig['carry_ratios'][k]:.3f}, range"
               f" +{fig['trim_up_all_mv'][k]:.1f}/-{fig['trim_down_all_mv'][k]:.1f}")
 

@@ -233,3 +233,14 @@ def model_error(transitions_mv, model_mv):
     read = _seven(transitions_mv, "ramp transitions")
     model = _seven(model_mv, "model transitions")
     return max(abs(t - m) for t, m in zip(read, model)) + RAMP_RESOLUTION_MV
+
+
+def searched_error(searched_mv, model_mv, step_mv):
+    """The most a true transition can lie from the model's, mV, where the seven transitions were
+    found by closed-loop searches whose last step is step_mv (each true transition within half a
+    step of the reading): max over k of |searched_k - model_k| plus step_mv / 2."""
+    if not (isinstance(step_mv, (int, float)) and step_mv > 0):
+        raise MeasError(f"the search's last step must be a positive number of mV, got {step_mv!r}")
+    read = _seven(searched_mv, "searched transitions")
+    model = _seven(model_mv, "model transitions")
+    return max(abs(t - m) for t, m in zip(read, model)) + 0.5 * step_mv

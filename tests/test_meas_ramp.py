@@ -299,3 +299,15 @@ def test_undecided_level_in_a_file_names_row_and_column():
         to_bits(values, 1.2)
     with pytest.raises(MeasError, match="row 2, column THERM1"):
         to_bits(values, 1.2, columns=["THERM0", "THERM1"])
+
+
+def test_searched_error_is_the_distance_plus_half_the_last_step():
+    from meas.ramp import searched_error
+    model = [(k - 3) * 50.0 for k in range(7)]
+    whole = list(model)
+    whole[6] += 2.4
+    assert searched_error(whole, model, 0.125) == pytest.approx(2.4625)
+    with pytest.raises(MeasError):
+        searched_error(whole, model, 0)
+    with pytest.raises(MeasError):
+        searched_error(whole[:6], model, 0.125)

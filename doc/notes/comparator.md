@@ -199,6 +199,21 @@ to its branch current. Steps with the drawn cmp_p150 (full signoff run of 15:06 
 reltol change): 9.4 to 14.1 mV at tt, 7.1 to 10.6 at slow, 10.0 to 14.9 at fast; carry ratio
 0.94 to 1.03; least range over the seven +62.0/-56.0 mV at slow. The README gives the CI run's.
 
+## Failure 16 (bench): the block-to-whole distance read off the staircase
+
+Cause: `.ci/run` from a fresh clone with reltol 1e-3 (16:39 UTC, the run that failed) gave
+block_agreement 2.656 mV at slow, over 2.5: cmp_p100 block +98.75 mV, ramp +96.88 mV at code -2,
+where the 3e-4 run read +98.44. The ramp reads a transition only to a staircase step (1.5625 mV,
+bound +-0.78 mV), and a true transition near a step's edge reads one step either way with the
+numerics' spread (about 1 mV between reltol 1e-3 and 1e-4): with the 0.78 mV bound added, the row
+had 0.6 to 0.7 mV left for the circuit itself. Going back to 3e-4 costs about 15 CPU-minutes a run,
+over CI's budget.
+Fix: flash searches each of the seven transitions in the whole circuit once more, closed-loop as
+the block runs do (one transient: a warm-up, then five probes a transition over the ramp's reading
++-2 mV, 0.125 mV last step, THERMk read at each stop), and the row holds the block runs against
+these, the bound being half the last step. The ramp's own distance is still printed
+(block_ramp_error_mv). About 36 conversions of the whole circuit a corner.
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
