@@ -43,6 +43,9 @@ RELTOL = "1e-3"        # against 1e-4: cmp_p150's 16 thresholds at fast within 1
                        # alone is within 1 mV of 10 ps); block runs and ramp share it, and flash's
                        # block-to-ramp distance stayed 1.8 to 1.9 mV; about half the CPU of 1e-4
                        # (doc/notes/comparator.md, failure 14)
+RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops): against 100 ps, the same codes and the
+                       # pins' timing within 25 ps in a 32-step segment at tt, 20 % less CPU (notes,
+                       # failure 16); its transitions no longer set block_agreement
 RETRY_TSTEP = "40p"    # a run whose transient stopped short is run again, whole, with this step
 STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its time
 
@@ -134,7 +137,7 @@ def run(deck, folder, name, timeout_s=3600):
     if _ABORT.search(out + err):
         for ext in ("log", "err"):
             (folder / f"{name}.{ext}").rename(folder / f"{name}.first.{ext}")
-        deck = deck.replace(f"tran {TSTEP} ", f"tran {RETRY_TSTEP} ")
+        deck = re.sub(r"^tran \S+ ", f"tran {RETRY_TSTEP} ", deck, flags=re.M)
         code, out, err = _ngspice(deck, folder, name, timeout_s)
         print(f"# {name}: transient stopped short; run again with a {RETRY_TSTEP} step")
     if code != 0:
@@ -584,7 +587,7 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
     lines += [f".option reltol={RELTOL} method=gear",
               ".control",
               f"save {vecs}",
-              f"tran {TSTEP} {tstop:.3f}n",
+              f"tran {RAMP_TSTEP} {tstop:.3f}n",
               f"wrdata {out} {vecs}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
