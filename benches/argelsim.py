@@ -9,8 +9,10 @@ Two decks are written here:
   4.4: a SAR search of the static offset): after each conversion the bench reads the decision
   and moves the input (ngspice `stop when time`, `alter`, `resume`), so one probe costs one
   conversion. The first code is searched over its ideal transition +-256 mV in eleven probes
-  (design-review finding R2), each later code over the 32 mV below and above the code before
-  (-24 .. +8 mV: the threshold falls 3 to 16 mV a code) in seven probes, both to 0.25 mV. Then,
+  (design-review finding R2), the second code (and any code whose predicted window misses) over
+  24 mV below to 8 mV above the code before (the threshold falls 3 to 16 mV a code) in seven
+  probes, both to 0.25 mV, and every other code about its prediction from the two before, +-4 mV
+  in four probes (0.5 mV). Then,
   optionally, the model's timing figures at code 0: the decision delay (CLK pin to the SR latch
   output) and the aperture (when the comparator samples its input).
 - the whole circuit: the macro `argel` on transistors, with its trim codes loaded through kit
@@ -43,9 +45,10 @@ RELTOL = "1e-3"        # against 1e-4: cmp_p150's 16 thresholds at fast within 1
                        # alone is within 1 mV of 10 ps); block runs and ramp share it, and flash's
                        # block-to-ramp distance stayed 1.8 to 1.9 mV; about half the CPU of 1e-4
                        # (doc/notes/comparator.md, failure 14)
-RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops): against 100 ps, the same codes and the
-                       # pins' timing within 25 ps in a 32-step segment at tt, 20 % less CPU (notes,
-                       # failure 16); its transitions no longer set block_agreement
+RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops) and its reltol: against 100 ps and
+RAMP_RELTOL = "2e-3"   # 1e-3, the same codes in 32-step segments at tt and slow and the pins' settling
+                       # within 25 ps, about 40 % less CPU; its transitions (read to +-0.78 mV) no
+                       # longer set block_agreement (notes, failure 16)
 RETRY_TSTEP = "40p"    # a run whose transient stopped short is run again, whole, with this step
 STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its time
 
@@ -57,7 +60,8 @@ TRACK_BELOW = 192      # later codes: 24 mV below the code before ...
 TRACK_ABOVE = 64       # ... to 8 mV above it
 TRACK_STEPS = 7        # 32 mV / 2**7 = 0.25 mV
 PREDICT_HALF = 32      # codes after the second: +-4 mV about t(C-1) - (t(C-2) - t(C-1)) (the steps
-PREDICT_STEPS = 5      # change by 1 to 2 mV from code to code), 8 mV / 2**5 = 0.25 mV
+PREDICT_STEPS = 4      # change by 1 to 2 mV from code to code), 8 mV / 2**4 = 0.5 mV: four probes for
+                       # five cut the block runs' CPU by about 13 % (notes, failure 14)
 
 # the model's timing figures (block run, code 0)
 DELAY_OVERDRIVE_MV = 20.0   # the decision delay is timed 20 mV past the threshold, both ways
@@ -384,7 +388,7 @@ class _Control:
             self._track()
             self.bisect(code, TRACK_STEPS)
             self.add("end")
-        self.add("set rp = \"$r\"", "let r = $lo + 1", "set r = \"$&r\"")
+        self.add("set rp = \"$r\"", "let r = ($lo + $hi)/2", "set r = \"$&r\"")
 
     def _track(self):
         self.add(f"let lo = $r - {TRACK_BELOW}", "set lo = \"$&lo\"",
@@ -584,7 +588,7 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
         lines += [f"XLD_{p} ld_{p} {p} vdd 0 sg13g2_inv_1", f"XCL_{p} {p} 0 cparasitic c=10f"]
     tstop = ramp_edge_ns(n) + 0.5     # past the last conversion's closing clock edge
     vecs = "v(clk) " + " ".join(f"v({p})" for p in PINS)
-    lines += [f".option reltol={RELTOL} method=gear",
+    lines += [f".option reltol={RAMP_RELTOL} method=gear",
               ".control",
               f"save {vecs}",
               f"tran {RAMP_TSTEP} {tstop:.3f}n",
@@ -594,14 +598,14 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
 
 
 # the whole circuit's transitions by closed-loop search (design review D2)
-WHOLE_HALF = 16        # units: +-2 mV about the ramp's reading of a transition (itself within 0.78 mV)
-WHOLE_STEPS = 5        # 4 mV / 2**5 = 0.125 mV
+WHOLE_HALF = 32        # units: +-4 mV about the ramp's reading of a transition (itself within 0.78 mV,
+WHOLE_STEPS = 6        # and the ramp's looser reltol), 8 mV / 2**6 = 0.125 mV
 
 
 def whole_search_deck(codes, env, centres_mv):
     """The macro on transistors with `codes` loaded and each of its seven transitions searched in
     ONE transient by the block runs' closed-loop bisection (stop, alter, resume), reading THERMk:
-    transition k over centres_mv[k] +- 2 mV in five probes (0.125 mV), k = 0..6 in turn, after a
+    transition k over centres_mv[k] +- 4 mV in six probes (0.125 mV), k = 0..6 in turn, after a
     warm-up conversion. The block runs' thresholds at the chosen codes are held against these
     (flash's block_error_mv): the ramp reads a transition only to +-0.78 mV, which with the
     numerical spread of the reltol left too little of the 2.5 mV (doc/notes/comparator.md,

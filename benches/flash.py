@@ -14,7 +14,7 @@
    distance plus 0.78 mV (D4); the block runs' thresholds at the chosen codes against the ramp's
    transitions (printed, block_ramp_error_mv); the output timing at the THERM and CODE pins.
 5. The whole circuit again, with the same codes, each transition searched closed-loop about the
-   ramp's reading (+-2 mV, 0.125 mV; one transient): the block runs' thresholds against these
+   ramp's reading (+-4 mV, 0.125 mV; one transient): the block runs' thresholds against these
    are block_error_mv, the bound of the row block_agreement (D2).
 
 Prints figures (name = value), the model's figures as a table of '#' lines, and writes

@@ -98,8 +98,9 @@ XCL1 s1 0 cparasitic c=10f
 XCL2 s2 0 cparasitic c=10f
 *
 * 1 ps print step: the grid that linearize puts the waveforms on (crossings to 1 ps);
-* 20 ps maximum internal step, which is finer than any edge here.
-.tran 1p {131*tv} 0 20p
+* 50 ps maximum internal step (the truncation-error control sets the step on the 80 ps edges; the
+* CPU of 20 ps is not needed; doc/notes/comparator.md, failure 14).
+.tran 1p {131*tv} 0 50p
 .control
 save v(tvn) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(s0) v(s1) v(s2) i(vidut)
 run

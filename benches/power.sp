@@ -1,7 +1,7 @@
 Argel power: the whole converter on transistors at 200 MS/s, worst activity, then stopped
-* 22 conversions (two warm-up) with the input alternating between code 0 (-175 mV) and code 7
+* 12 conversions (two warm-up) with the input alternating between code 0 (-175 mV) and code 7
 * (+175 mV): every comparator, latch and encoder output toggles each conversion. Power is the
-* macro's own supply averaged over the 20 whole conversions after the warm-up (the activity
+* macro's own supply averaged over the 10 whole conversions after the warm-up (the activity
 * repeats every two conversions); then the clock
 * stops low, then high, and the supply current is read from the same transient (an operating
 * point can leave the latches metastable). Bench instruments (clock buffer, pin loads) run from
@@ -15,11 +15,11 @@ VSP inp_s 0 pulse({0.8-0.0875} {0.8+0.0875} 3.7n 80p 80p 4.92n 10n)
 VSN inn_s 0 pulse({0.8+0.0875} {0.8-0.0875} 3.7n 80p 80p 4.92n 10n)
 RSP inp_s vinp 100
 RSN inn_s vinn 100
-* clock: 80 ps edges, running until 109 ns, low until 136 ns, then high (a bench instrument
+* clock: 80 ps edges, running until 59 ns, low until 86 ns, then high (a bench instrument
 * shapes the kit buffer's input; nothing ideal reaches the macro)
 VCKP ckp 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
-VRUN run 0 pwl(0 1 109n 1 109.08n 0)
-VHLD hld 0 pwl(0 0 136n 0 136.08n 1)
+VRUN run 0 pwl(0 1 59n 1 59.08n 0)
+VHLD hld 0 pwl(0 0 86n 0 86.08n 1)
 BCK ckin 0 v = v(ckp)*v(run) + {vdd}*v(hld)
 XBCK clk ckin vddb 0 sg13g2_buf_4
 * trim pins at code 0 (all low), each from a kit inverter (the fuse register's output stage,
@@ -106,11 +106,11 @@ XCL_code2 code2 0 cparasitic c=10f
 .option reltol=1e-3 method=gear
 .control
 save i(vdd) v(vdd) v(clk) v(therm6) v(code2)
-tran 100p 166n
-meas tran iconv avg i(vdd) from=11n to=111n
-meas tran vsup avg v(vdd) from=11n to=111n
-meas tran ilow avg i(vdd) from=120n to=135n
-meas tran ihigh avg i(vdd) from=150n to=165n
+tran 100p 116n
+meas tran iconv avg i(vdd) from=11n to=61n
+meas tran vsup avg v(vdd) from=11n to=61n
+meas tran ilow avg i(vdd) from=70n to=85n
+meas tran ihigh avg i(vdd) from=100n to=115n
 let pmw = -iconv*vsup*1000
 let lowua = -ilow*1e6
 let highua = -ihigh*1e6

@@ -55,7 +55,7 @@ def test_search_deck_window_and_units():
     assert "repeat 11" in deck and "cmp_m150" in deck
     assert 2 * sim.FIRST_HALF / 2 ** sim.FIRST_STEPS == 2       # the last interval: 2 units
     assert (sim.TRACK_BELOW + sim.TRACK_ABOVE) / 2 ** sim.TRACK_STEPS == 2
-    assert 2 * sim.PREDICT_HALF / 2 ** sim.PREDICT_STEPS == 2
+    assert 2 * sim.PREDICT_HALF / 2 ** sim.PREDICT_STEPS == 4     # predicted codes: 0.5 mV
 
 
 def _pwl_points(deck, name):
@@ -236,7 +236,7 @@ def _deck_log(k, curve_mv, codes):
             lo, hi = bisect(code, wl, wh, sim.PREDICT_STEPS)
             if lo == wl or hi == wh:
                 lo, hi = bisect(code, r - sim.TRACK_BELOW, r + sim.TRACK_ABOVE, sim.TRACK_STEPS)
-        rp, r = r, lo + 1
+        rp, r = r, (lo + hi) // 2
     return "\n".join(lines) + "\n"
 
 
@@ -245,7 +245,7 @@ def test_thresholds_from_log_follows_the_searches():
     even = {c: 146.3 - 10.0 * c for c in codes}
     got = sim.thresholds_from_log(6, codes, _deck_log(6, even, codes))
     for c in codes:
-        assert got[c] == pytest.approx(even[c], abs=0.125 + 1e-9), c
+        assert got[c] == pytest.approx(even[c], abs=0.25 + 1e-9), c
     # a step 7 mV larger at code 2 leaves the predicted window (searched again), and so does
     # code 3, predicted from that step; code 4 is back on the prediction
     kinked = {c: even[c] - (7.0 if c >= 2 else 0.0) for c in codes}
@@ -253,7 +253,7 @@ def test_thresholds_from_log_follows_the_searches():
     assert [log.count(f"window 6 {c} ") for c in (1, 2, 3, 4)] == [1, 2, 2, 1]
     got = sim.thresholds_from_log(6, codes, log)
     for c in codes:
-        assert got[c] == pytest.approx(kinked[c], abs=0.125 + 1e-9), c
+        assert got[c] == pytest.approx(kinked[c], abs=0.25 + 1e-9), c
 
 
 def test_thresholds_from_log_needs_exactly_the_codes_searched():
@@ -279,17 +279,17 @@ def test_sibling_replicas_include_is_up_to_date():
 
 
 def test_whole_search_deck_reads_each_therm_pin_about_the_ramp_reading():
-    # design review D2: the whole circuit's transitions searched closed-loop, +-2 mV about the
-    # ramp's reading in five probes (0.125 mV), each reading its own THERM pin
+    # design review D2: the whole circuit's transitions searched closed-loop, +-4 mV about the
+    # ramp's reading in six probes (0.125 mV), each reading its own THERM pin
     centres = [-151.5625, -98.4375, -53.125, 3.125, 53.125, 98.4375, 151.5625]
     codes = [1, 1, 1, -1, -2, -2, -3]
     deck = sim.whole_search_deck(codes, ENV, centres)
     for k, c in enumerate(centres):
         u = round(c / sim.UNIT_MV)
-        assert f"set lo = {u - 16}" in deck and f"set hi = {u + 16}" in deck
+        assert f"set lo = {u - 32}" in deck and f"set hi = {u + 32}" in deck
         assert f"let qv = v(therm{k})[length(v(therm{k}))-1]" in deck
-        assert f"echo window {k} {codes[k]} $&wlo $&whi 5" in deck
-    assert deck.count("repeat 5") == 7 and "alter vp dc = vpv" in deck
+        assert f"echo window {k} {codes[k]} $&wlo $&whi 6" in deck
+    assert deck.count("repeat 6") == 7 and "alter vp dc = vpv" in deck
     assert sim.UNIT_MV * 2 * sim.WHOLE_HALF / 2 ** sim.WHOLE_STEPS == pytest.approx(0.125)
     assert "argel" in deck and f"tran {sim.TSTEP} " in deck
 
@@ -299,10 +299,10 @@ def test_whole_thresholds_need_one_window_each_where_the_deck_puts_it():
     codes = [0] * 7
     lines = []
     for k, c in enumerate(centres):
-        lines.append(f"window {k} 0 {c - 2} {c + 2} 5")
+        lines.append(f"window {k} 0 {c - 4} {c + 4} 6")
         # the transition 0.3 mV above the centre: a probe above it reads 1
-        lo, hi = c - 2, c + 2
-        for _ in range(5):
+        lo, hi = c - 4, c + 4
+        for _ in range(6):
             m = 0.5 * (lo + hi)
             q = 1.2 if m > c + 0.3 else 0.0
             lines.append(f"probe {k} 0 {m} {q} 1.2")
@@ -310,6 +310,6 @@ def test_whole_thresholds_need_one_window_each_where_the_deck_puts_it():
     got = sim.whole_thresholds_from_log(codes, centres, "\n".join(lines) + "\n")
     for k, c in enumerate(centres):
         assert got[k] == pytest.approx(c + 0.3, abs=0.0625 + 1e-9)
-    bad = "\n".join(lines).replace("window 3 0 -2.0 2.0 5", "window 3 0 -1.0 3.0 5")
+    bad = "\n".join(lines).replace("window 3 0 -4.0 4.0 6", "window 3 0 -3.0 5.0 6")
     with pytest.raises(sim.MeasError):
         sim.whole_thresholds_from_log(codes, centres, bad)

@@ -212,10 +212,11 @@ Fix: flash searches each of the seven transitions in the whole circuit once more
 the block runs do (one transient: a warm-up, then five probes a transition over the ramp's reading
 +-2 mV, 0.125 mV last step, THERMk read at each stop), and the row holds the block runs against
 these, the bound being half the last step. The ramp's own distance is still printed
-(block_ramp_error_mv). About 36 conversions of the whole circuit a corner. The ramp, which then
-sets no row finer than its 0.78 mV reading, runs with a largest step of 300 ps (it has no stops):
-a 32-step segment at tt gave the same codes and the pins' timing within 25 ps of 100 ps, in 20 %
-less CPU.
+(block_ramp_error_mv). The search runs over the ramp's reading +-4 mV in six probes, about 43
+conversions of the whole circuit a corner. The ramp, which then sets no row finer than its
+0.78 mV reading, runs with a largest step of 300 ps (it has no stops) and reltol 2e-3: 32-step
+segments at tt and slow gave the same codes as 100 ps and 1e-3, the pins' settling within 25 ps,
+in about 40 % less CPU.
 
 ## Sizing summary
 
