@@ -548,6 +548,23 @@ def ramp_edge_ns(i):
     return T0_NS + PERIOD_NS * (i + RAMP_WARMUP)
 
 
+def _macro_with_pins(codes, env):
+    """The macro in a whole-circuit deck: its clock through a kit buffer, its trim pins driven
+    as the fuse register drives them with `codes` loaded, and a kit inverter and 10 fF on every
+    THERM and CODE pin. Its inputs are the nets vinp and vinn."""
+    lines = ["* clock: 80 ps PWL edges into a kit buffer driving the CLK pin"]
+    lines += [ln.replace("ckp", "clk") for ln in _clock()]
+    lines.append("* trim pins: the fuse register's outputs (kit inverters) and their wires")
+    trims = [[f"trim{k}_{b}" for b in range(4)] for k in range(7)]
+    lines += trim_drivers(trims, "f", codes, env["vdd"])
+    flat = " ".join(p for four in trims for p in four)
+    lines.append(f"XDUT vinp vinn clk {flat} {' '.join(PINS)} vdd 0 argel")
+    lines.append("* each THERM and CODE pin loads a kit inverter (the consumer's gate) and 10 fF")
+    for p in PINS:
+        lines += [f"XLD_{p} ld_{p} {p} vdd 0 sg13g2_inv_1", f"XCL_{p} {p} 0 cparasitic c=10f"]
+    return lines
+
+
 def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
     """The macro on transistors over a staircase, one conversion a step, trim codes loaded.
 
@@ -575,17 +592,8 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
             pn += [f"{t_on:.4f}n {last[1]:.6f}", f"{t_on + 0.08:.4f}n {vn:.6f}"]
         last = (vp, vn)
     lines += [f"VSP inp_s 0 pwl({' '.join(pp)})", f"VSN inn_s 0 pwl({' '.join(pn)})",
-              "RSP inp_s vinp 100", "RSN inn_s vinn 100",
-              "* clock: 80 ps PWL edges into a kit buffer driving the CLK pin"]
-    lines += [ln.replace("ckp", "clk") for ln in _clock()]
-    lines.append("* trim pins: the fuse register's outputs (kit inverters) and their wires")
-    trims = [[f"trim{k}_{b}" for b in range(4)] for k in range(7)]
-    lines += trim_drivers(trims, "f", codes, env["vdd"])
-    flat = " ".join(p for four in trims for p in four)
-    lines.append(f"XDUT vinp vinn clk {flat} {' '.join(PINS)} vdd 0 argel")
-    lines.append("* each THERM and CODE pin loads a kit inverter (the consumer's gate) and 10 fF")
-    for p in PINS:
-        lines += [f"XLD_{p} ld_{p} {p} vdd 0 sg13g2_inv_1", f"XCL_{p} {p} 0 cparasitic c=10f"]
+              "RSP inp_s vinp 100", "RSN inn_s vinn 100"]
+    lines += _macro_with_pins(codes, env)
     tstop = ramp_edge_ns(n) + 0.5     # past the last conversion's closing clock edge
     vecs = "v(clk) " + " ".join(f"v({p})" for p in PINS)
     lines += [f".option reltol={RAMP_RELTOL} method=gear",
@@ -615,17 +623,8 @@ def whole_search_deck(codes, env, centres_mv):
     lines += ["VDD vdd 0 {vdd}",
               "* the source: two DC sources (altered by the search) and 100 ohm a side",
               f"VP inp_s 0 dc {VCM}", f"VN inn_s 0 dc {VCM}",
-              "RSP inp_s vinp 100", "RSN inn_s vinn 100",
-              "* clock: 80 ps PWL edges into a kit buffer driving the CLK pin"]
-    lines += [ln.replace("ckp", "clk") for ln in _clock()]
-    lines.append("* trim pins: the fuse register's outputs (kit inverters) and their wires")
-    trims = [[f"trim{k}_{b}" for b in range(4)] for k in range(7)]
-    lines += trim_drivers(trims, "f", codes, env["vdd"])
-    flat = " ".join(p for four in trims for p in four)
-    lines.append(f"XDUT vinp vinn clk {flat} {' '.join(PINS)} vdd 0 argel")
-    lines.append("* each THERM and CODE pin loads a kit inverter (the consumer's gate) and 10 fF")
-    for p in PINS:
-        lines += [f"XLD_{p} ld_{p} {p} vdd 0 sg13g2_inv_1", f"XCL_{p} {p} 0 cparasitic c=10f"]
+              "RSP inp_s vinp 100", "RSN inn_s vinn 100"]
+    lines += _macro_with_pins(codes, env)
     c = _Control(0, env)
     for k in range(7):
         c.k, c.node = k, f"therm{k}"

@@ -24,9 +24,9 @@ test of ``tests/``.
      - blocks trimmed_transitions, enob_after_trim
      - Complementary offset-binary drive (u = C + 8 under the INP device, ~u under the INN
        device, four local inverters in each comparator), 15 units on at every code, base of
-       about 20 units. Steps measured 5.0 to 15.6 mV at tt, 1.4 to 20.8 mV over the corners (run B
-       of the README; wider than the plan's 6 to 10: the
-       units were enlarged to keep the trim range at ss -40 C, see second review case 1).
+       about 20 units. The first cut's steps, 5.0 to 15.6 mV at tt and 1.4 to 20.8 mV over the
+       corners (run B), led to D1; with the bank of D1, 6.9 to 15.4 mV over the three corners
+       (run C of the README).
      - Run ``flash`` prints ``step_min_mv``, ``step_max_mv`` and ``monotonic_faults`` at every
        corner; row ``trim_monotonic`` (project's own) holds ``monotonic_faults`` at 0. Test
        ``tests/test_meas_curve.py`` (a made-up non-monotonic curve must fail).
@@ -38,10 +38,14 @@ test of ``tests/``.
      - Every search spans its own ideal transition, a result within one step of an end is no
        crossing, and the bench fails. The plan's +-160 mV in eleven steps missed the extreme codes
        at the crossing ff 1.08 V 105 C (a threshold 161 mV from ideal; the bench failed, as it
-       should): the window is now +-320 mV in twelve steps, still 0.156 mV.
+       should): the window was widened to +-320 mV in twelve steps; it is now +-256 mV in eleven
+       (0.25 mV) for CPU (design review D6), which still holds the crossing's extreme thresholds
+       (at most 161 mV from ideal).
      - Tests ``tests/test_meas_probes.py`` (a threshold outside the window raises; one at ideal +
-       140 mV is found within 0.2 mV). Runs ``flash``, ``mismatch``, ``resolve``, ``drift`` all
-       search through ``meas.probes.threshold``.
+       140 mV is found within 0.2 mV). The command benches (``flash``, ``reach``, ``drift``,
+       ``trim_mismatch``) read their searches through ``meas.probes``; the plain decks
+       ``mismatch`` and ``resolve`` print no figure when the search ends within a step of its
+       window's edge (reading of benches/mismatch.sp and benches/resolve.sp).
    * - R3
      - Trim search rounding by a fixed bias of 2.5 staircase steps: the error lands anywhere in
        [-3.9, s - 3.9] mV for a local step s; at fast (steps about 15 mV) an offset of +11 mV
@@ -86,8 +90,9 @@ test of ``tests/``.
        +35 mV; a die whose outer comparator sits at -54 mV untrimmed passes the untrimmed row
        and cannot be trimmed. Held: the first bank (0.15 um units) gave +35/-35 mV at ss -40 C.
      - blocks trimmed_transitions on a die that passes untrimmed_outer_mismatch
-     - Units enlarged to 0.31/0.52 um. ``flash`` prints ``trim_up_mv`` = t(-8) - t(0) and
-       ``trim_down_mv`` = t(0) - t(7), the smallest over the seven comparators.
+     - First fix: units enlarged to 0.33/0.52 um; the present bank (D1) has 0.15/0.52 um units
+       over a base of about 25 units. ``flash`` prints ``trim_up_min_mv`` = t(-8) - t(0) and
+       ``trim_down_min_mv`` = t(0) - t(7), the least over the seven comparators.
      - Rows ``trim_range_up`` (at least 54 mV) and ``trim_range_down`` (at least 46 mV) of
        ``signoff/argel.toml`` at every corner. Test ``tests/test_meas_curve.py`` (trim_range on a
        known curve).
@@ -128,8 +133,11 @@ are those of run C of the README (``.ci/run`` from a fresh clone) unless a row n
      - Block runs carry what the whole circuit has: one replica per sibling read from its
        netlist, with its wire loads; the real clock driver and the siblings' clock load; trim
        pins through kit inverters (doc/notes/comparator.md, failure 11).
-     - ``flash`` prints ``block_error_mv`` (bound, reading included); own row
-       ``block_agreement`` (2.5 mV) at every corner. Test ``tests/test_benches.py`` (the
+     - ``flash`` prints ``block_error_mv``, the block runs against the whole circuit's
+       transitions found by a closed-loop search in the whole circuit (0.125 mV; the staircase's
+       +-0.78 mV reading left too little of the 2.5 mV, doc/notes/comparator.md, failure 16),
+       and ``block_ramp_error_mv``, the same against the ramp; own row ``block_agreement``
+       (2.5 mV) at every corner. Test ``tests/test_benches.py`` (the
        replicas are read from the netlists; benches/siblings_p150.inc is up to date).
    * - D3
      - Trim gate lines not static: T3B dipped 240 mV at every clock edge; the carry step 1.41 mV

@@ -50,9 +50,9 @@ meet. Metal3 verticals join the channels:
   2.07 um either side of the axis; their rppd stand 0.6 um beyond the row's ends. Neither pair can
   share a centroid.
 - The pair is one row about a common centroid: the INP block (2 x 1.0 um) on the axis, an INN
-  block (2 x 1.365 um) and a dummy block (2 x 0.865 um) either side; both finger widths lie on
-  the kit's 5 nm grid. The totals are the netlist's 5.46 um (XM2) and 3.46 um (XMD), and X1's
-  drain (INP and dummy) equals X2's at 0.38 um x 2.73 um.
+  block (2 x 1.5 um) and a dummy block (2 x 1.0 um) either side; the finger widths lie on the
+  kit's 5 nm grid. The totals are the netlist's 6.0 um (XM2) and 4.0 um (XMD), and X1's drain
+  (INP and dummy) equals X2's at 0.38 um x 3.0 um.
 
 **S lines.** The banks' drains come up and the pair's sources come down, so no line from below
 meets one from above. The two long bank lines swap nets at the axis: S1 is low on the left and
@@ -67,14 +67,17 @@ PMOS for bit 2).
 
 ## Checks (commands and results)
 
-The configuration is `signoff/cmp_p150.toml`: kind analog, the project's three corners, one row
-(`decide_ns` at most 1.6 ns), and one planted fault (`tests/faults/layout_unit_gate_via.patch`:
-the weight-0 units' gates lose their via to T0I and T0B).
+The configuration is `signoff/cmp_p150.toml`: kind analog, the project's three corners, two rows
+(`decide` at most 1.6 ns; `trim_line_dip`, the internal trim lines' dip during a conversion, at
+most 20 mV, bench benches/trim_dip.sp), and one planted fault
+(`tests/faults/layout_unit_gate_via.patch`: the weight-0 units' gates lose their via to T0I and
+T0B).
 
 | command | result |
 |---|---|
 | `time make layout` | 0.32 s user CPU (0.36 s wall) |
 | `time signoff run signoff/cmp_p150.toml` | SIGNOFF PASS: DRC 0 violations (KLayout, main deck and sg13g2_maximal); LVS "56 devices and 11 ports match"; pex 145.4 fF of wiring (cmp_p150.wiring_fF); spec decide 1.0004 ns worst (slow), rows at tt, slow, fast; fault caught by LVS; 13.1 s wall, 41.7 s user CPU |
+| `signoff run signoff/cmp_p150.toml` in run C of the README (pair 6.0 um, trim_dip bench) | SIGNOFF PASS: DRC 0, LVS match, 145.3 fF of wiring; decide 0.562 / 0.992 / 0.440 ns and trim_line_dip 13.8 / 11.4 / 15.4 mV at tt / slow / fast; fault caught by LVS |
 | `signoff extract signoff/cmp_p150.toml` | build/extracted/cmp_p150.spice, 1.3 s CPU |
 
 DRC is the kit's KLayout decks as signoff runs them. Density and antenna rules are not run. LVS
@@ -106,8 +109,10 @@ crossing 50 % of VDD to DP or DN crossing 10 %); then code +7 and code -8, each 
 conversion and twelve probes. About 10 s of CPU a corner. Every probe's latch output was at a
 rail (no undecided probe in the logs).
 
-Thresholds in mV; schematic = `signoff sim signoff/cmp_p150.toml cmp_p150_tb --corner C
---schematic`, extracted = `signoff run` (the same deck):
+Thresholds in mV, with the wide input device at 5.46 um (before the re-centring on the
+extraction, doc/notes/comparator.md, failure 13, which moved every threshold by about +11 mV);
+schematic = `signoff sim signoff/cmp_p150.toml cmp_p150_tb --corner C --schematic`, extracted =
+`signoff run` (the same deck):
 
 | code | | tt | slow | fast |
 |---|---|---|---|---|
