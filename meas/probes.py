@@ -21,8 +21,9 @@ from meas import MeasError, NoCrossing, positive, real
 PREFIX = "probe "
 COMPARATORS = range(0, 7)
 CODES = range(-8, 8)
-SPAN_MV = 320.0          # each search spans its ideal transition +-320 mV (finding R2; +-160 mV
-                         # missed the extreme codes at ff 1.08 V 105 C, doc/notes/comparator.md)
+SPAN_MV = 320.0          # threshold()'s default window: the ideal transition +-320 mV (finding R2;
+                         # +-160 mV missed the extreme codes at ff 1.08 V 105 C). The benches pass
+                         # their own windows (benches/argelsim.py: +-256 mV for a first code)
 STEPS = 12               # twelve probes: 640 mV / 2**12 = 0.156 mV
 PLACE_TOL_MV = 1e-3      # a printed probe must lie this close to where the bisection puts it
 DECIDED_LOW = 0.3        # q below 0.3 vdd is a 0
