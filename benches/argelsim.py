@@ -221,10 +221,11 @@ def kickback_replica(k):
     tail (XMT), the precharge of the integration nodes (XP3, XP4) and both banks as they stand at
     code 0: the bases (XBP, XBN, XRP, XRN), the weight-8 unit under INP (XUP3) and the weights 1,
     2, 4 under INN (XUN0..XUN2, of one finger width: one device of their summed fingers), their
-    gates at VDD; the latch's load on the integration nodes is 2.5 fF. No latch, buffers or SR
-    latch (their load on the inputs is nil). Replicas lumped into three (one for the negative
-    thresholds, one for the positive) lay 0.5 to 0.75 mV farther from the whole circuit at fast
-    than these (doc/notes/comparator.md, failure 11).
+    gates at VDD; the latch's load on the integration nodes is 2.5 fF, and the comparator's wire
+    loads on the copied nodes are added (replica_wire_loads). No latch, buffers or SR latch (their
+    load on the inputs is nil). Replicas lumped into two (one for the negative thresholds, one for
+    the positive) lay 0.5 to 0.75 mV farther from the whole circuit at fast than these
+    (doc/notes/comparator.md, failure 11).
     """
     lines = ["* kickback replicas of the six sibling comparators' front ends (argelsim.py)"]
     ren = {"INP": "inp", "INN": "inn", "CLK": "cki", "VDD": "vdd", "VSS": "0"}
@@ -370,7 +371,7 @@ class _Control:
         """The i-th code's search; leaves its result (units) in r, the one before in rp.
 
         i = 0: its ideal +-256 mV in eleven probes. i = 1: 24 mV below to 8 mV above the code
-        before, seven probes. Later: +-4 mV about the code before less the step before it, five
+        before, seven probes. Later: +-4 mV about the code before less the step before it, four
         probes; a result within a step of that window's edge is searched again as for i = 1."""
         ideal_u = round(IDEAL_MV[self.k] / UNIT_MV)
         self.set_code(code)

@@ -178,7 +178,8 @@ def main():
     print(f"aperture_ps_min = {min(p['aperture_ps'] for p in params.values()):.1f}")
     print(f"aperture_ps_max = {max(p['aperture_ps'] for p in params.values()):.1f}")
     print(f"delay_ns_max = {max(max(p['delay_rise_ns'], p['delay_fall_ns']) for p in params.values()):.4f}")
-    print(f"# errors are bounds: the ramp's reading (+-0.78 mV, half a staircase step) included;"
+    print(f"# errors are bounds: trim_error_mv and block_ramp_error_mv include the ramp's reading"
+          f" (+-0.78 mV, half a staircase step), block_error_mv half the whole-circuit search's step;"
           f" codes {' '.join(str(c) for c in codes)}; latest settling {settle.pin} in conversion"
           f" {settle.conversion}, earliest change {change.pin} in conversion {change.conversion}")
     print("# block runs (the model's figures): threshold in mV at codes -8..7; decision delay"

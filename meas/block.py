@@ -12,22 +12,12 @@
 
 from meas import MeasError, probes, timing
 
-PREFIX = "aperture "
-
 
 def parse_aperture(text, comp):
     """Aperture lines of comparator `comp` -> list[(step_ps, decision)] in order; a line that does
     not parse raises, and so does a text with none for `comp`."""
-    if not isinstance(text, str):
-        raise MeasError(f"aperture text must be a string, got {type(text).__name__}")
     out = []
-    for lineno, line in enumerate(text.splitlines(), start=1):
-        if not line.startswith(PREFIX):
-            continue
-        fields = line.split()
-        if len(fields) != 5:
-            raise MeasError(f"line {lineno}: an aperture line is 'aperture comp step_ps q vdd' "
-                            f"(5 fields), got {len(fields)}: {line.strip()!r}")
+    for lineno, fields in probes.prefixed_lines(text, "aperture comp step_ps q vdd"):
         k = probes._integral(fields[1], "comp", probes.COMPARATORS, lineno)
         step = probes._number(fields[2], "step_ps", lineno)
         q = probes._number(fields[3], "q_volts", lineno)

@@ -18,7 +18,6 @@ import math
 
 from meas import MeasError, NoCrossing, positive, real
 
-PREFIX = "probe "
 COMPARATORS = range(0, 7)
 CODES = range(-8, 8)
 SPAN_MV = 320.0          # threshold()'s default window: the ideal transition +-320 mV (finding R2;
@@ -62,23 +61,33 @@ def decision(q_volts, vdd_volts, where="probe"):
     raise MeasError(f"{where}: q of {q:.4g} V is undecided (between 0.3 and 0.7 of vdd {vdd:.4g} V)")
 
 
+def prefixed_lines(text, layout):
+    """(line number, fields) of each line of a deck's output that starts with the first word of
+    `layout` (e.g. 'probe comp code vin_mv q_volts vdd_volts') and a space; a text that is not a
+    string, or such a line with another number of fields, raises."""
+    key = layout.split()[0]
+    if not isinstance(text, str):
+        raise MeasError(f"{key} text must be a string, got {type(text).__name__}")
+    article = "an" if key[0] in "aeiou" else "a"
+    n = len(layout.split())
+    for lineno, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith(key + " "):
+            continue
+        fields = line.split()
+        if len(fields) != n:
+            raise MeasError(f"line {lineno}: {article} {key} line is '{layout}' ({n} fields), "
+                            f"got {len(fields)}: {line.strip()!r}")
+        yield lineno, fields
+
+
 def parse_probes(text):
     """Probe lines of a deck's output -> dict[(comp, code)] -> list[(vin_mv, decision)] in order.
 
     Lines not starting with 'probe ' are ignored; a probe line that does not parse raises, and so does
     a text with no probe line at all.
     """
-    if not isinstance(text, str):
-        raise MeasError(f"probe text must be a string, got {type(text).__name__}")
     found = {}
-    for lineno, line in enumerate(text.splitlines(), start=1):
-        if not line.startswith(PREFIX):
-            continue
-        fields = line.split()
-        if len(fields) != 6:
-            raise MeasError(
-                f"line {lineno}: a probe line is 'probe comp code vin_mv q_volts vdd_volts' "
-                f"(6 fields), got {len(fields)}: {line.strip()!r}")
+    for lineno, fields in prefixed_lines(text, "probe comp code vin_mv q_volts vdd_volts"):
         comp = _integral(fields[1], "comp", COMPARATORS, lineno)
         code = _integral(fields[2], "code", CODES, lineno)
         vin = _number(fields[3], "vin_mv", lineno)
@@ -135,24 +144,13 @@ def threshold(probes, ideal_mv, span_mv=SPAN_MV, steps=STEPS):
     return result
 
 
-WINDOW_PREFIX = "window "
-
-
 def parse_windows(text):
     """Window lines of a deck's output -> dict[(comp, code)] -> list[(lo_mv, hi_mv, steps)], each
     code's windows in the order printed (a search that ended at its window's edge is searched
     again in another window). A deck prints 'window <comp> <code> <lo_mv> <hi_mv> <steps>' before
     each bisection's probes; a line that does not parse, lo >= hi, or no window at all raises."""
-    if not isinstance(text, str):
-        raise MeasError(f"window text must be a string, got {type(text).__name__}")
     found = {}
-    for lineno, line in enumerate(text.splitlines(), start=1):
-        if not line.startswith(WINDOW_PREFIX):
-            continue
-        fields = line.split()
-        if len(fields) != 6:
-            raise MeasError(f"line {lineno}: a window line is 'window comp code lo_mv hi_mv steps' "
-                            f"(6 fields), got {len(fields)}: {line.strip()!r}")
+    for lineno, fields in prefixed_lines(text, "window comp code lo_mv hi_mv steps"):
         comp = _integral(fields[1], "comp", COMPARATORS, lineno)
         code = _integral(fields[2], "code", CODES, lineno)
         lo = _number(fields[3], "lo_mv", lineno)
