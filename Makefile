@@ -3,6 +3,8 @@
 #   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
 #   make check                 the measurement code's tests
 #   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
+#   make logic                 the trim search's bench on the model and its reset test (Icarus)
+#   make model-step            cmp_p100's 16-code curve as the model holds it (the model fault's own test)
 #   make crossings             each block's shortest bench and flash at the corner crossings (outside CI)
 #   make layout                the outer comparator's GDS (build/gds/cmp_p150.gds) from layout/cmp_p150.py
 #   make test                  what CI runs: the tests, the layout, then `signoff run` on every configuration
@@ -13,7 +15,7 @@ PYTHON  ?= python3
 # the EDA tools' Python, with the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout
+.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout model-step logic
 # signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
 # signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
 ramp: layout
@@ -61,3 +63,13 @@ trim-mismatch: layout
 layout:
 	@test -x "$(PYTHON_EXE)" || { echo "PYTHON_EXE=$(PYTHON_EXE): no such program (the EDA tools' Python with the klayout module)"; exit 1; }
 	$(PYTHON_EXE) layout/cmp_p150.py build/gds/cmp_p150.gds
+
+# One comparator's trim curve as the model holds it (a block run of cmp_p100, a partial model): the
+# own test of the planted fault tests/faults/cmp_p100_bank_weight.patch; exits non-zero when a
+# step row of signoff/model_step/argel_model_step.toml is missed (under a minute of CPU)
+model-step: layout
+	signoff sim signoff/model_step/argel_model_step.toml model_step --corner tt
+
+# The trim search's self-checking bench on the model, and its reset test (no corner)
+logic:
+	signoff sim $(CONFIG) logic --corner tt

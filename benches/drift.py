@@ -6,8 +6,11 @@ comparator's threshold at that code at 105 C; both from the block runs' closed-l
 runs, not the whole circuit's ramp: a cheaper stand-in for the transitions, said so in the README).
 The 27 C code is found by walking along the trim curve from code 0 towards the ideal transition
 until two neighbouring codes bracket it (the curve falls with the code; flash holds it monotonic at
-every corner), then taking the nearer: the code that flash's full 16-code curve gives, in about a
-quarter of the searches. Prints error_105c_mv, the worst distance from ideal at 105 C.
+every corner), then taking the nearer: the code nearest the ideal on flash's full 16-code curve, in
+about a quarter of the searches. flash trims with the RTL search on the model, which rounds to the
+nearer code in whole staircase steps (1.5625 mV): where the two bracketing codes lie within a step
+of equally far, the two rules may pick different codes (at tt in the run of 19:35 UTC they agreed
+on all seven). Prints error_105c_mv, the worst distance from ideal at 105 C.
 """
 import argelsim as sim
 import flash

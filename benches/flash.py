@@ -1,23 +1,26 @@
 #!/usr/bin/env python3
-"""The `flash` bench: Argel's main function at one corner, on transistors.
+"""The `flash` bench: Argel's main function at one corner, on transistors and on its model.
 
 1. Block runs: each comparator's threshold at all 16 trim codes, then its decision delay and
    aperture at code 0, in one transient per comparator (seven ngspice workers of one thread), by
-   the closed-loop search of benches/argelsim.py; these are the figures the model will take.
+   the closed-loop search of benches/argelsim.py.
 2. Each 16-code curve: monotonic (finding R1), its smallest and largest step, the carry step
    (code -1 to 0) against its two neighbours (D3), its range t(-8) - t(0) and t(0) - t(7) (D1).
-3. The stand-in trim search: each comparator's code nearest its ideal transition, from its curve
-   (until the model and the RTL search exist, design plan "Benches").
-4. The whole circuit with those codes over the 256-step staircase (eight transients side by
+3. The model: the block runs' figures written as its parameter file (model_params.txt in
+   $SIGNOFF_DIR, this run's own); the trim search (rtl/trim_search.sv) on the model over the
+   256-step staircase, its seven codes and the conversions it took (trim_conversions); the model's
+   transitions at those codes on a fine staircase (0.05 mV steps); the model's 19 MHz sine at
+   -0.5 dBFS, 4096 coherent conversions, its ENOB (enob_bits). benches/modelsim.py runs them.
+4. The whole circuit with the search's codes over the 256-step staircase (eight transients side by
    side): missing codes and backward steps; the seven transitions read off it, each known to
    +-0.78 mV (half a staircase step), so that the errors printed are bounds: the reading's
-   distance plus 0.78 mV (D4); the block runs' thresholds at the chosen codes against the ramp's
-   transitions (printed, block_ramp_error_mv); the output timing at the THERM and CODE pins.
+   distance plus 0.78 mV (D4); the model's transitions against the ramp's (model_error_mv, plus
+   the fine staircase's 0.025 mV); the output timing at the THERM and CODE pins.
 5. The whole circuit again, with the same codes, each transition searched closed-loop about the
    ramp's reading (+-4 mV, 0.125 mV; one transient): the block runs' thresholds against these
    are block_error_mv, the bound of the row block_agreement (D2).
 
-Prints figures (name = value), the model's figures as a table of '#' lines, and writes
+Prints figures (name = value), the model's parameters as a table of '#' lines, and writes
 flash.json in $SIGNOFF_DIR. Exits non-zero when a simulation or a measurement fails.
 """
 import json
@@ -25,8 +28,9 @@ import json
 import numpy as np
 
 import argelsim as sim
+import modelsim
 from argelsim import COMPARATORS, IDEAL_MV, OUTER
-from meas import block, curve, ramp, timing
+from meas import block, curve, enob, model, ramp, timing
 
 ALL_CODES = list(range(-8, 8))
 SEGMENT = 32   # steps a transient: eight transients of the ramp run side by side
@@ -116,7 +120,8 @@ def whole_transitions(codes, ramp_mv, env, folder):
 
 
 def curve_figures(curves):
-    """Steps, carry, ranges and monotonicity over the seven curves, and the stand-in's codes."""
+    """Steps, carry, ranges and monotonicity over the seven curves, and each comparator's code
+    nearest its ideal transition on its curve (printed beside the search's codes)."""
     steps, ups, downs, carries, nonmono, codes = [], [], [], [], 0, []
     for k in range(7):
         c = curves[k]
@@ -133,7 +138,23 @@ def curve_figures(curves):
             "trim_up_min_mv": min(ups), "trim_down_min_mv": min(downs),
             "trim_up_mv": ups[OUTER], "trim_down_mv": downs[OUTER],
             "carry_ratios": carries, "trim_up_all_mv": ups, "trim_down_all_mv": downs,
-            "codes": codes}
+            "nearest_codes": codes}
+
+
+def on_model(curves, params, env, folder):
+    """The model with this run's block-run figures: the trim search's codes and conversions, the
+    model's transitions at those codes, and its sine record's ENOB."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "model_params.txt"
+    model.write_params(path, curves, params,
+                       f"Argel model parameters: block runs of this flash run at corner "
+                       f"{env['SIGNOFF_CORNER']} ({env['vdd']} V, {env['SIGNOFF_TEMP']} C);\n"
+                       "written by benches/flash.py, read by model/argel_model.sv")
+    codes, conversions = modelsim.search(path, folder)
+    trans = modelsim.transitions(path, codes, folder)
+    _, sine = modelsim.sine_codes(path, codes, folder)
+    return {"codes": codes, "trim_conversions": conversions, "model_transitions_mv": trans,
+            "enob_bits": enob.enob_bits(sine), "sine_codes": sine}
 
 
 def main():
@@ -141,7 +162,8 @@ def main():
     folder = env["dir"]
     curves, params = block_runs(env, folder / "blocks")
     fig = curve_figures(curves)
-    codes = fig["codes"]
+    mod = on_model(curves, params, env, folder / "model")
+    codes = mod["codes"]
     bits, settle, change = convert_ramp(codes, env, folder / "ramp")
     therm = bits[:, :7]
     code_out = bits[:, 7] + 2 * bits[:, 8] + 4 * bits[:, 9]
@@ -150,6 +172,7 @@ def main():
     err = ramp.trim_error(trans)
     at_codes = [curves[k][codes[k]] for k in range(7)]
     ramp_err = ramp.model_error(trans, at_codes)
+    model_err = ramp.model_error(trans, mod["model_transitions_mv"], modelsim.FINE_RESOLUTION_MV)
     whole = whole_transitions(codes, trans, env, folder / "whole")
     block_err = ramp.searched_error(whole, at_codes, sim.UNIT_MV * 2 * sim.WHOLE_HALF
                                     / 2 ** sim.WHOLE_STEPS)
@@ -159,13 +182,19 @@ def main():
               "ramp_codes": [int(x) for x in code_out], "transitions_mv": trans,
               "block_thresholds_at_codes_mv": at_codes, "whole_transitions_mv": whole,
               "code_faults": faults, "trim_error_mv": err, "block_error_mv": block_err,
-              "block_ramp_error_mv": ramp_err, "bubbles": ramp.bubbles(therm),
+              "block_ramp_error_mv": ramp_err, "model_error_mv": model_err, "codes": codes,
+              "trim_conversions": mod["trim_conversions"], "enob_bits": mod["enob_bits"],
+              "model_transitions_mv": mod["model_transitions_mv"],
+              "sine_codes": mod["sine_codes"], "bubbles": ramp.bubbles(therm),
               "settle": settle._asdict(), "earliest_change": change._asdict(), **fig}
     (folder / "flash.json").write_text(json.dumps(result, indent=1))
 
     print(f"code_faults = {faults}")
     print(f"trim_error_mv = {err:.3f}")
     print(f"block_error_mv = {block_err:.3f}")
+    print(f"model_error_mv = {model_err:.3f}")
+    print(f"enob_bits = {mod['enob_bits']:.4f}")
+    print(f"trim_conversions = {mod['trim_conversions']}")
     print(f"block_ramp_error_mv = {ramp_err:.3f}")
     for name in ("step_min_mv", "step_max_mv", "carry_dev_pct", "trim_up_min_mv",
                  "trim_down_min_mv", "trim_up_mv", "trim_down_mv"):
@@ -178,9 +207,11 @@ def main():
     print(f"aperture_ps_min = {min(p['aperture_ps'] for p in params.values()):.1f}")
     print(f"aperture_ps_max = {max(p['aperture_ps'] for p in params.values()):.1f}")
     print(f"delay_ns_max = {max(max(p['delay_rise_ns'], p['delay_fall_ns']) for p in params.values()):.4f}")
-    print(f"# errors are bounds: trim_error_mv and block_ramp_error_mv include the ramp's reading"
-          f" (+-0.78 mV, half a staircase step), block_error_mv half the whole-circuit search's step;"
-          f" codes {' '.join(str(c) for c in codes)}; latest settling {settle.pin} in conversion"
+    print(f"# errors are bounds: trim_error_mv, model_error_mv and block_ramp_error_mv include the"
+          f" ramp's reading (+-0.78 mV, half a staircase step), model_error_mv the model's fine"
+          f" staircase's 0.025 mV, block_error_mv half the whole-circuit search's step;"
+          f" the search's codes {' '.join(str(c) for c in codes)} (nearest on the block curves"
+          f" {' '.join(str(c) for c in fig['nearest_codes'])}); latest settling {settle.pin} in conversion"
           f" {settle.conversion}, earliest change {change.pin} in conversion {change.conversion}")
     print("# block runs (the model's figures): threshold in mV at codes -8..7; decision delay"
           " (CLK pin 50 % to THERM 50 %, 20 mV past) rise/fall ns; aperture ps after the CLK pin")
@@ -189,7 +220,8 @@ def main():
         print(f"# {COMPARATORS[k]:8s} " + " ".join(f"{curves[k][c]:7.2f}" for c in ALL_CODES)
               + f" | {p['delay_rise_ns']:.3f}/{p['delay_fall_ns']:.3f} | {p['aperture_ps']:+.0f}")
     for k in range(7):
-        print(f"# {COMPARATORS[k]:8s} block {at_codes[k]:+8.2f} whole {whole[k]:+8.3f} ramp"
+        print(f"# {COMPARATORS[k]:8s} block {at_codes[k]:+8.2f} model"
+              f" {mod['model_transitions_mv'][k]:+8.3f} whole {whole[k]:+8.3f} ramp"
               f" {trans[k]:+8.2f} mV at code"
               f" {codes[k]:+d}, carry ratio {fig['carry_ratios'][k]:.3f}, range"
               f" +{fig['trim_up_all_mv'][k]:.1f}/-{fig['trim_down_all_mv'][k]:.1f}")

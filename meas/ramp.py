@@ -222,17 +222,21 @@ def trim_error(transitions):
     return max(abs(t - IDEAL_MV[k]) for k, t in enumerate(read)) + RAMP_RESOLUTION_MV
 
 
-def model_error(transitions_mv, model_mv):
+def model_error(transitions_mv, model_mv, model_resolution_mv=0.0):
     """The most a true transition can lie from the model's, mV: max over k of
-    |transition_k - model_k| plus RAMP_RESOLUTION_MV.
+    |transition_k - model_k| plus RAMP_RESOLUTION_MV plus model_resolution_mv.
 
     transitions_mv: the ramp's readings (transitions()), each within half a staircase step of the
-    true transition; model_mv: the model's seven transitions at the same codes and corner, taken as
-    exact. The distance read plus half a step bounds the true distance (D4).
+    true transition; model_mv: the model's seven transitions at the same codes and corner, each
+    within model_resolution_mv of the model's true one (0: exact). The distance read plus both
+    resolutions bounds the true distance (D4).
     """
     read = _seven(transitions_mv, "ramp transitions")
     model = _seven(model_mv, "model transitions")
-    return max(abs(t - m) for t, m in zip(read, model)) + RAMP_RESOLUTION_MV
+    res = real(model_resolution_mv, "the model's resolution")
+    if res < 0.0:
+        raise MeasError(f"the model's resolution must not be negative, got {res}")
+    return max(abs(t - m) for t, m in zip(read, model)) + RAMP_RESOLUTION_MV + res
 
 
 def searched_error(searched_mv, model_mv, step_mv):
