@@ -12,7 +12,10 @@
 // The equations. At each rising clk edge t0, comparator k (ideal transition (k - 3) * 50 mV)
 //   decides        d_k = vin(t0 + ta_k) > th_k[C_k]
 //   and its latch  therm[k] = d_k  at  t0 + td_rise_k (a rise) or t0 + td_fall_k (a fall);
-//   an unchanged decision moves nothing. C_k is the trim code at the decision instant.
+//   an unchanged decision moves nothing. C_k is the trim code at the decision instant (at t0
+//   for a negative aperture). A negative aperture (the comparator decides on the input a few ps
+//   before the CLK pin's 50 % crossing: seen on mismatched dies at fast) reads vin's past from
+//   the model's record of its changes (the last 4096; older fails).
 // th_k[0..15] (codes -8..7), ta_k (aperture) and td_k (decision delays, CLK pin to THERM pin at
 // 20 mV overdrive) are the block runs' figures at one corner: the `flash` bench writes them and
 // names the file with +argel_params=FILE at run time. Not modelled: noise, the decision delay's
@@ -36,6 +39,31 @@ module argel_model (
     real tdr [0:6];        // decision delay of a rising output, ps
     real tdf [0:6];        // decision delay of a falling output, ps
     bit  loaded = 0;
+    localparam int HN = 4096;     // vin's changes kept for negative apertures
+    real       hv [0:HN-1];
+    realtime   ht [0:HN-1];
+    integer    hn = 0;
+
+    initial #0 begin hv[0] = vin; ht[0] = $realtime; hn = 1; end
+    always @(vin) begin
+        hv[hn % HN] = vin;
+        ht[hn % HN] = $realtime;
+        hn = hn + 1;
+    end
+
+    // vin as it was at time t (at or before now), from the record of its changes
+    function automatic real vin_at(input realtime t);
+        integer i;
+        bit found;
+        found = 0;
+        vin_at = 0.0;
+        for (i = hn - 1; i >= 0 && i > hn - 1 - HN && !found; i = i - 1)
+            if (ht[i % HN] <= t) begin
+                vin_at = hv[i % HN];
+                found = 1;
+            end
+        if (!found) $fatal(1, "argel_model: vin at %t lies before the record of its changes", t);
+    endfunction
     reg  [6:0] present = 7'h7f;   // the comparators modelled
 
     initial begin : read_params
@@ -59,8 +87,8 @@ module argel_model (
                 $fatal(1, "argel_model: %s: unreadable line '%s'", fname, line);
             if (seen[k]) $fatal(1, "argel_model: %s: comparator %0d twice", fname, k);
             if (!present[k]) $fatal(1, "argel_model: %s: comparator %0d is not modelled here", fname, k);
-            // a negative aperture would need the input's past: the model cannot take it
-            if (a < 0.0 || r <= a || f <= a)
+            // the decision before the latch moves; the aperture within a conversion's half
+            if (a <= -2500.0 || a >= 2500.0 || r <= a || f <= a || r <= 0.0 || f <= 0.0)
                 $fatal(1, "argel_model: comparator %0d: aperture %f ps and delays %f/%f ps",
                        k, a, r, f);
             seen[k] = 1'b1;
@@ -83,14 +111,22 @@ module argel_model (
     generate
         for (g = 0; g < 7; g = g + 1) begin : comparator
             reg  decision;
+            real v, waited;
             wire [3:0] c = trim[4*g+3:4*g];
             always @(posedge clk) if (present[g]) begin
                 if (!loaded) $fatal(1, "argel_model: a clock edge before the parameters were read");
-                #(ta[g]);
+                if (ta[g] >= 0.0) begin
+                    #(ta[g]);
+                    v = vin;
+                    waited = ta[g];
+                end else begin
+                    v = vin_at($realtime + ta[g]);
+                    waited = 0.0;
+                end
                 if ($isunknown(c)) $fatal(1, "argel_model: comparator %0d: trim code unknown", g);
-                decision = vin > th[g][{~c[3], c[2:0]}];   // index u = C + 8
-                if (decision && !therm[g])      #(tdr[g] - ta[g]) therm[g] = 1'b1;
-                else if (!decision && therm[g]) #(tdf[g] - ta[g]) therm[g] = 1'b0;
+                decision = v > th[g][{~c[3], c[2:0]}];     // index u = C + 8
+                if (decision && !therm[g])      #(tdr[g] - waited) therm[g] = 1'b1;
+                else if (!decision && therm[g]) #(tdf[g] - waited) therm[g] = 1'b0;
             end
         end
     endgenerate

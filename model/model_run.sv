@@ -12,8 +12,9 @@
 // (one conversion of latency), and written to +out=FILE, a line a conversion:
 //   n  vin_uV  THERM6..THERM0 (binary)  CODE
 // where vin_uV is the input at the conversion's clock edge. The sine's input moves in 1 ps steps
-// from each rising edge to 0.3 ns after it, where every comparator samples (the tester stops on an
-// aperture outside that window); at a decision instant it is at most 1 ps old: 0.03 mV at the
+// from 0.3 ns before each rising edge to 0.3 ns after it, where every comparator samples (the
+// tester stops on an aperture outside that window; the model reads a negative aperture's input
+// from its record of vin's changes); at a decision instant it is at most 1 ps old: 0.03 mV at the
 // sine's steepest (23 mV/ns).
 `timescale 1ps/1fs
 module model_run;
@@ -53,16 +54,22 @@ module model_run;
         t0 = PERIOD_PS;
         #(PERIOD_PS / 2);
         for (k = 0; k < 7; k = k + 1)    // the model has read its parameters at time 0
-            if (dut.ta[k] >= WINDOW_PS) 
+            if (dut.ta[k] >= WINDOW_PS || dut.ta[k] <= -WINDOW_PS) 
                 $fatal(1, "model_run: comparator %0d: aperture %f ps outside the fine window", k, dut.ta[k]);
         for (n = 0; n <= steps; n = n + 1) begin
             // half a period before conversion n's edge (CLK low): a ramp's new level settles
             if (mode == "ramp" && n < steps) vin = (from_uv + n * step_uv) * 1.0e-6;
-            if (mode == "sine") vin = sine_at((n + 1) * PERIOD_PS);
-            #(PERIOD_PS / 2);
+            #(PERIOD_PS / 2 - WINDOW_PS);
+            if (mode == "sine")
+                for (j = -WINDOW_PS; j < 0; j = j + 1) begin
+                    vin = sine_at((n + 1) * PERIOD_PS + j);
+                    #1;
+                end
+            else #(WINDOW_PS);
             // the rising edge of conversion n: conversion n - 1's result first
             if (n > 0) $fwrite(fd, "%0d %0d %b %0d\n", n - 1, $rtoi($floor(v_edge * 1.0e6 + 0.5)), therm, code);
             if (n < steps) begin
+                if (mode == "sine") vin = sine_at((n + 1) * PERIOD_PS);
                 v_edge = vin;
                 clk = 1'b1;
                 if (mode == "sine")

@@ -31,6 +31,10 @@ same bench (benches/modelsim.py; the design plan's rule that benches share no re
   gives the real settle time at the pins).
 - The SR latches' power-up state: the model starts at 0.
 
+A negative aperture (the comparator decides on the input a little before the CLK pin's 50 %
+crossing) is read from the model's record of vin's last 4096 changes: the model stays causal in
+what it writes, and looks back only at what it has seen.
+
 ## Partial models
 
 `+argel_comparators=BITS` builds the model of some comparators only, from a file that holds exactly
@@ -45,8 +49,9 @@ the planted fault that must move a figure of the model (tests/faults/cmp_p100_ba
 - Transitions: model/model_run.sv over a DC staircase from -225 to +225 mV in 0.05 mV steps (9000
   conversions); each transition within 0.025 mV of the model's threshold.
 - ENOB: model/model_run.sv with the 19 MHz sine, 4096 coherent conversions, read by meas/enob.py.
-  The sine moves in 1 ps steps from each edge to 0.3 ns after it (every aperture lies there: the
-  tester stops otherwise), so each decision sees the input at most 1 ps old (0.03 mV).
+  The sine moves in 1 ps steps from 0.3 ns before each edge to 0.3 ns after it (every aperture
+  lies there: the tester stops otherwise), so each decision sees the input at most 1 ps old
+  (0.03 mV).
 
 Run times at one corner (flash at tt, 2026-12-22 19:35 UTC): the three Icarus runs together about
 3 s of CPU, the sine's the longest.
@@ -59,3 +64,10 @@ Run times at one corner (flash at tt, 2026-12-22 19:35 UTC): the three Icarus ru
    last pass of the loop only reads the previous conversion and starts no new one.
 3. The ramp's input written as `$rtoi(v * 1e6)` read -224999 uV for -225000: the conversion
    truncates a product just below the integer. Fix: rounded to the nearest microvolt.
+4. `make trim-mismatch` (20:02 UTC) stopped at 3 of 40 mismatched dies at fast: cmp_p150's
+   aperture there was -1.0 ps (the nominal die's is +2 ps at fast in the run of 15:42 UTC), and
+   the model refused a negative aperture ("would need the input's past"). Cause: a model that
+   waited `ta` after the edge cannot wait a negative time. Fix: the model keeps a record of vin's
+   changes and reads a negative aperture's input from it; the tester's fine sine window starts
+   0.3 ns before each edge. The ENOB and the fine-staircase transitions of the tt parameters were
+   unchanged by the rework (same codes on all 4096 and 9000 conversions).
