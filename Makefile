@@ -4,8 +4,12 @@
 #   make check                 the measurement code's tests
 #   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
 #   make logic                 the trim search's bench on the model and its reset test (Icarus)
+#   make flow                  the trim search through the kit's OpenROAD flow (build/flow)
 #   make model-step            cmp_p100's 16-code curve as the model holds it (the model fault's own test)
 #   make crossings             each block's shortest bench and flash at the corner crossings (outside CI)
+#   make supply-table          a code fused at 1.2 V 27 C, every threshold over supply and temperature (D5, outside CI)
+#   make noise                 the outer comparator's input-referred noise, an estimate from .noise (outside CI)
+#   make resolve-od            the outer comparator's resolve time against overdrive at slow, and its plot (outside CI)
 #   make layout                the outer comparator's GDS (build/gds/cmp_p150.gds) from layout/cmp_p150.py
 #   make test                  what CI runs: the tests, the layout, then `signoff run` on every configuration
 CONFIG  ?= signoff/argel.toml
@@ -15,7 +19,7 @@ PYTHON  ?= python3
 # the EDA tools' Python, with the klayout module (the machine's $PYTHON_EXE)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout model-step logic
+.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout model-step logic flow
 # signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
 # signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
 ramp: layout
@@ -73,3 +77,30 @@ model-step: layout
 # The trim search's self-checking bench on the model, and its reset test (no corner)
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# The datasheet's measurements that need no model, outside CI; doc/datasheet.md names each run.
+.PHONY: supply-table noise resolve-od
+# D5: at tt, trimmed at 1.2 V and 27 C (16-code block runs, the code nearest the ideal), then every
+# threshold at its fused code at 1.08 / 1.32 V and -40 / 105 C and the four corners of both (block
+# runs, three ngspice workers; about 9 CPU-minutes); prints the table (mV from ideal), then
+# doc/plots/supply_tt.png (needs matplotlib, doc/plots/requirements.txt)
+supply-table: layout
+	signoff sim signoff/supply/argel_supply.toml supply --corner tt --out build/signoff/supply_tt
+	@grep '^#' build/signoff/supply_tt/spec/supply/tt/command.log
+	$(PYTHON) doc/plots/supply.py build/signoff/supply_tt/spec/supply/tt/supply.json doc/plots/supply_tt.png
+
+# The outer comparator (extracted) frozen in its integration phase: .noise, integrated over the
+# integration window and referred to the input (benches/noise.sp, noise_post.py); under a minute
+noise: layout
+	@set -e; for c in tt slow fast; do signoff sim signoff/noise/argel_noise.toml noise --corner $$c --out build/signoff/noise_$$c; done
+
+# The outer comparator's resolve time at overdrives of 0.5 to 20 mV at slow (benches/resolve_od.sp,
+# about 1.5 CPU-minutes), then doc/plots/resolve_od_slow.png (needs matplotlib, doc/plots/requirements.txt)
+resolve-od: layout
+	signoff sim signoff/resolve_od/argel_resolve_od.toml resolve_od --corner slow --out build/signoff/resolve_od_slow
+	$(PYTHON) doc/plots/resolve_od.py build/signoff/resolve_od_slow/spec/resolve_od/slow/post.log doc/plots/resolve_od_slow.png
+
+# The trim search through the kit's OpenROAD flow (ihp-sg13g2) in build/flow: prints
+# route_violations, setup_slack_ns and hold_slack_ns (about 4 CPU-minutes, NUM_CORES=2)
+flow:
+	$(PYTHON) flow/run.py build/flow

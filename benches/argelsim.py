@@ -396,10 +396,15 @@ class _Control:
                  f"let hi = $r + {TRACK_ABOVE}", "set hi = \"$&hi\"")
 
 
-def block_deck(k, codes, env, temp=None, timing=False):
+def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
     """The block run of comparator k: its threshold searched at each code of `codes`, in order,
     in one transient; with timing, then at code 0 (which must be among them) its decision delay
     and aperture.
+
+    vdd: None for the corner's supply (the header's parameter vdd), or a supply in V that
+    replaces it in this deck alone: the supply source, the clock's swing, the trim drivers'
+    levels and the decision level (a fused code measured at another supply, benches/supply.py).
+    The input's common mode stays VCM: it does not follow the supply.
 
     Prints 'window k code lo hi steps' (in units of UNIT_MV) and one line
     'probe k code vin_mv q vdd' per probe (read by meas.probes), 'aperture k step_ps q vdd' per
@@ -407,6 +412,10 @@ def block_deck(k, codes, env, temp=None, timing=False):
     """
     if timing and 0 not in codes:
         raise BenchError("the timing figures are taken at code 0: search it too")
+    if vdd is not None:
+        if not 0.5 <= float(vdd) <= 2.0:
+            raise BenchError(f"supply {vdd} V is no supply of this kit's core devices")
+        env = dict(env, vdd=float(vdd))
     lines = [f"* Argel block run: {COMPARATORS[k]} with its SR latch, clock driver and loads"]
     lines += _header(env, temp=temp)
     lines += [
@@ -462,6 +471,8 @@ def block_deck(k, codes, env, temp=None, timing=False):
     if timing:
         lines.append("wrdata timed.txt v(ckp) v(q)")
     lines += [".endc", ".end"]
+    if vdd is not None:
+        lines = [ln.replace("{vdd}", f"{env['vdd']:.4f}") for ln in lines]
     return "\n".join(lines) + "\n"
 
 
@@ -495,9 +506,9 @@ def macro_decoupling():
     return found
 
 
-def search(k, codes, env, folder, temp=None, timing=False):
-    """Deck and folder of comparator k's block run (a job for run_parallel)."""
-    return (block_deck(k, codes, env, temp=temp, timing=timing), folder,
+def search(k, codes, env, folder, temp=None, timing=False, vdd=None):
+    """Deck and folder of comparator k's block run (a job for run_parallel); vdd as block_deck."""
+    return (block_deck(k, codes, env, temp=temp, timing=timing, vdd=vdd), folder,
             f"block_{COMPARATORS[k]}")
 
 

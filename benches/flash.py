@@ -18,7 +18,9 @@
    the fine staircase's 0.025 mV); the output timing at the THERM and CODE pins.
 5. The whole circuit again, with the same codes, each transition searched closed-loop about the
    ramp's reading (+-4 mV, 0.125 mV; one transient): the block runs' thresholds against these
-   are block_error_mv, the bound of the row block_agreement (D2).
+   are block_error_mv, the bound of the row block_agreement (D2); the model's transitions against
+   them are printed as model_whole_error_mv (a cross-check of model_error_mv, free of the ramp's
+   looser numerics).
 
 Prints figures (name = value), the model's parameters as a table of '#' lines, and writes
 flash.json in $SIGNOFF_DIR. Exits non-zero when a simulation or a measurement fails.
@@ -174,15 +176,19 @@ def main():
     ramp_err = ramp.model_error(trans, at_codes)
     model_err = ramp.model_error(trans, mod["model_transitions_mv"], modelsim.FINE_RESOLUTION_MV)
     whole = whole_transitions(codes, trans, env, folder / "whole")
-    block_err = ramp.searched_error(whole, at_codes, sim.UNIT_MV * 2 * sim.WHOLE_HALF
-                                    / 2 ** sim.WHOLE_STEPS)
+    whole_step = sim.UNIT_MV * 2 * sim.WHOLE_HALF / 2 ** sim.WHOLE_STEPS
+    block_err = ramp.searched_error(whole, at_codes, whole_step)
+    # the model against the closed-loop searches (a cross-check of model_error_mv, printed)
+    model_whole_err = (ramp.searched_error(whole, mod["model_transitions_mv"], whole_step)
+                       + modelsim.FINE_RESOLUTION_MV)
     result = {"corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": env["SIGNOFF_TEMP"],
               "thresholds_mv": {COMPARATORS[k]: curves[k] for k in range(7)},
               "timing": {COMPARATORS[k]: params[k] for k in range(7)},
               "ramp_codes": [int(x) for x in code_out], "transitions_mv": trans,
               "block_thresholds_at_codes_mv": at_codes, "whole_transitions_mv": whole,
               "code_faults": faults, "trim_error_mv": err, "block_error_mv": block_err,
-              "block_ramp_error_mv": ramp_err, "model_error_mv": model_err, "codes": codes,
+              "block_ramp_error_mv": ramp_err, "model_error_mv": model_err,
+              "model_whole_error_mv": model_whole_err, "codes": codes,
               "trim_conversions": mod["trim_conversions"], "enob_bits": mod["enob_bits"],
               "model_transitions_mv": mod["model_transitions_mv"],
               "sine_codes": mod["sine_codes"], "bubbles": ramp.bubbles(therm),
@@ -193,6 +199,7 @@ def main():
     print(f"trim_error_mv = {err:.3f}")
     print(f"block_error_mv = {block_err:.3f}")
     print(f"model_error_mv = {model_err:.3f}")
+    print(f"model_whole_error_mv = {model_whole_err:.3f}")
     print(f"enob_bits = {mod['enob_bits']:.4f}")
     print(f"trim_conversions = {mod['trim_conversions']}")
     print(f"block_ramp_error_mv = {ramp_err:.3f}")

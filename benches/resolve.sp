@@ -9,6 +9,8 @@ Argel resolve: how fast the outer comparator resolves 2 mV past its threshold
 * pin's rising 50 % crossing to the output crossing 90 % (rise) or 10 % (fall) of VDD; an output
 * already past that level at the edge, or crossing it only after the next edge, gives no figure.
 * Prints resolve_rise_ns, resolve_fall_ns and the slower as resolve_ns.
+* Numerics: reltol 1e-4 and a 20 ps largest step (the block's own 1e-3 and 100 ps read 45 ps short
+* of the converged time at 2 mV; resolve against overdrive, doc/notes/datasheet-measurements.md).
 .include outer_block.inc
 .control
 save v(q) v(ckp) v(vdd)
@@ -18,7 +20,8 @@ set hi = 2224
 set n = 0
 set bad = 0
 stop when time = 3.7n
-tran 100p 78.8n
+option reltol=1e-4
+tran 20p 78.8n
 let vdv = v(vdd)[length(v(vdd))-1]
 repeat 10
   let m = ($lo + $hi)/2

@@ -218,6 +218,15 @@ conversions of the whole circuit a corner. The ramp, which then sets no row fine
 segments at tt and slow gave the same codes as 100 ps and 1e-3, the pins' settling within 25 ps,
 in about 40 % less CPU.
 
+## Failure 17 (bench): the resolve time read short
+
+Cause: the resolve bench ran at the outer block's reltol 1e-3 with a 100 ps largest step and read
+1.259 ns at slow (run C); resolve against overdrive (make resolve-od, 20:19 UTC), whose deck runs
+at reltol 1e-4 with a 20 ps step (within 2 ps of 3e-5), read 1.304 ns at 2 mV: the looser numerics
+cut the regeneration short by 45 ps.
+Fix: benches/resolve.sp runs at reltol 1e-4 with a 20 ps largest step: 1.2986 ns at slow
+(signoff sim, 20:57 UTC; threshold 129.12 mV), in 25 s of CPU instead of 9.5.
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
