@@ -52,11 +52,16 @@ test of ``tests/``.
        stays at code 0.
      - blocks trimmed_transitions at fast
      - Unbiased successive approximation that keeps the signed distance of the last kept and
-       last dropped trial codes and returns the nearer. Until the RTL search exists, the
-       stand-in in ``meas.curve.nearest_code`` picks the nearest code from the measured curve.
-     - Not built yet: the RTL search and its bench cases (local steps 5, 11 and 15 mV), listed in
-       ``signoff/pending`` (trim_search). The stand-in: ``tests/test_meas_curve.py``
-       (nearest code with the answer on either side).
+       last dropped trial codes and returns the nearer (``rtl/trim_search.sv``); when a comparator
+       ends at u = 0, one extra pass measures code -8 so that the nearer of -8 and -7 is returned
+       too (doc/notes/trim_search.md).
+     - Bench ``logic`` (row ``search_bench``): the RTL on the model over the cases of
+       ``tests/cases/search`` (local steps 5, 11 and 15 mV, uneven steps, offsets where
+       truncation or a fixed bias picks the farther code, the ends of the range, staircases that
+       start mid-ramp), each within half its local step plus 0.78 mV. The planted logic fault
+       ``tests/faults/trim_search_rounding_signed.patch`` (the rounding truncates) must fail it.
+       ``flash`` trims with this search on the model at every corner; ``make trim-mismatch``
+       trims 80 mismatched dies with it (README).
    * - R4
      - ``resolve`` times a conversion whose SR latch output may already hold the new decision,
        so no crossing, no figure or a wrong edge; and only one direction is timed.
@@ -125,7 +130,7 @@ are those of run C of the README (``.ci/run`` from a fresh clone) unless a row n
        ``trim_down_min_mv`` at tt, slow and fast; own rows ``trim_step_max`` (16 mV),
        ``trim_step_min`` (3 mV), ``trim_range_up`` (54 mV), ``trim_range_down`` (46 mV).
        ``make trim-mismatch`` (outside CI): 40 mismatched dies of cmp_p150 at fast and at slow,
-       each trimmed to its nearest code; README.
+       each trimmed by the search on its own partial model; README.
    * - D2
      - Block runs 4.5 mV from the whole circuit at fast (2.7 at tt): the model would fail
        model_agreement (5 mV) as soon as it exists.
@@ -133,7 +138,9 @@ are those of run C of the README (``.ci/run`` from a fresh clone) unless a row n
      - Block runs carry what the whole circuit has: one replica per sibling read from its
        netlist, with its wire loads; the real clock driver and the siblings' clock load; trim
        pins through kit inverters (doc/notes/comparator.md, failure 11).
-     - ``flash`` prints ``block_error_mv``, the block runs against the whole circuit's
+     - Locked row ``model_agreement`` (``flash.model_error_mv``: the model's transitions at the
+       search's codes against the ramp's, at every corner), with ``model_whole_error_mv``
+       printed against the closed-loop searches. ``flash`` prints ``block_error_mv``, the block runs against the whole circuit's
        transitions found by a closed-loop search in the whole circuit (0.125 mV; the staircase's
        +-0.78 mV reading left too little of the 2.5 mV, doc/notes/comparator.md, failure 16),
        and ``block_ramp_error_mv``, the same against the ramp; own row ``block_agreement``
@@ -160,9 +167,14 @@ are those of run C of the README (``.ci/run`` from a fresh clone) unless a row n
      - A fused code does not hold over supply: the bank follows VDD through its gate drive (at
        ff 105 C the outer step is 15.2 mV at 1.32 V, 19.8 mV at 1.08 V).
      - costs margin; the datasheet must say it
-     - Not done in this issue: the table (trimmed at 1.2 V 27 C, every transition at 1.08 and
-       1.32 V and at -40 and 105 C) is listed in ``signoff/pending`` (supply_table).
-     - Pending: a make target and a datasheet table.
+     - Measured and stated, not reduced: ``make supply-table`` (trimmed at 1.2 V 27 C by the
+       search on the model, every threshold at 1.08 and 1.32 V, -40 and 105 C and the four
+       combinations, block runs): up to 34.6 mV at 1.32 V 105 C, a gain of the whole threshold
+       set (datasheet, "A fused code over supply and temperature"). The reduction the review
+       asks "where the circuit allows" was not tried; it stays in ``signoff/pending``
+       (supply_table).
+     - ``make supply-table`` and its datasheet table and plot; its own stretch row
+       (``signoff/supply/argel_supply.toml``, outside CI) is missed.
    * - D6
      - CI cost 193 to 231 CPU-minutes; every ``flash`` corner hit its 40-minute limit.
      - a landing could time out
@@ -171,6 +183,7 @@ are those of run C of the README (``.ci/run`` from a fresh clone) unless a row n
        block-to-whole distance came from a whole-circuit search, shorter power and mismatch
        runs; rows unchanged (doc/notes/comparator.md, failures 12, 14 and 16).
      - ``.ci/run`` under ``time`` from a fresh clone: README, run C (54.3 CPU-minutes, 7 min 55 s
+       wall) and run J with the model, the trim search and its flow (51.0 CPU-minutes, 8 min 32 s
        wall).
    * - D7
      - The seven comparators generated by cells/gen_cmp.py.

@@ -1,10 +1,11 @@
-# Argel datasheet (preliminary: the outer comparator extracted, the rest from netlists)
+# Argel datasheet (the outer comparator extracted, the rest from netlists)
 
 Trimmed, reference-less 3-bit flash ADC hard macro, IHP SG13G2, 1.2 V. The outer comparator
 `cmp_p150` is drawn and simulated from its extraction; the other blocks from their hand-written
-netlists (which carry the drawn cell's wire loads). Every figure below comes from run C of the
-README (`.ci/run` from a fresh clone of commit 2966f96, 2026-12-22 17:31 UTC) unless another run is
-named. The model-based figures (ENOB after trim, trim settling) are not measured yet.
+netlists (which carry the drawn cell's wire loads). Every figure below comes from run J of the
+README (`.ci/run` from a fresh clone of commit 9512fab, 2026-12-22 21:22 UTC) unless another run
+is named, and each says whether it comes from the transistors (extracted) or from the real-number
+model (`model/argel_model.sv`, with the parameters of the same run's block runs at that corner).
 
 ## Operating conditions
 
@@ -38,38 +39,68 @@ Every curve is monotonic at every corner. The step depends on supply and tempera
 fused at one condition moves the threshold at another (design review D5): see "A fused code over
 supply and temperature" below.
 
-## Characteristics (run C)
+## Characteristics (run J)
 
 | characteristic | tt | slow (ss 1.08 V -40 C) | fast (ff 1.32 V 105 C) |
 |---|---|---|---|
 | missing codes and backward steps, 256-step ramp, trimmed | 0 | 0 | 0 |
-| worst transition error after trim (stand-in search on the block runs; bound) | 7.03 mV | 5.47 mV | 7.03 mV |
+| worst transition error after trim (the search's codes on the model; extracted, bound) | 7.03 mV | 3.91 mV | 7.03 mV |
+| ENOB after trim, 19 MHz sine at -0.5 dBFS, 4096 coherent conversions (model) | 2.988 bits | 3.001 bits | 2.987 bits |
+| trim search: conversions from start to done (model) | 1037 | 1037 | 1037 |
+| model against transistors, worst of the seven trimmed transitions (bound) | 3.33 mV | 2.31 mV | 3.12 mV |
 | decision delay, CLK pin to THERM, 20 mV past threshold (seven comparators) | 0.567 to 0.619 ns | 0.878 to 0.931 ns | 0.435 to 0.489 ns |
 | aperture after the CLK pin's edge | +27 to +47 ps | +89 to +114 ps | +14 to +23 ps |
 | THERM and CODE settled after the rising CLK edge, latest | 1.511 ns | 2.362 ns | 1.034 ns |
 | THERM and CODE unchanged after the rising CLK edge, at least (hold) | 0.575 ns | 0.921 ns | 0.446 ns |
-| resolve time of the outer comparator, 2 mV past threshold | | 1.259 ns (1.304 ns converged: `make resolve-od`, 20:19 UTC, below) | |
+| at the consumer's capture edge (the next rising CLK): setup available / hold available | 3.49 / 0.575 ns | 2.63 / 0.921 ns | 3.94 / 0.446 ns |
+| resolve time of the outer comparator, 2 mV past threshold (reltol 1e-4, 20 ps) | | 1.299 ns (1.304 ns in `make resolve-od`, 20:19 UTC, below) | |
 | power at 200 MS/s, worst activity | 0.381 mW | | |
 | energy per conversion (power / 200 MS/s), worst activity | 1.91 pJ | | |
+| Walden figure of merit, P / (2^ENOB fs), worst activity (power extracted, ENOB model) | 240 fJ per conversion step | | |
 | supply current, clock stopped low / high | 0.87 / 0.17 uA | | |
 | input-referred noise of the outer comparator, an estimate from .noise (`make noise`, 20:19 UTC, below) | 0.56 mV rms | 0.42 mV rms | 0.75 mV rms |
 
 Untrimmed outer (+150 mV) comparator at slow, 40 mismatch samples at each temperature: -40 C
 mean -22.1 mV, sigma 10.4 mV, range -49.75 to -0.25 mV; 105 C mean +16.2 mV, sigma 12.1 mV,
-range -15.75 to +40.25 mV. Trimmed on 80 mismatched dies (40 at slow, 40 at fast, `make
-trim-mismatch`, runs of 16:13 and 16:24 UTC): worst error 6.13 mV, sigma 1.86 mV at slow and 3.36
-mV at fast (block runs). Trimmed at 27 C, worst threshold error at 105 C (tt): 26.1 mV (block runs;
-the stretch goal of 25 mV is missed).
+range -15.75 to +40.25 mV (run C; run J gave the same extremes). Trimmed on 80 mismatched dies
+(40 at slow, 40 at fast) by the trim search on each die's own partial model (`make
+trim-mismatch`, runs of 20:02 and 20:30 UTC): worst error 6.63 mV, sigma 1.89 mV at slow and 3.47
+mV at fast (block runs). Trimmed at 27 C, worst threshold error at 105 C (tt): 26.1 mV (block
+runs; the stretch goal of 25 mV is missed).
+
+## Trimming in production
+
+The trim search (`rtl/trim_search.sv`; ports clk, rst_n, start, stair[7:0], therm[6:0],
+trim[27:0], busy, done) runs on the tester with the converter: the tester steps the input over a
+256-step staircase (step i at -200 + (i + 0.5) 1.5625 mV, any starting step, wrapping) and presents
+the step's index on `stair`; the search reads THERM one conversion later, by successive
+approximation on u = C + 8 in four passes of 259 conversions (two after each code change are not
+counted), and returns each comparator's code nearer its ideal transition (design review R3):
+1037 conversions at 200 MS/s, 5.2 us, or 1297 when a comparator ends at code -8 (one more pass).
+The codes stay in its register until the next start; the fuses take them from there. Routed
+through the kit's OpenROAD flow (run J): 2637 cells, setup slack +0.805 ns at the slow corner and
+hold slack +0.108 ns at the fast one at 200 MHz with a 5 % derate, THERM taken 2.6 ns after CLK at
+most and 0.15 ns at least.
+
+## Transfer function and spectrum (model, tt)
+
+![transfer function, tt](plots/transfer_tt.png)
+![spectrum of the 19 MHz sine, tt](plots/spectrum_tt.png)
+
+The model at tt with the search's codes (-3 -1 -1 0 0 0 +1), from run J's flash folder
+(`doc/plots/model_plots.py`): the transfer function on its 0.05 mV staircase, and the spectrum of
+4096 coherent conversions of the 18.99 MHz sine at -0.5 dBFS, ENOB 2.99 bits (an ideal 3-bit
+quantiser gives 3.02 on this test). The model holds no noise (the comparator's noise, an
+estimate below, is 0.4 to 0.75 mV rms, a hundredth of an LSB) and no growth of the decision
+delay at small overdrive (below).
 
 ## Trim curves
 
 ![trim curves, tt](plots/trim_curves_tt.png)
 ![trim curves, slow](plots/trim_curves_slow.png)
 
-`doc/plots/trim_curves.py` draws these from the flash bench's `flash.json` of run C.
-
-Not measured yet here: ENOB for a 19 MHz sine and the trim search's settling (the model's; the
-lead's), the Walden figure of merit (it needs ENOB).
+`doc/plots/trim_curves.py` draws these from the flash bench's `flash.json` of run C (run J's
+curves are the same).
 
 ## Supply current and energy per conversion
 
@@ -189,8 +220,9 @@ CPU-seconds; reltol 1e-4 and a 20 ps largest step, converged within 2 ps (agains
 The time grows by the regeneration time constant per e-fold of overdrive: tau = 121 ps (least
 squares on the slower direction). The threshold met from below and from above agree (129.03 mV
 both): the conversion before leaves no memory at 0.0625 mV. At 2 mV the converged figure is
-1.304 ns; the locked row's bench (resolve.sp, reltol 1e-3 and 100 ps) reads 1.259 ns, 45 ps
-short of it, 0.70 ns inside the limit either way. Extrapolated on tau (not simulated below
+1.304 ns; the locked row's bench read 1.259 ns at reltol 1e-3 and 100 ps, 45 ps short of it, and
+now runs at reltol 1e-4 and 20 ps: 1.299 ns in run J (its threshold searched to 0.25 mV only),
+0.70 ns inside the limit. Extrapolated on tau (not simulated below
 0.5 mV), the slower output reaches 2.0 ns at about 7 uV of overdrive, and the end of the clock's
 high phase (2.5 ns after the edge, when the precharge would cut an unfinished decision) at about
 0.1 uV: for an input spread evenly over the full scale, a decision later than 2.0 ns about once
