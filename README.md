@@ -219,21 +219,22 @@ Read off the staircase instead (+-0.78 mV, and the ramp's own looser numerics), 
 
 `make crossings` (signoff/crossings/argel_crossings.toml) runs each block's shortest bench and
 `flash` once at each crossing the ranges allow beyond the three corners, extracted `cmp_p150`,
-2026-12-22 16:30 to 16:39 UTC, on the tree committed as bfb9b31 (the ramp then at reltol 1e-3 and
-100 ps, and the block-to-whole distance read off the ramp, +-0.78 mV included):
+2026-12-22 21:44 to 21:52 UTC on commit f4ec7d8 (the benches of run J; 31.3 CPU-minutes), flash
+with the model and the trim search:
 
-| crossing | flash: code faults, worst transition, steps, least range up / down, block-to-ramp | reach | power | encoder, SR latch, clock driver | rows |
-|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C, fast passives (bcs) | 0; 3.91 mV; 6.25 to 9.13 mV; +55.0 / -49.0 mV; 2.22 mV | 34.4 mV | 0.291 mW | 0 code errors; hold errors 0; CKI lag 126.1 ps | all met |
-| ff, 1.08 V, 105 C, bcs | 0; 7.03 mV; 10.1 to 14.4 mV; +85.3 / -77.3 mV; 1.47 mV | 47.1 mV | 0.324 mW | 0; 0; 85.3 ps | all met |
-| ff, 1.32 V, 105 C, slow passives (wcs) | 0; 8.59 mV; 11.6 to 17.9 mV; +100.0 / -91.8 mV; 2.22 mV | 45.4 mV | 0.489 mW | 0; 0; 63.4 ps | trim_step_max missed: 17.875 mV (at most 16) |
+| crossing | flash: code faults, worst transition, steps, least range up / down | model: ENOB, model_error (ramp; closed-loop), conversions | block_agreement | reach | power | encoder, SR latch, clock driver | rows |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, fast passives (bcs) | 0; 5.47 mV; 6.13 to 9.38 mV; +54.5 / -49.4 mV | 3.002 bits; 4.09 / 1.15 mV; 1037 | 1.13 mV | 34.4 mV | 0.291 mW | 0 code errors; hold errors 0; CKI lag 126.1 ps | all met |
+| ff, 1.08 V, 105 C, bcs | 0; 7.03 mV; 10.1 to 14.4 mV; +85.5 / -76.9 mV | 2.974 bits; 3.68 / 0.78 mV; 1037 | 0.75 mV | 47.1 mV | 0.324 mW | 0; 0; 85.3 ps | all met |
+| ff, 1.32 V, 105 C, slow passives (wcs) | 0; 8.59 mV; 11.9 to 17.9 mV; +99.5 / -92.4 mV | 2.970 bits; 2.37 / 1.65 mV; 1037 | 1.63 mV | 45.4 mV | 0.489 mW | 0; 0; 63.4 ps | trim_step_max missed: 17.875 mV (at most 16) |
 
 The miss stays listed in `signoff/pending` (crossing_step_max): with slow (high-resistance) poly
 the bank's step is largest; shrinking it costs the range at ss 1.08 V -40 C with fast passives,
-where the least range up is 55.0 mV of the 54 asked. The ss crossing's range is the thinnest
-margin of all. The crossings were not run again with the model and the trim search (their flash
-then trimmed with the nearest code on the block curves): the model's rows have no figure at the
-crossings.
+where the least range up is 54.5 mV of the 54 asked, the thinnest margin of all; there too the
+model's distance from the ramp's readings is 4.09 mV of the 5 allowed (1.15 mV from the
+closed-loop searches). At ff 1.32 V 105 C with slow passives the apertures reach -17 ps (the
+model reads the input's past for them, doc/notes/model.md). The crossings of 16:30 UTC (before
+the model, nearest codes) gave the same code faults, steps and the same miss.
 
 ## Layout of cmp_p150
 
