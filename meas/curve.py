@@ -64,7 +64,8 @@ def trim_range(curve):
 def nearest_code(curve, ideal_mv):
     """The code whose threshold is nearest the ideal; ties go to the lower |C|, then the lower C.
 
-    This stands in for the trim search until the model exists.
+    flash prints it beside the trim search's codes (the search rounds in whole staircase steps,
+    so the two may differ where two codes lie about equally far from the ideal).
     """
     t = _checked(curve)
     ideal = real(ideal_mv, "ideal_mv")
