@@ -38,15 +38,16 @@ ALL_CODES = list(range(-8, 8))
 SEGMENT = 32   # steps a transient: eight transients of the ramp run side by side
 
 
-def block_runs(env, folder, temp=None, codes=None, timed=True):
-    """The block runs, seven ngspice workers. codes: None for all 16 codes of each comparator
-    (searched from -8 up), or {k: [codes]} for the comparators k to run. Returns (curves,
-    params): k -> {code: mV}; k -> the timing figures at code 0 (timed only)."""
+def block_runs(env, folder, temp=None, codes=None, timed=True, vdd=None, workers=7):
+    """The block runs, `workers` ngspice workers (one a comparator). codes: None for all 16 codes
+    of each comparator (searched from -8 up), or {k: [codes]} for the comparators k to run; temp
+    and vdd as argelsim.block_deck (None: the corner's). Returns (curves, params): k -> {code: mV};
+    k -> the timing figures at code 0 (timed only)."""
     codes = {k: ALL_CODES for k in range(7)} if codes is None else codes
     ks = sorted(codes)
-    jobs = [sim.search(k, codes[k], env, folder / COMPARATORS[k], temp=temp, timing=timed)
-            for k in ks]
-    logs = sim.run_parallel(jobs)
+    jobs = [sim.search(k, codes[k], env, folder / COMPARATORS[k], temp=temp, timing=timed,
+                       vdd=vdd) for k in ks]
+    logs = sim.run_parallel(jobs, workers=workers)
     curves, params = {}, {}
     for k, log in zip(ks, logs):
         curves[k] = sim.thresholds_from_log(k, codes[k], log)
@@ -154,7 +155,7 @@ def on_model(curves, params, env, folder):
                        "written by benches/flash.py, read by model/argel_model.sv")
     codes, conversions = modelsim.search(path, folder)
     trans = modelsim.transitions(path, codes, folder)
-    _, sine = modelsim.sine_codes(path, codes, folder)
+    sine = modelsim.sine_codes(path, codes, folder)
     return {"codes": codes, "trim_conversions": conversions, "model_transitions_mv": trans,
             "enob_bits": enob.enob_bits(sine), "sine_codes": sine}
 

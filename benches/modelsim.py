@@ -89,32 +89,32 @@ def search(params, folder, only=None):
     return codes, conversions
 
 
+def _fine_ramp(vvp, params, codes, folder, name, only=None):
+    """The model over the fine staircase at `codes`: its transitions (a list of seven, mV; None
+    for comparators not modelled in a partial model of `only`)."""
+    rec = pathlib.Path(folder) / f"{name}.txt"
+    extra = [] if only is None else [f"+argel_comparators={_mask(only)}"]
+    _call([_tool("vvp"), "-n", str(vvp), f"+argel_params={params}", *extra,
+           f"+trim={trim_hex(codes)}", "+mode=ramp", f"+ramp_from_uv={FINE_FROM_UV}",
+           f"+ramp_step_uv={FINE_STEP_UV}", f"+ramp_steps={FINE_STEPS}", f"+out={rec}"],
+          folder, name)
+    modelled = range(7) if only is None else only
+    vin, therm, _ = model.read_record(rec, FINE_STEPS, modelled=modelled)
+    return model.fine_transitions(vin, therm, modelled=modelled)
+
+
 def transitions(params, codes, folder):
     """The model's seven transitions (mV, each within FINE_RESOLUTION_MV) at `codes`."""
     vvp = compile_top(RUN_TOP, folder, "model_run")
-    rec = pathlib.Path(folder) / "model_ramp.txt"
-    _call([_tool("vvp"), "-n", str(vvp), f"+argel_params={params}", f"+trim={trim_hex(codes)}",
-           "+mode=ramp", f"+ramp_from_uv={FINE_FROM_UV}", f"+ramp_step_uv={FINE_STEP_UV}",
-           f"+ramp_steps={FINE_STEPS}", f"+out={rec}"], folder, "model_ramp")
-    vin, therm, _ = model.read_record(rec, FINE_STEPS)
-    return model.fine_transitions(vin, therm)
+    return _fine_ramp(vvp, params, codes, folder, "model_ramp")
 
 
 def curve(params, k, folder):
     """A partial model of comparator k alone (+argel_comparators): its transition at each of the
     16 codes on the fine staircase, {code: mV} (each within FINE_RESOLUTION_MV)."""
     vvp = compile_top(RUN_TOP, folder, "model_run")
-    mask = _mask([k])
-    out = {}
-    for c in range(-8, 8):
-        rec = pathlib.Path(folder) / f"model_ramp_code{c:+d}.txt"
-        _call([_tool("vvp"), "-n", str(vvp), f"+argel_params={params}",
-               f"+argel_comparators={mask}", f"+trim={trim_hex([c] * 7)}", "+mode=ramp",
-               f"+ramp_from_uv={FINE_FROM_UV}", f"+ramp_step_uv={FINE_STEP_UV}",
-               f"+ramp_steps={FINE_STEPS}", f"+out={rec}"], folder, f"model_ramp_code{c:+d}")
-        vin, therm, _ = model.read_record(rec, FINE_STEPS, modelled=[k])
-        out[c] = model.fine_transitions(vin, therm, modelled=[k])[k]
-    return out
+    return {c: _fine_ramp(vvp, params, [c] * 7, folder, f"model_ramp_code{c:+d}", only=[k])[k]
+            for c in range(-8, 8)}
 
 
 def sine_codes(params, codes, folder):
@@ -123,5 +123,4 @@ def sine_codes(params, codes, folder):
     rec = pathlib.Path(folder) / "model_sine.txt"
     _call([_tool("vvp"), "-n", str(vvp), f"+argel_params={params}", f"+trim={trim_hex(codes)}",
            "+mode=sine", f"+out={rec}"], folder, "model_sine")
-    vin, _, out = model.read_record(rec, SINE_CONVERSIONS)
-    return vin, out
+    return model.read_record(rec, SINE_CONVERSIONS)[2]

@@ -45,16 +45,6 @@ def fuse_codes(curves, params, env, folder):
     return flash.on_model(curves, params, env, folder)["codes"]
 
 
-def block_runs(env, folder, codes, temp=None, vdd=None):
-    """{k: {code: threshold mV}} of the block runs of comparators k with codes[k] (a list),
-    WORKERS at a time; temp and vdd as argelsim.block_deck (None: the corner's)."""
-    ks = sorted(codes)
-    jobs = [sim.search(k, codes[k], env, folder / COMPARATORS[k], temp=temp, vdd=vdd)
-            for k in ks]
-    logs = sim.run_parallel(jobs, workers=WORKERS)
-    return {k: sim.thresholds_from_log(k, codes[k], log) for k, log in zip(ks, logs)}
-
-
 def errors(thresholds, ideal=IDEAL_MV):
     """[threshold - ideal] in mV for the seven comparators; thresholds: a sequence of seven."""
     if len(thresholds) != 7 or len(ideal) != 7:
@@ -114,13 +104,13 @@ def main():
                              f"this bench at tt (got {env['vdd']} V, {env['SIGNOFF_TEMP']} C)")
     folder = env["dir"]
     # the trim condition: flash's block runs (16 codes and the timing figures), then its trim
-    curves, params = flash.block_runs(env, folder / "trim")
+    curves, params = flash.block_runs(env, folder / "trim", workers=WORKERS)
     codes = fuse_codes(curves, params, env, folder / "model")
     table = {"trim_1v20_27c": errors([curves[k][codes[k]] for k in range(7)])}
     for name, vdd, temp in CONDITIONS:
-        got = block_runs(env, folder / name, {k: [codes[k]] for k in range(7)},
-                         temp=None if temp == TRIM_TEMP else temp,
-                         vdd=None if vdd == TRIM_VDD else vdd)
+        got, _ = flash.block_runs(env, folder / name, codes={k: [codes[k]] for k in range(7)},
+                                  temp=None if temp == TRIM_TEMP else temp, timed=False,
+                                  vdd=None if vdd == TRIM_VDD else vdd, workers=WORKERS)
         table[name] = errors([got[k][codes[k]] for k in range(7)])
     drift = {n: [e - t for e, t in zip(table[n], table["trim_1v20_27c"])] for n, _, _ in CONDITIONS}
     for name in table:
