@@ -315,8 +315,12 @@ what it uses from PyPI and runs `make test`.
 Run J, the whole `.ci/run`: 8 min 32 s wall, 51.0 CPU-minutes (3015.6 s user, 45.0 s system,
 `/usr/bin/time -v`), on this 8-core machine with nothing else running. On a machine of 2 cores the
 same CPU would take about 26 minutes, and about twice that on a machine half as fast (not
-measured). Run C, before the model, the search and the flow: 54.3 CPU-minutes; runs of those
-benches varied by about 3 CPU-minutes from run to run with the machine's load.
+measured). Run L, `.ci/run` from a fresh clone of cdf54bf (the benches' model runner and the
+supply bench's block runs tidied, same figures), HOME empty, 22:03 UTC: exit 0, 8 min 57 s wall,
+54.2 CPU-minutes (3204.0 s user, 47.9 s system); `SIGNOFF PASS argel` and `SIGNOFF PASS
+cmp_p150`, every figure in signoff's report equal to run J's. Run C, before the model, the search
+and the flow: 54.3 CPU-minutes; runs of those benches varied by about 3 CPU-minutes from run to
+run with the machine's load.
 
 Each bench alone, `signoff sim` (or the command) at one corner, on this machine. Benches run side
 by side in CI, where the same work took about 15 % more CPU than the sum of such runs (run C).
