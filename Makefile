@@ -3,6 +3,7 @@
 #   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
 #   make check                 the measurement code's tests
 #   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
+#   make centre                each comparator's code 0 in the untrimmed window at slow (outside CI)
 #   make logic                 the trim search's bench on the model and its reset test (Icarus)
 #   make flow                  the trim search through the kit's OpenROAD flow (build/flow)
 #   make model-step            cmp_p100's 16-code curve as the model holds it (the model fault's own test)
@@ -10,19 +11,25 @@
 #   make supply-table          a code fused at 1.2 V 27 C, every threshold over supply and temperature (D5, outside CI)
 #   make noise                 the outer comparator's input-referred noise, an estimate from .noise (outside CI)
 #   make resolve-od            the outer comparator's resolve time against overdrive at slow, and its plot (outside CI)
-#   make layout                the outer comparator's GDS (build/gds/cmp_p150.gds) from layout/cmp_p150.py
+#   make layout                the seven comparators' GDS (build/gds/cmp_*.gds) from layout/comparator.py
 #   make test                  what CI runs: the tests, the layout, then `signoff run` on every configuration
 CONFIG  ?= signoff/argel.toml
 BENCH   ?= flash
 CORNER  ?= tt
 PYTHON  ?= python3
-# the EDA tools' Python, with the klayout module (the machine's $PYTHON_EXE)
+# the EDA tools' Python, with the klayout module (the machine's $PYTHON_EXE), and the IHP SG13G2
+# kit ($PDK_ROOT/ihp-sg13g2): the same defaults as .ci/run, exported to signoff, the benches and
+# the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT PYTHON_EXE
+# a missing kit stops the layout (and every target that needs it) with one line
+KIT_CHECK = $(if $(wildcard $(PDK_ROOT)/ihp-sg13g2),,$(error no IHP SG13G2 kit at PDK_ROOT=$(PDK_ROOT): $(PDK_ROOT)/ihp-sg13g2 is missing))
 
 .PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout model-step logic flow
 # signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
 # signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
-ramp: layout
+ramp: extracted
 	@rm -f build/signoff/argel.sim.flash/spec/flash/tt/flash.json build/signoff/ramp.log build/signoff/ramp.exit
 	@mkdir -p build/signoff
 	{ signoff sim $(CONFIG) flash --corner tt; echo $$? > build/signoff/ramp.exit; } 2>&1 | tee build/signoff/ramp.log
@@ -33,7 +40,7 @@ ramp: layout
 benches:
 	$(PYTHON) benches/argelsim.py siblings 6 > benches/siblings_p150.inc
 
-bench: layout
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 check:
@@ -47,31 +54,50 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items: unmet rows, parts not built yet)"; cat signoff/pending
 
-test: check layout signoff pending
+test: check extracted signoff pending
 
 # The corner crossings (specification, "The check": before the corners count as closed), outside CI:
 # each block's shortest bench (the comparators: reach; the SR latch, clock driver and encoder: their
 # benches; the whole converter: power, one transient) and flash, at each crossing
 CROSSINGS ?= slow_passives_fast fast_lowv fast_passives_slow
 CROSS_BENCHES ?= reach sr_latch_tb clkdrv_tb ones7_tb power flash
-crossings: layout
+crossings: extracted
 	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml $(CROSS_BENCHES) --corner $$c --out build/signoff/cross_$$c; done
 
 # The outer comparator trimmed on 40 fixed-seed mismatched dies at slow and at fast, outside CI
 # (about 60 CPU-minutes); the worst error and the distribution go in the README
-trim-mismatch: layout
+trim-mismatch: extracted
 	@for c in slow fast; do signoff sim signoff/trim_mismatch/argel_trim_mismatch.toml trim_mismatch --corner $$c --out build/signoff/trim_mismatch_$$c; done
 
-# The outer comparator's layout (layout/cmp_p150.py, the kit's PCells through KLayout's Python);
-# the GDS goes under build/ and is never committed
+# Where each comparator's code 0 sits in the untrimmed window at slow, -40 and 105 C (fourteen
+# block runs, about 2 CPU-minutes; outside CI): the pairs' sizing step (benches/centre.py)
+.PHONY: centre
+centre: extracted
+	signoff sim signoff/centre/argel_centre.toml centre --corner slow --out build/signoff/centre_slow
+
+# The seven comparators' layouts (layout/comparator.py, one cell a run from its own device table,
+# the kit's PCells through KLayout's Python); the GDS go under build/gds/ and are never committed
+COMPARATORS = cmp_m150 cmp_m100 cmp_m50 cmp_z0 cmp_p50 cmp_p100 cmp_p150
 layout:
+	@$(KIT_CHECK)
 	@test -x "$(PYTHON_EXE)" || { echo "PYTHON_EXE=$(PYTHON_EXE): no such program (the EDA tools' Python with the klayout module)"; exit 1; }
-	$(PYTHON_EXE) layout/cmp_p150.py build/gds/cmp_p150.gds
+	@for c in $(COMPARATORS); do $(PYTHON_EXE) layout/comparator.py $$c build/gds/$$c.gds || exit 1; done
+
+# The comparators' extractions as the benches simulate them: signoff's (Magic) in
+# build/extracted/, then each with its parallel fingers merged into build/merged/ (the
+# configurations' `extracted`; layout/merge_fingers.py)
+.PHONY: extracted
+extracted: layout
+	@mkdir -p build/merged
+	@signoff extract signoff/common/comparators_magic.toml > build/merged/extract.log 2>&1 \
+	  || { cat build/merged/extract.log; exit 1; }
+	@for c in $(COMPARATORS); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
 
 # One comparator's trim curve as the model holds it (a block run of cmp_p100, a partial model): the
 # own test of the planted fault tests/faults/cmp_p100_bank_weight.patch; exits non-zero when a
 # step row of signoff/model_step/argel_model_step.toml is missed (under a minute of CPU)
-model-step: layout
+model-step: extracted
 	signoff sim signoff/model_step/argel_model_step.toml model_step --corner tt
 
 # The trim search's self-checking bench on the model, and its reset test (no corner)
@@ -84,19 +110,19 @@ logic:
 # threshold at its fused code at 1.08 / 1.32 V and -40 / 105 C and the four corners of both (block
 # runs, three ngspice workers; about 9 CPU-minutes); prints the table (mV from ideal), then
 # doc/plots/supply_tt.png (needs matplotlib, doc/plots/requirements.txt)
-supply-table: layout
+supply-table: extracted
 	signoff sim signoff/supply/argel_supply.toml supply --corner tt --out build/signoff/supply_tt
 	@grep '^#' build/signoff/supply_tt/spec/supply/tt/command.log
 	$(PYTHON) doc/plots/supply.py build/signoff/supply_tt/spec/supply/tt/supply.json doc/plots/supply_tt.png
 
 # The outer comparator (extracted) frozen in its integration phase: .noise, integrated over the
 # integration window and referred to the input (benches/noise.sp, noise_post.py); under a minute
-noise: layout
+noise: extracted
 	@set -e; for c in tt slow fast; do signoff sim signoff/noise/argel_noise.toml noise --corner $$c --out build/signoff/noise_$$c; done
 
 # The outer comparator's resolve time at overdrives of 0.5 to 20 mV at slow (benches/resolve_od.sp,
 # about 1.5 CPU-minutes), then doc/plots/resolve_od_slow.png (needs matplotlib, doc/plots/requirements.txt)
-resolve-od: layout
+resolve-od: extracted
 	signoff sim signoff/resolve_od/argel_resolve_od.toml resolve_od --corner slow --out build/signoff/resolve_od_slow
 	$(PYTHON) doc/plots/resolve_od.py build/signoff/resolve_od_slow/spec/resolve_od/slow/post.log doc/plots/resolve_od_slow.png
 

@@ -260,9 +260,10 @@ def kickback_replica(k):
     return lines
 
 
-# The drawn cmp_p150's node capacitances from its extraction (doc/notes/layout.md); its netlist
-# carries none (its extraction brings them), and the schematics carry these as wire loads.
-DRAWN_WIRE_FF = {"X1": 6.0, "X2": 6.0, "S1": 16.0, "S2": 16.0, "TAIL": 11.0}
+# The drawn comparators' node capacitances from cmp_p150's extraction (doc/notes/layout.md; the
+# seven share the floorplan and lie within 0.6 fF of it on these nodes); their netlists carry
+# none, their extractions bring them.
+DRAWN_WIRE_FF = {"X1": 6.4, "X2": 6.4, "S1": 16.0, "S2": 16.0, "TAIL": 11.5}
 REPLICA_NODES = ("X1", "X2", "S1", "S2", "TAIL")
 
 
@@ -444,6 +445,9 @@ def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
     lines += [
         f"XDUT inp inn cki t0 t1 t2 t3 dp dn vdd 0 {COMPARATORS[k]}",
         "XLAT dp dn q vdd 0 sr_latch",
+        "* DP and DN's route to the latch, as in cells/argel.spice: 2 fF each",
+        "XWDP dp 0 cparasitic c=2f",
+        "XWDN dn 0 cparasitic c=2f",
         "* its loads: the THERM pin (kit inverter, 10 fF, 4 fF of wire) and an encoder input",
         "XPIN qpin q vdd 0 sg13g2_inv_1",
         "XCQ q 0 cparasitic c=14f",

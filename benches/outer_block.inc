@@ -36,6 +36,9 @@ XW2 t2 0 cparasitic c=10f
 XW3 t3 0 cparasitic c=10f
 XDUT inp inn cki t0 t1 t2 t3 dp dn vdd 0 cmp_p150
 XLAT dp dn q vdd 0 sr_latch
+* DP and DN's route to the latch, as in cells/argel.spice: 2 fF each
+XWDP dp 0 cparasitic c=2f
+XWDN dn 0 cparasitic c=2f
 * its loads: the THERM pin (kit inverter, 10 fF, 4 fF of wire) and an encoder input
 XPIN qpin q vdd 0 sg13g2_inv_1
 XCQ q 0 cparasitic c=14f

@@ -1,18 +1,24 @@
 Argel power: the whole converter on transistors at 200 MS/s, worst activity, then stopped
-* 12 conversions (two warm-up) with the input alternating between code 0 (-175 mV) and code 7
-* (+175 mV): every comparator, latch and encoder output toggles each conversion. Power is the
+* 12 conversions (two warm-up) with the input alternating between -250 mV (code 0) and +250 mV
+* (code 7) of VINP - VINN: beyond every comparator's code-0 threshold with margin at every corner
+* (the outer ones trip at -180 and +162 mV at tt, near +205 mV at fast; design review E1), so
+* every comparator, latch and encoder output toggles each conversion. The deck checks that: it
+* reads each THERM and CODE pin just before each capture edge of the measured conversions and
+* prints toggled_pins, the pins at a full logic level at every read that changed at every one,
+* and power_mw only when all ten did (otherwise no power figure, and the row fails). Power is the
 * macro's own supply averaged over the 10 whole conversions after the warm-up (the activity
 * repeats every two conversions); then the clock
 * stops low, then high, and the supply current is read from the same transient (an operating
 * point can leave the latches metastable). Bench instruments (clock buffer, pin loads) run from
-* their own supply VDDB, so that only the macro's current is measured.
+* their own supply VDDB, so that only the macro's current is measured. The pins' waveforms go
+* to pins.txt in the run's folder.
 .include cells/ones7.spice
 .include cells/argel.spice
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 * input: 100 ohm a side; it moves 0.2 ns after CLK falls, with 80 ps edges
-VSP inp_s 0 pulse({0.8-0.0875} {0.8+0.0875} 3.7n 80p 80p 4.92n 10n)
-VSN inn_s 0 pulse({0.8+0.0875} {0.8-0.0875} 3.7n 80p 80p 4.92n 10n)
+VSP inp_s 0 pulse({0.8-0.125} {0.8+0.125} 3.7n 80p 80p 4.92n 10n)
+VSN inn_s 0 pulse({0.8+0.125} {0.8-0.125} 3.7n 80p 80p 4.92n 10n)
 RSP inp_s vinp 100
 RSN inn_s vinn 100
 * clock: 80 ps edges, running until 59 ns, low until 86 ns, then high (a bench instrument
@@ -105,7 +111,8 @@ XLD_code2 ld_code2 code2 vddb 0 sg13g2_inv_1
 XCL_code2 code2 0 cparasitic c=10f
 .option reltol=1e-3 method=gear
 .control
-save i(vdd) v(vdd) v(clk) v(therm6) v(code2)
+set num_threads=1
+save i(vdd) v(vdd) v(clk) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(code0) v(code1) v(code2)
 tran 100p 116n
 meas tran iconv avg i(vdd) from=11n to=61n
 meas tran vsup avg v(vdd) from=11n to=61n
@@ -114,7 +121,38 @@ meas tran ihigh avg i(vdd) from=100n to=115n
 let pmw = -iconv*vsup*1000
 let lowua = -ilow*1e6
 let highua = -ihigh*1e6
-echo "power_mw = $&pmw"
+* Toggling: conversion n (CLK rising at 1 + 5 n ns) is read 0.1 ns before the next edge, at
+* 5.9 + 5 n ns. Reads of conversions 1 to 11 (the one before the window, then the ten measured,
+* edges 11 to 56 ns): a pin counts when every read is below 10 % or above 90 % of VDD and each of
+* the ten measured conversions changed it. A read left at mid-supply (a failed meas) counts as
+* undecided.
+let vdv = vsup
+let nt = 0
+foreach pin therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
+  let flips = 0
+  let undec = 0
+  let prev = -1
+  let k = 1
+  while k le 11
+    let tk = (5.9 + 5*k)*1e-9
+    let vk = 0.5*vdv
+    meas tran vk find v($pin) at=$&tk > /dev/null
+    let lev = 1*(vk gt 0.9*vdv) + 2*(vk lt 0.1*vdv)
+    let undec = undec + (lev eq 0)
+    let flips = flips + (prev ge 0)*(lev ne prev)
+    let prev = lev
+    let k = k + 1
+  end
+  echo pin $pin changed at $&flips of 10 measured conversions with $&undec undecided reads
+  let nt = nt + (flips eq 10)*(undec eq 0)
+end
+wrdata pins.txt v(clk) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(code0) v(code1) v(code2)
+echo "toggled_pins = $&nt"
+if nt eq 10
+  echo "power_mw = $&pmw"
+else
+  echo fewer than ten pins toggled at every measured conversion: no power figure
+end
 echo "idle_low_ua = $&lowua"
 echo "idle_high_ua = $&highua"
 .endc

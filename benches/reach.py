@@ -1,28 +1,28 @@
 #!/usr/bin/env python3
-"""The `reach` bench: the two outer comparators' trim reach, a short bench at every corner.
+"""The `reach` bench: every comparator's trim reach, a short bench at every corner.
 
-The outer comparators (cmp_m150, cmp_p150) carry the largest systematic shift of the untrimmed
-threshold over the corners (their built-in threshold follows the pair's overdrive: at fast about
-50 mV from ideal at code 0). Each must still bring a die whose mismatch moves it 3 sigma (about
-25 mV) further to its ideal transition: the ideal must lie at least 25 mV inside the span of its
-trim curve, t(7) + 25 mV <= ideal <= t(-8) - 25 mV. Four block runs (benches/argelsim.py, the
-same as flash's, one code each, searched over the ideal +-256 mV in eleven probes), side by side.
-Prints reach_mv, the least of the four margins, and each margin.
+Each comparator's untrimmed threshold moves with the corner (its built-in threshold follows the
+pair's overdrive: the outer ones sit about 50 mV from ideal at code 0 at fast) and with the die's
+mismatch. Each must still bring a die whose mismatch moves it 3 sigma further to its ideal
+transition: the ideal must lie at least 3 sigma inside the span of its trim curve, t(7) + 3 sigma
+<= ideal <= t(-8) - 3 sigma; with the outer comparator's measured sigma at most 8 mV (rows
+outer_offset_sigma, 7.6 mV at slow 105 C), the row's bound of 25 mV holds 3 sigma. Fourteen block
+runs (benches/argelsim.py, the same as flash's, one code each, searched over the ideal +-256 mV in
+eleven probes), seven at a time. Prints reach_mv, the least of the fourteen margins, and each
+margin.
 """
 import argelsim as sim
 from argelsim import COMPARATORS, IDEAL_MV
-
-OUTERS = (0, 6)
 
 
 def main():
     env = sim.signoff_env()
     jobs, keys = [], []
-    for k in OUTERS:
+    for k in range(7):
         for code in (-8, 7):
             jobs.append(sim.search(k, [code], env, env["dir"] / f"{COMPARATORS[k]}_{code:+d}"))
             keys.append((k, code))
-    logs = sim.run_parallel(jobs, workers=4)
+    logs = sim.run_parallel(jobs, workers=7)
     margins = {}
     for (k, code), log in zip(keys, logs):
         t = sim.thresholds_from_log(k, [code], log)[code]

@@ -52,4 +52,58 @@ XCWT3 THERM3 VSS cparasitic c=4f
 XCWT4 THERM4 VSS cparasitic c=4f
 XCWT5 THERM5 VSS cparasitic c=4f
 XCWT6 THERM6 VSS cparasitic c=4f
+* estimated wire loads from the drawn cmp_p150's extraction (design review E3): a Metal2 line
+* in a bundle at 0.5 um pitch carries about 0.25 fF/um (its trim line T0B: 13.2 fF on 39 um of
+* Metal2 and a 13 um Metal3 drop, 4.1 fF of it to its neighbour, 3.5 to the VDD line above, 2.9
+* to ground), a lone line about 0.1 fF/um. Each comparator's DP and DN run side by side about
+* 8 um to its SR latch and across its four input gates: 2 fF each, equal (a difference between
+* them is an offset); the block runs carry the same (benches/argelsim.py, outer_block.inc).
+XWDP0 DP0 VSS cparasitic c=2f
+XWDN0 DN0 VSS cparasitic c=2f
+XWDP1 DP1 VSS cparasitic c=2f
+XWDN1 DN1 VSS cparasitic c=2f
+XWDP2 DP2 VSS cparasitic c=2f
+XWDN2 DN2 VSS cparasitic c=2f
+XWDP3 DP3 VSS cparasitic c=2f
+XWDN3 DN3 VSS cparasitic c=2f
+XWDP4 DP4 VSS cparasitic c=2f
+XWDN4 DN4 VSS cparasitic c=2f
+XWDP5 DP5 VSS cparasitic c=2f
+XWDN5 DN5 VSS cparasitic c=2f
+XWDP6 DP6 VSS cparasitic c=2f
+XWDN6 DN6 VSS cparasitic c=2f
+* trim pins: each comparator's four run as a bundle from the macro's edge beside it to its ports
+* T0..T3 on the left wing, about 20 um: 5 fF each
+XWTR0_0 TRIM0_0 VSS cparasitic c=5f
+XWTR0_1 TRIM0_1 VSS cparasitic c=5f
+XWTR0_2 TRIM0_2 VSS cparasitic c=5f
+XWTR0_3 TRIM0_3 VSS cparasitic c=5f
+XWTR1_0 TRIM1_0 VSS cparasitic c=5f
+XWTR1_1 TRIM1_1 VSS cparasitic c=5f
+XWTR1_2 TRIM1_2 VSS cparasitic c=5f
+XWTR1_3 TRIM1_3 VSS cparasitic c=5f
+XWTR2_0 TRIM2_0 VSS cparasitic c=5f
+XWTR2_1 TRIM2_1 VSS cparasitic c=5f
+XWTR2_2 TRIM2_2 VSS cparasitic c=5f
+XWTR2_3 TRIM2_3 VSS cparasitic c=5f
+XWTR3_0 TRIM3_0 VSS cparasitic c=5f
+XWTR3_1 TRIM3_1 VSS cparasitic c=5f
+XWTR3_2 TRIM3_2 VSS cparasitic c=5f
+XWTR3_3 TRIM3_3 VSS cparasitic c=5f
+XWTR4_0 TRIM4_0 VSS cparasitic c=5f
+XWTR4_1 TRIM4_1 VSS cparasitic c=5f
+XWTR4_2 TRIM4_2 VSS cparasitic c=5f
+XWTR4_3 TRIM4_3 VSS cparasitic c=5f
+XWTR5_0 TRIM5_0 VSS cparasitic c=5f
+XWTR5_1 TRIM5_1 VSS cparasitic c=5f
+XWTR5_2 TRIM5_2 VSS cparasitic c=5f
+XWTR5_3 TRIM5_3 VSS cparasitic c=5f
+XWTR6_0 TRIM6_0 VSS cparasitic c=5f
+XWTR6_1 TRIM6_1 VSS cparasitic c=5f
+XWTR6_2 TRIM6_2 VSS cparasitic c=5f
+XWTR6_3 TRIM6_3 VSS cparasitic c=5f
+* CODE: each from the encoder to its pin, about 40 um alone, as THERM: 4 fF each
+XWCD0 CODE0 VSS cparasitic c=4f
+XWCD1 CODE1 VSS cparasitic c=4f
+XWCD2 CODE2 VSS cparasitic c=4f
 .ends argel

@@ -41,4 +41,18 @@ XPD1 QBX RB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u
 XPD2 QBX QI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XND1 QBX QI ND VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
 XND2 ND RB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+* Estimated wire loads (kit cparasitic, follows the cap corner), until the latch is drawn; the
+* basis is the drawn cmp_p150's extraction (signoff extract signoff/cmp_p150.toml, design review E3).
+* QI and QBI each join three drains and four gates across the cell, as the comparator's latch nodes
+* O1 and O2 do (4.3 to 6.5 fF extracted): 4 fF each. QBX joins three drains (ng=2 output NAND),
+* as the comparator's buffer outputs O1B and O2B (1.6 and 1.9 fF): 1.5 fF. NA and NB are shared
+* diffusion between two one-finger devices, like the extraction's unnamed short inner nets
+* (0.46 fF): 0.2 fF each. NO and ND join two-finger stacks through a short Metal1 strap: 0.5 fF.
+XWQI QI VSS cparasitic c=4f
+XWQBI QBI VSS cparasitic c=4f
+XWQBX QBX VSS cparasitic c=1.5f
+XWNA NA VSS cparasitic c=0.2f
+XWNB NB VSS cparasitic c=0.2f
+XWNO NO VSS cparasitic c=0.5f
+XWND ND VSS cparasitic c=0.5f
 .ends sr_latch

@@ -1,6 +1,10 @@
-"""cmp_p150, the outer comparator, drawn from the kit's SG13_dev PCells: placement and wiring by hand.
+"""The seven comparators, drawn from the kit's SG13_dev PCells: placement and wiring by hand.
 
-    $PYTHON_EXE layout/cmp_p150.py [build/gds/cmp_p150.gds] [--png doc/plots/cmp_p150_layout.png]
+    $PYTHON_EXE layout/comparator.py CELL [build/gds/CELL.gds] [--png doc/plots/CELL_layout.png]
+
+CELL is one of CELLS below (`make layout` draws all seven). Every comparator has one floorplan and
+one set of matching rules; each draws its own device table (its pair, dummy and bank base; the
+latch, drivers, decoupling and bank units are the same in all seven).
 
 Floorplan, bottom to top; the cell is a mirror image about x = 0 (side 1: INP, S1, X1, O1 on the
 left), but for the unequal pair, the two smallest trim weights and the bases:
@@ -12,8 +16,9 @@ left), but for the unequal pair, the two smallest trim weights and the bases:
             over the row, a VSS shield line above it (TAIL falls hard at each edge)
   channel A: SA, SB (the banks' drains come up; the two lines swap S1 and S2 at the axis), SC
             (the pair's sources come down; S1 left, S2 right), a VSS shield under the pair
-  pair row: dummy | INN | INP | INN | dummy, each a 2-finger block with its drain in the middle;
-            X1 and X2 on Metal2 straps over the row, of equal length
+  pair row: dummy | wide | narrow | wide | dummy (cmp_p150: dummy | INN | INP | INN | dummy), each
+            a 2-finger block with its drain in the middle; X1 and X2 on Metal2 straps over the
+            row, of equal length (the net with the shortest fingers on the lower one)
   channel B: INP, INN, VSS (the pair's gates)
   latch rows: NMOS, a gap with the O1/O2 cross wiring and the buffers' wiring, PMOS (in NWell);
             per half from the axis outward: latch, X precharge, O precharge, first buffer,
@@ -40,27 +45,49 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 # ---------------------------------------------------------------------------------------------
-# The devices of cells/cmp_p150.spice: W, L in um. A device drawn in fingers keeps its total W
-# (LVS merges parallel fingers). Nets of a PCell's Metal1 stripes are listed in the PCell's order,
+# The comparators' own devices: W, L in um. A device drawn in fingers keeps its total W (LVS
+# merges parallel fingers). Nets of a PCell's Metal1 stripes are listed in the PCell's order,
 # from the row's end toward the axis (the right half's PCells are mirrored).
+# The seven differ only in their input pair and bank base (cells/CELL.spice):
+#   narrow input device (on the axis, 2 fingers), its W; the wide device's W (two blocks of 2
+#   fingers, one a side); the dummy's W (off, on the narrow side's nodes: two blocks of 2
+#   fingers, outermost; 0 for none), wide - narrow, so that X1 and X2 carry equal drain
+#   areas (cmp_m50: 0.6 um for 0.58, its fingers at the kit's least 0.15 um; cmp_z0, whose INN
+#   device is drawn in four 0.595 um fingers against INP's two of 1.0 um, none); the base MOS's W
+#   (XBP, XBN) and its rppd's length (XRP, XRN). The wide widths re-centre each comparator on its
+#   extraction (doc/notes/comparator.md, failure 18).
+#   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
+CELLS = {
+    "cmp_m150": ("INN", 2, 4.74, 2.74, 1.1, 2.84),
+    "cmp_m100": ("INN", 2, 3.56, 1.56, 0.98, 3.22),
+    "cmp_m50": ("INN", 2, 2.58, 0.6, 0.92, 3.42),
+    "cmp_z0": ("INP", 2, 2.38, 0, 0.87, 3.64),
+    "cmp_p50": ("INP", 2, 2.92, 0.92, 0.92, 3.42),
+    "cmp_p100": ("INP", 2, 4.04, 2.04, 0.98, 3.22),
+    "cmp_p150": ("INP", 2, 5.52, 3.52, 1.1, 2.84),
+}
+CELL = next((a for a in sys.argv[1:] if a in CELLS), "cmp_p150")
+NARROW, W_NARROW, W_WIDE, W_DUMMY, W_BASE, L_RES = CELLS[CELL]
+assert not W_DUMMY or abs(W_DUMMY - (W_WIDE - W_NARROW)) <= 0.1 + 1e-9
 TAIL = (4.0, 0.13, 4)          # XMT: 4 fingers of 1 um, centre of the bank row
-BASE = (1.1, 0.52, 1)          # XBP (left), XBN (right): one finger each, beside the tail
-RES = (0.5, 2.84)              # XRP (left), XRN (right): rppd, upright beyond the row's ends
+BASE = (W_BASE, 0.52, 1)       # XBP (left), XBN (right): one finger each, beside the tail
+RES = (0.5, L_RES)             # XRP (left), XRN (right): rppd, upright beyond the row's ends
 UNIT = (0.15, 0.52)            # XUP*, XUN*: one finger each (the PCell's dogbone: 0.3 um at
                                # the contacts, 0.15 um under the gate)
 PAIR_L = 0.45
+_n, _w = ("1", "2") if NARROW == "INP" else ("2", "1")
+PAIR_AXIS = (W_NARROW, 2, [f"S{_n}", f"X{_n}", f"S{_n}"], NARROW)   # the narrow device
 PAIR = [  # (W of the block left, right; fingers; stripe nets; gate), from the row's end to the
-          # axis; the INP block sits on the axis. XM2 is two INN blocks, XMD two dummy blocks.
-          # Their fingers (1.5 and 1.0 um) lie on the kit's 5 nm grid. The drains of X1
-          # (INP + dummy) and X2 (INN) are equal: 0.38 um x 3.0 um.
-    ((2.0, 2.0), 2, ["S1", "X1", "S1"], "VSS"),        # XMD 4.0 um
-    ((3.0, 3.0), 2, ["S2", "X2", "S2"], "INN"),        # XM2 6.0 um
-]
-PAIR_AXIS = (2.0, 2, ["S1", "X1", "S1"], "INP")    # XM1
+          # axis: the dummy's two blocks (if any), then the wide device's
+    ((W_DUMMY / 2, W_DUMMY / 2), 2, [f"S{_n}", f"X{_n}", f"S{_n}"], "VSS"),
+    ((W_WIDE / 2, W_WIDE / 2), 2, [f"S{_w}", f"X{_w}", f"S{_w}"], "INN" if NARROW == "INP" else "INP"),
+][0 if W_DUMMY else 1:]
+# The X net whose blocks have the shortest fingers takes the lower strap over the pair row
+X_LOW = f"X{_w}" if W_WIDE / 4 < min(W_NARROW / 2, W_DUMMY / 4 or W_NARROW) else f"X{_n}"
 # Latch block columns, left half from the axis outward: NMOS (W, L, fingers, stripe nets) or
 # None, PMOS likewise, gate net. The right half is the mirror image with MIRROR's nets.
 COLUMNS = [
-    ((1.5, 0.2, 2, ["X1", "O1", "X1"]), (1.5, 0.2, 2, ["VDD", "O1", "VDD"]), "O2"),   # XM3, XM5
+    ((3.0, 0.3, 4, ["X1", "O1", "X1", "O1", "X1"]), (3.0, 0.3, 4, ["VDD", "O1", "VDD", "O1", "VDD"]), "O2"),   # XM3, XM5
     (None, (1.0, 0.13, 1, ["VDD", "X1"]), "CLK"),                                     # XP3
     (None, (1.0, 0.13, 1, ["VDD", "O1"]), "CLK"),                                     # XP1
     ((0.3, 0.13, 1, ["VSS", "O1B"]), (0.6, 0.13, 1, ["VDD", "O1B"]), "O1"),           # XB1N, XB1P
@@ -103,7 +130,8 @@ Y_SHIELD = YB + 0.7            # VSS line: the tail's sources, and a shield betw
 Y_SA, Y_SB, Y_SC = YB + 1.4, YB + 1.9, YB + 2.4   # channel A: the S lines (see S_LINE)
 Y_SHIELD2 = YB + 2.9           # VSS line between channel A and the X straps
 YP = Y_SHIELD2 + 0.4           # pair row: Activ bottom
-Y_X1S, Y_X2S = YP + 0.2, YP + 0.65               # X1, X2 straps over the pair
+Y_XLO, Y_XHI = YP + 0.2, YP + 0.65               # the X straps over the pair (X_LOW low)
+Y_X1S, Y_X2S = (Y_XLO, Y_XHI) if X_LOW == "X1" else (Y_XHI, Y_XLO)
 Y_SHIELD3 = YP + 1.25          # VSS line over the pair: each strap has a VSS line 0.4 um away
 Y_INP, Y_INN, Y_VSSB = YP + 2.2, YP + 2.7, YP + 3.2
 Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
@@ -134,7 +162,7 @@ Y_VDD = Y_CLKU + 0.35          # VDD rail (0.8 tall)
 ly = db.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
-top = ly.create_cell("cmp_p150")
+top = ly.create_cell(CELL)
 L = {k: ly.layer(*v) for k, v in {"ACTIV": (1, 0), "POLY": (5, 0), "CONT": (6, 0), "M1": (8, 0),
                                   "PSD": (14, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0),
                                   "M3": (30, 0), "NWELL": (31, 0)}.items()}
@@ -274,6 +302,8 @@ def strap_via(dev, i, line):
     s = dev.stripes[i]
     if s.width() * s.height() < 0.1:
         box("M1", s.left, s.top - 0.1 / s.width(), s.right, s.top)
+    if s.top < T.y[line]:                     # a finger shorter than the strap's height (the
+        box("M1", s.left, s.top - 0.1, s.right, T.y[line])    # pair's dummy or narrow blocks)
     T.via(line, xc(s))
 
 
@@ -319,6 +349,22 @@ for side in (-1, 1):            # the tail's sources and the shield to the VSS r
     vwire("M3", x, 0.4, Y_SHIELD, 0.2)
     jump(x, x, 0.4)
 
+# The latch block's half width (its columns from the axis outward) and the wings' shift: the
+# tables' wing positions hold for a block that ends at WING_AT; a wider latch moves the wings,
+# and with them the bases' resistors, outward by as much.
+WING_AT = 8.6
+
+
+def column_width(nmos, pmos):
+    return max(activ(pcell("nmos", *nmos[:3])).width() if nmos else 0,
+               activ(pcell("pmos", *pmos[:3])).width()) + 0.06
+
+
+X_BLOCK = GAP_COL / 2 + sum(column_width(n, p) + GAP_COL for n, p, _ in COLUMNS) - GAP_COL
+WING_DX = max(0.0, X_BLOCK - WING_AT)
+X_DECAP0 = max(u + WING_DX + activ(pcell("nmos", w, DECAP_L, ng)).width()
+               for _, w, ng, row, u in DECAPS if row == 0)      # decoupling row 0's outer end
+
 wb = activ(pcell("nmos", *BASE)).width()
 x_units = wt / 2 + GAP_DEV + wb + GAP_DEV
 n_slots = len(SLOTS[-1])
@@ -362,7 +408,7 @@ T.span["SHIELD"] = (-X_ROW, X_ROW)
 # The bases' poly resistors, upright 0.6 um beyond the row's ends: the lower contact on the TAIL
 # strap, the upper one down a Metal1 line beside the body to the half's low S line (S1 left, S2
 # right), so that the two are mirror images
-X_RES = X_ROW + 0.6            # the body's inner edge
+X_RES = max(X_ROW, X_DECAP0) + 0.6   # the body's inner edge, clear of decoupling row 0
 rcell = ly.create_cell("rppd", "SG13_dev", {"w": f"{RES[0]:g}u", "l": f"{RES[1]:g}u"})
 pads = shapes_of(rcell, (8, 0))
 pads.sort(key=lambda b: b.bottom)
@@ -390,8 +436,10 @@ for side in (-1, 1):
         wd = activ(pcell("nmos", w, PAIR_L, ngp)).width()
         blocks.append((Dev("nmos", w, PAIR_L, ngp, x if side > 0 else -x - wd, YP, mirror=side > 0), nets, gate))
         x += wd + GAP_DEV
-X_PAIR = x - GAP_DEV
-assert min(b[0].act.height() for b in blocks) >= Y_X1S - YP + 0.145 + 0.1
+# the pair row's span: its blocks, or the latch's X links (its first two columns) where the row
+# is narrower (cmp_z0), so that the X straps reach them and the ties beyond stay clear
+X_XLINKS = GAP_COL / 2 + sum(column_width(n, p) + GAP_COL for n, p, _ in COLUMNS[:2]) - GAP_COL
+X_PAIR = max(x - GAP_DEV, X_XLINKS)
 for dev, nets, gate in blocks:
     for i, net in enumerate(nets):
         if net in ("S1", "S2"):
@@ -404,7 +452,6 @@ for dev, nets, gate in blocks:
         x = gate_at(dev, i, dev.act.top + 0.32)
         vwire("M1", x, dev.act.top + 0.32, T.y[line], 0.16)
         T.via(line, x)
-T.span["X1S"] = T.span["X2S"] = (-X_PAIR, X_PAIR)       # equal straps
 X_SLINK = X_PAIR + 0.45
 X_VSSLINK = X_SLINK + 1.6
 for side in (-1, 1):            # each half's SC joined to its SA beyond the pair
@@ -444,22 +491,19 @@ def first_finger_offset(cell, mirror):
 
 
 columns = []
-X_BLOCK = 0.0
 for side in (-1, 1):
     m = side > 0
     ren = (lambda v: MIRROR.get(v, v)) if m else (lambda v: v)
     todo = [(n, p, ren(g)) for n, p, g in COLUMNS]
     edge = GAP_COL / 2
     for nmos, pmos, gate in todo:
-        wcol = max(activ(pcell("nmos", *nmos[:3])).width() if nmos else 0,
-                   activ(pcell("pmos", *pmos[:3])).width()) + 0.06
+        wcol = column_width(nmos, pmos)
         x = edge if m else -edge - wcol
         n = Dev("nmos", *nmos[:3], x, YNT, mirror=m, align_top=True) if nmos else None
         xp = n.fingers[0].left - first_finger_offset(pcell("pmos", *pmos[:3]), m) if n else x
         p = Dev("pmos", *pmos[:3], xp, YPB, mirror=m)
         columns.append((side, n, p, [ren(v) for v in nmos[3]] if nmos else None, [ren(v) for v in pmos[3]], gate))
         edge += wcol + GAP_COL
-    X_BLOCK = max(X_BLOCK, edge - GAP_COL)
 
 for side, n, p, nnets, pnets, gate in columns:
     m = side > 0
@@ -495,13 +539,18 @@ for side, n, p, nnets, pnets, gate in columns:
             box("POLY", min(f.left for f in p.fingers), Y_G - 0.15, max(f.right for f in p.fingers), Y_G + 0.15)
         vwire("M1", x, Y_G, T.y[gate], 0.16)
         T.via(gate, x)
-    # drain: one Metal1 line from the NMOS drain to the PMOS drain, or a PMOS's drain down
-    d = [i for i, net in enumerate(pnets) if net != "VDD"][0]
+    # drain: one Metal1 line from each NMOS drain stripe to the PMOS drain stripe above it (a
+    # column of 4 fingers has two), or a PMOS's drain down
+    ds = [i for i, net in enumerate(pnets) if net != "VDD"]
+    d = ds[0]
     net, sp = pnets[d], p.stripes[d]
     if n:
-        sn = n.stripes[d]
-        box("M1", min(sn.left, sp.left), sn.top, max(sn.right, sp.right), sp.bottom)
-        x = (max(sn.left, sp.left) + min(sn.right, sp.right)) / 2
+        for d in ds:
+            sn, sp = n.stripes[d], p.stripes[d]
+            box("M1", min(sn.left, sp.left), sn.top, max(sn.right, sp.right), sp.bottom)
+            x = (max(sn.left, sp.left) + min(sn.right, sp.right)) / 2
+            if net in GAP_LINES and d != ds[-1]:
+                T.via(net, x)
     else:
         x = xc(sp)
         box("M1", sp.left, Y_PJ if net in ("X1", "X2") else T.y[net], sp.right, sp.bottom)
@@ -526,13 +575,14 @@ vwire("M3", 0.0, Y_CLKB, Y_CLKU, 0.2)
 # way; a right column's input comes up on Metal3 (outer side) from the TbB line; a left column's
 # input is the port Tb, on Metal2. Both decoupling rows and the NMOS sources have a Metal1 VSS
 # bar, joined by one Metal3 link to the VSS rail.
-X_WVSS = 9.0                   # the wings' VSS link, on decoupling row 0's first stripe
-X_WVDD = 8.55                  # VDD down to the bases' gate line (Metal3)
+X_WVSS = 9.0 + WING_DX         # the wings' VSS link, on decoupling row 0's first stripe
+X_WVDD = 8.55 + WING_DX        # VDD down to the bases' gate line (Metal3)
 x_out = {}
 x_ends = [X_RES + RES[0] + 0.38]   # the resistors' pSD
 for side in (-1, 1):
     m = side > 0
     for bit, (wn, fn), (wp, fp), u in DRIVERS:
+        u += WING_DX
         wcol = activ(pcell("pmos", wp, 0.13, fp)).width()    # never narrower than its NMOS
         x = u + wcol - activ(pcell("nmos", wn, 0.13, fn)).width() if m else -u - wcol
         n = Dev("nmos", wn, 0.13, fn, x, Y_WN, mirror=m, align_top=True)   # outer edges aligned
@@ -570,6 +620,7 @@ for side in (-1, 1):
     # decoupling: poly bar over each device's fingers, one contact, up to its line's Metal3
     bar_end = {}
     for bit, w, ng, row, u in DECAPS:
+        u += WING_DX
         y0 = (Y_W0, Y_W1)[row]
         wd = activ(pcell("nmos", w, DECAP_L, ng)).width()
         c = Dev("nmos", w, DECAP_L, ng, u if m else -u - wd, y0, mirror=m)
@@ -591,7 +642,7 @@ for side in (-1, 1):
     jump(xv, xv, Y_W0 + 0.3)                        # on row 0's first stripe
     box("M1", xv - 0.105, Y_W0 - 0.16, xv + 0.105, Y_W0 + 0.3)   # no notch beside the stripe
     jump(xv, xv, Y_W1 - 0.08)
-    box("M1", xv - side * 0.105, Y_WBAR - 0.08, side * (DRIVERS[-1][3] + 0.81), Y_WBAR + 0.08)
+    box("M1", xv - side * 0.105, Y_WBAR - 0.08, side * (DRIVERS[-1][3] + WING_DX + 0.81), Y_WBAR + 0.08)
     jump(xv, xv, Y_WBAR)
     jump(xv, xv, 0.4)
     vwire("M3", xv, 0.4, Y_WBAR, 0.2)
@@ -622,6 +673,9 @@ for side in (-1, 1):
     vwire("M3", x, Y_VDDB, Y_VDD + 0.4, 0.2)
     jump(x, x, Y_VDD + 0.4)
 
+# the X straps reach every via on them (the latch's X links lie beyond a narrow pair row, cmp_z0)
+X_STRAP = max([X_PAIR] + [abs(x) + 0.145 for k in ("X1S", "X2S") for x in T.xs[k]])
+T.span["X1S"] = T.span["X2S"] = (-X_STRAP, X_STRAP)       # equal straps
 T.draw()
 
 # Ports, on metal in the top cell
@@ -650,10 +704,10 @@ def png(path, width=1600):
 
 if __name__ == "__main__":
     args = sys.argv[1:]
-    out = next((a for a in args if a.endswith(".gds")), "build/gds/cmp_p150.gds")
+    out = next((a for a in args if a.endswith(".gds")), f"build/gds/{CELL}.gds")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)
     bb = top.dbbox()
-    print(f"cmp_p150: {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2, written to {out}")
+    print(f"{CELL}: {bb.width():.2f} x {bb.height():.2f} um = {bb.area():.0f} um2, written to {out}")
     if "--png" in args:
         png(args[args.index("--png") + 1])

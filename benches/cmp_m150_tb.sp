@@ -1,0 +1,6 @@
+cmp_m150 bench: the drawn comparator alone, its code-0 threshold by a closed-loop search and its decision time 2 mV past it
+* The bench's body is benches/cmp_tb.inc; this deck sets the ideal transition and the cell.
+.csparam ideal = -150
+XDUT inp inn clk t0 t1 t2 t3 dp dn vdd 0 cmp_m150
+.include cmp_tb.inc
+.end
