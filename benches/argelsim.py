@@ -10,8 +10,8 @@ Two decks are written here:
   and moves the input (ngspice `stop when time`, `alter`, `resume`), so one probe costs one
   conversion. The first code is searched over its ideal transition +-256 mV in eleven probes
   (design-review finding R2), the second code (and any code whose predicted window misses) over
-  24 mV below to 8 mV above the code before (the threshold falls 3 to 16 mV a code) in seven
-  probes, both to 0.25 mV, and every other code about its prediction from the two before, +-4 mV
+  56 mV below to 8 mV above the code before (the threshold falls 3 to 16 mV a code, and a bank
+  fault can make it fall two steps at once) in eight probes, both to 0.25 mV, and every other code about its prediction from the two before, +-4 mV
   in four probes (0.5 mV). Then,
   optionally, the model's timing figures at code 0: the decision delay (CLK pin to the SR latch
   output) and the aperture (when the comparator samples its input).
@@ -56,9 +56,9 @@ STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its t
 UNIT_MV = 0.125
 FIRST_HALF = 2048      # first code: ideal +-256 mV
 FIRST_STEPS = 11       # 512 mV / 2**11 = 0.25 mV
-TRACK_BELOW = 192      # later codes: 24 mV below the code before ...
-TRACK_ABOVE = 64       # ... to 8 mV above it
-TRACK_STEPS = 7        # 32 mV / 2**7 = 0.25 mV
+TRACK_BELOW = 448      # later codes: 56 mV below the code before (24 mV missed a double step of
+TRACK_ABOVE = 64       # 23 mV at tt, tests/faults/cmp_p100_bank_weight.patch) to 8 mV above it,
+TRACK_STEPS = 8        # 64 mV / 2**8 = 0.25 mV
 PREDICT_HALF = 32      # codes after the second: +-4 mV about t(C-1) - (t(C-2) - t(C-1)) (the steps
 PREDICT_STEPS = 4      # change by 1 to 2 mV from code to code), 8 mV / 2**4 = 0.5 mV: four probes for
                        # five cut the block runs' CPU by about 13 % (notes, failure 14)
@@ -371,8 +371,8 @@ class _Control:
     def search(self, code, i):
         """The i-th code's search; leaves its result (units) in r, the one before in rp.
 
-        i = 0: its ideal +-256 mV in eleven probes. i = 1: 24 mV below to 8 mV above the code
-        before, seven probes. Later: +-4 mV about the code before less the step before it, four
+        i = 0: its ideal +-256 mV in eleven probes. i = 1: 56 mV below to 8 mV above the code
+        before, eight probes. Later: +-4 mV about the code before less the step before it, four
         probes; a result within a step of that window's edge is searched again as for i = 1."""
         ideal_u = round(IDEAL_MV[self.k] / UNIT_MV)
         self.set_code(code)

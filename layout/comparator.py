@@ -686,7 +686,7 @@ label("M2", "INN", 0.0, Y_INN)
 label("M2", "CLK", 0.0, Y_CLKB)
 
 
-def png(path, width=1600):
+def png(path, width=1200):
     """The layout as a picture, in the kit's layer colours."""
     import klayout.lay as lay
     view = lay.LayoutView()

@@ -24,7 +24,7 @@ def main(path):
     ax.axhline(0, color="black", linewidth=0.6)
     ax.set_xlabel("trim code C")
     ax.set_ylabel("threshold - ideal (mV)")
-    ax.set_title(f"Argel trim curves (cmp_p150 extracted), {r['corner']} "
+    ax.set_title(f"Argel trim curves (all seven extracted), {r['corner']} "
                  f"({r['vdd']} V, {r['temp']} C), block runs of the flash bench", fontsize=9)
     ax.grid(True, linewidth=0.3)
     ax.legend(fontsize=7, ncol=2)

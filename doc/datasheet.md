@@ -227,4 +227,18 @@ now runs at reltol 1e-4 and 20 ps: 1.299 ns in run J (its threshold searched to 
 high phase (2.5 ns after the edge, when the precharge would cut an unfinished decision) at about
 0.1 uV: for an input spread evenly over the full scale, a decision later than 2.0 ns about once
 in 4,000 conversions at slow (7 thresholds x 2 x 6.7 uV / 0.4 V), one cut unfinished about once in
-300,000 (7 x 2 x 0.11 uV / 0.4 V; its THERM bit then keeps the conversion before's value).
+300,000 (7 x 2 x 0.11 uV / 0.4 V).
+
+What THERM does after such a decision (design review E4; doc/notes/power-and-latch.md). The
+bench `undecided` (row latch_undecided, slow) puts the input at the outer comparator's threshold
++-0.1 uV, each after a conversion of the other sign: in every run the comparator finished its
+decision, at worst during the precharge's first 0.3 ns, and its SR latch stood at a full level at
+the next edge; closer to a true tie the simulator's numerics, not the input, decide, so a tie at
+the latch is not reached from the input. Driven so by hand (kit inverters, slow), both latch
+inputs low force THERM to 1 while they are low (the NAND latch), and the precharge's release
+then leaves it 0 or 1 by which input rises first: within about 8 ps of the balance point (near
+55 ps of release skew) THERM was still between levels at the next capture edge. So a decision cut
+unfinished gives a THERM bit of either value, not the conversion before's, and, for a small share
+of those 1 in 300,000 conversions, one short of a full level at the capture edge, which the
+consumer's capture flip-flop resolves as its own metastability. The latch was not changed to set
+or reset only when DP and DN differ: its reset path keeps 1.5 ps of its 150 ps budget at slow.

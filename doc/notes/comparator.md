@@ -1,11 +1,13 @@
 # Comparator: design notes and failures met
 
-The seven comparators (`cells/gen_cmp.py` writes them from one template) are StrongARM latches
-of sg13_lv MOS with a clocked tail, an unequal input pair that sets the built-in threshold, and a
-bank of switched triode NMOS under each input device's source. The figures below come from
+The seven comparators (`cells/cmp_*.spice`, each hand-written with its sizing reasons; the
+generator of the first cut is gone, design review D7) are StrongARM latches of sg13_lv MOS with a
+clocked tail, an unequal input pair that sets the built-in threshold, and a bank of switched
+triode NMOS under each input device's source. All seven are drawn by `layout/comparator.py` and
+every bench simulates their extractions (failure 18). The figures of failures 1 to 4 come from
 closed-loop threshold searches (eleven probes over the ideal transition +-160 mV, the second of two
-conversions deciding), run with ngspice outside the project benches on development copies of the cell before the
-benches existed, unless a bench is named. They are schematic figures.
+conversions deciding), run with ngspice outside the project benches on development copies of the
+cell before the benches existed; they are schematic figures. Later failures name their runs.
 
 ## Failure 1: the width ratio saturated
 
@@ -227,16 +229,51 @@ cut the regeneration short by 45 ps.
 Fix: benches/resolve.sp runs at reltol 1e-4 with a 20 ps largest step: 1.2986 ns at slow
 (signoff sim, 20:57 UTC; threshold 129.12 mV), in 25 s of CPU instead of 9.5.
 
+## Failure 18: offset sigma over its budget, and six comparators not yet drawn (design review E2)
+
+Cause: drawn and extracted, cmp_p150's offset sigma at ss 1.08 V was 10.4 mV at -40 C and 12.1 mV
+at 105 C (40 samples, budget 8 mV, R6); the latch's 1.5/0.2 um cross pairs (0.3 um^2, 7.1 mV
+NMOS threshold sigma each) were the largest share (failure 13). The other six comparators were
+schematics carrying the drawn cell's wire loads, their pairs mirrored or scaled from it; once
+drawn, each threshold moves (cmp_p150 moved 10 to 19 mV on extraction).
+Fix:
+- Latch cross pairs 3/0.3 um in four fingers (0.9 um^2, three times the area), NMOS and PMOS, in
+  every comparator. cmp_p150 extracted, 40 samples a temperature at slow (`signoff sim
+  signoff/argel.toml mismatch --corner slow --samples 40`, 23:58 UTC, the pair then 6.0 um):
+  sigma 6.72 mV at -40 C and 7.47 mV at 105 C. The decision time at slow grew from 0.99 to
+  1.11 ns (cmp_p150_tb, 23:56 UTC; the row allows 1.6).
+- The layout script draws all seven from their own device tables (layout/comparator.py); the
+  wider latch moves the wings and the bases' resistors outward (44.46 x 21.05 um, 936 um^2 for
+  870). Each comparator's wide device was then sized on its extraction so that the midpoint of
+  its code-0 thresholds at -40 and 105 C (slow, block runs: `make centre`) sits at ideal - 4 mV,
+  the untrimmed window's centre. Four rounds (00:02 to 00:10 UTC): cmp_p150 5.54 um read -3.5 mV,
+  where 6.0 um had read +5.3 mV; the negative comparators needed narrower wide devices than their
+  positive mirrors (cmp_m150 4.74 um against cmp_p150's 5.52): the drawn cells carry a systematic
+  offset of about -7 mV common to all seven (the mirror pairs' midpoints lay 12 to 15 mV apart at
+  equal sizes), from the latch's and the output lines' asymmetries in the extraction (CLK couples
+  0.27 fF into O2 and 0.17 fF into O1; O1B and O2B load DP and DN unequally by 0.24 fF), which the
+  re-centring absorbs and a layout change has not removed (doc/notes/layout.md). cmp_z0's INN
+  device is drawn as four 0.595 um fingers against INP's two of 1.0 um, and the kit's narrow-width
+  dependence of the two finger widths is its built-in offset (-29.6 mV at equal widths): INN is
+  2.38 um. cmp_m50's dummy is 0.6 um (its fingers at the kit's least, 0.15 um) where wide - narrow
+  is 0.58; without a dummy, 2.46 um read 41 mV nearer zero (failure 1 again).
+- At fast the outer comparators' thresholds lie farthest out, and with the centre at -4 mV the
+  least trim reach was 21.9 mV (cmp_m150, reach at fast, 00:08 UTC; the row asks 25). Their code 0
+  sits off the centre toward ideal at fast by the least that leaves 27 mV: cmp_m150 at +1.9 mV and
+  cmp_p150 at -6.4 mV (`make centre`, 00:11 UTC), the other five within 0.9 mV of -4 mV.
+- cmp_p150 at those sizes (mismatch bench, 40 samples a temperature, run of the README): see the
+  README's results (rows untrimmed_outer_mismatch, outer_offset_sigma, outer_window_3sigma).
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
 
 | device | size | why |
 |---|---|---|
-| input pair | narrow 2/0.45 um (2 fingers), wide 2.83 to 6.0/0.45 um (4 fingers; cmp_z0 2 and 2) | L 0.45 um for matching; the ratio sets the threshold |
-| dummy | wide - 2 um, 0.45 um, off | equal integration-node capacitance |
+| input pair | narrow 2/0.45 um (2 fingers), wide 2.58 to 5.52/0.45 um (4 fingers; cmp_z0 INP 2 um in 2, INN 2.38 um in 4) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failure 18) |
+| dummy | wide - 2 um (cmp_m50 0.6 um; cmp_z0 none), 0.45 um, off, 4 fingers | equal integration-node capacitance |
 | tail | 4/0.13 um, 4 fingers | TAIL falls in about 50 ps; little drop during integration |
-| latch | NMOS and PMOS 1.5/0.2 um, 2 fingers | matching (7 and 4 mV sigma); the largest offset share on the extraction (failure 13) |
+| latch | NMOS and PMOS 3/0.3 um, 4 fingers | matching (4.1 and 2.3 mV sigma a device): offset sigma within 8 mV extracted (failure 18); 1.5/0.2 um was the largest share (failure 13) |
 | precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |
 | output buffers | 0.3/0.6 um then 0.5/1 um a side | state-independent load on the latch's outputs |
 | bank base | NMOS 0.87 to 1.1/0.52 um (gate at VDD) in parallel with rppd 0.5 x 2.84 to 3.64 um, a side | about 25 unit conductances against 15 units; the MOS and poly mix holds the step within a factor 1.3 from slow to fast; scaled to each comparator's branch current |

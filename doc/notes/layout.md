@@ -1,14 +1,21 @@
-# Layout of cmp_p150: floorplan, checks, and failures met
+# Layout of the comparators: floorplan, checks, and failures met
 
-`layout/cmp_p150.py` draws the outer comparator from the kit's SG13_dev PCells (nmos, pmos, rppd), one
-at a time, and wires it by hand: device tables and the rows' order at the top, then each row placed
-and wired in turn. `make layout` writes `build/gds/cmp_p150.gds`, and
-`$PYTHON_EXE layout/cmp_p150.py --png doc/plots/cmp_p150_layout.png` draws the picture. The cell is
-41.34 x 21.05 um (870 um2). It is drawn from `cells/cmp_p150.spice` as it stands with the trim line
-drivers and their decoupling (56 devices: 16 driver MOS, 8 decoupling MOS, 20 in the core, 2 bank
-bases, 2 rppd, 8 bank devices of 1 to 8 fingers).
+`layout/comparator.py` draws each of the seven comparators from the kit's SG13_dev PCells (nmos,
+pmos, rppd), one at a time, and wires it by hand: the device tables and the rows' order at the
+top, then each row placed and wired in turn. The seven share one floorplan and one set of matching
+rules; each takes its own table (its input pair, dummy and bank base; the latch, drivers,
+decoupling and bank units are the same in all). `make layout` writes `build/gds/cmp_*.gds`, and
+`$PYTHON_EXE layout/comparator.py CELL --png doc/plots/CELL_layout.png` draws a picture. Each cell
+is 44.46 x 21.05 um (936 um2) with the 4-finger latch of doc/notes/comparator.md, failure 18 (the
+cmp_p150 of the first cut was 41.34 x 21.05 um). Each is drawn from its netlist in `cells/` as it
+stands (56 devices: 16 driver MOS, 8 decoupling MOS, 20 in the core, 2 bank bases, 2 rppd, 8 bank
+devices of 1 to 8 fingers; cmp_z0 55, with no dummy).
 
-![layout](../plots/cmp_p150_layout.png)
+The outer comparator, cmp_p150, and an inner one, cmp_m50 (its wide device on INP, 2.58 um, and a
+dummy of 0.6 um on the INN side's nodes):
+
+![cmp_p150](../plots/cmp_p150_layout.png)
+![cmp_m50](../plots/cmp_m50_layout.png)
 
 ## Floorplan
 
@@ -21,10 +28,10 @@ Only the unequal pair, the two smallest trim weights and the bases break the sym
 | trim channel | 8 Metal2 gate lines (T3I, T3B, T2I, T2B, T1I, T1B, T0I, T0B), VDD for the bases, CLK for the tail | every unit's gate drops straight down to its line |
 | bank row | per half from the axis: tail (2 x 1 um), base (one 1.1 um finger: XBP left, XBN right), 16 unit fingers of 0.15 um (15 units and one end dummy) on one diffusion; the base's rppd upright beyond the row's end | TAIL on one Metal2 strap along the row; a VSS line above it shields the S lines from TAIL's edge |
 | channel A | SA, SB (bank drains, full row), SC (pair sources, one short line a half), a VSS shield | see "S lines" |
-| pair row | dummy, INN, INP, INN, dummy: 2-finger blocks, each with its drain between its fingers | X1 and X2 on two equal Metal2 straps over the row, each with a VSS line 0.4 um away |
+| pair row | dummy, wide, narrow, wide, dummy (cmp_p150: dummy, INN, INP, INN, dummy): 2-finger blocks, each with its drain between its fingers | X1 and X2 on two equal Metal2 straps over the row (the net with the shortest fingers on the lower one), each with a VSS line 0.4 um away; where the row is narrower than the latch's X links (cmp_z0), the straps reach the links |
 | channel B | INP, INN, VSS (the dummy's gates, the buffers' sources) | |
-| latch rows | NMOS, a gap, PMOS in NWell. Per half from the axis: latch (2 x 0.75 um), X precharge, O precharge, first buffer, second buffer | each column has its NMOS and PMOS on the same poly lines; the drain runs straight through the gap |
-| wings (beside the latch rows, over the banks' outer parts) | two rows of line decoupling (L = 2 um), then one driver column a bit (NMOS under PMOS) | left: the first inverters (Tb to TbB, ports T0 to T3 on Metal2 at their gates) and the TbB lines' decoupling; right: the second inverters (TbB to TbI) and the TbI lines' decoupling, in mirror image |
+| latch rows | NMOS, a gap, PMOS in NWell. Per half from the axis: latch (4 x 0.75 um at L 0.3 um), X precharge, O precharge, first buffer, second buffer | each column has its NMOS and PMOS on the same poly lines; each drain stripe runs straight through the gap |
+| wings (beside the latch rows, over the banks' outer parts; moved outward by as much as the latch block is wider than 8.6 um a half, with the bases' resistors beyond them) | two rows of line decoupling (L = 2 um), then one driver column a bit (NMOS under PMOS) | left: the first inverters (Tb to TbB, ports T0 to T3 on Metal2 at their gates) and the TbB lines' decoupling; right: the second inverters (TbB to TbI) and the TbI lines' decoupling, in mirror image |
 | CLK line | Metal2 above the latch PMOS; the precharge gates are contacted above their PMOS | keeps CLK out of the gap where O1 and O2 run |
 | VDD rail | Metal1 on a row of well ties | |
 
@@ -49,10 +56,12 @@ meet. Metal3 verticals join the channels:
 - The bases are one finger each (as the netlist writes them), XBP left and XBN right of the tail,
   2.07 um either side of the axis; their rppd stand 0.6 um beyond the row's ends. Neither pair can
   share a centroid.
-- The pair is one row about a common centroid: the INP block (2 x 1.0 um) on the axis, an INN
-  block (2 x 1.5 um) and a dummy block (2 x 1.0 um) either side; the finger widths lie on the
-  kit's 5 nm grid. The totals are the netlist's 6.0 um (XM2) and 4.0 um (XMD), and X1's drain
-  (INP and dummy) equals X2's at 0.38 um x 3.0 um.
+- The pair is one row about a common centroid: the narrow device's block (2 x 1.0 um) on the
+  axis, a block of the wide device (2 fingers, a quarter of its width each) and a dummy block
+  (likewise) either side; the finger widths lie on the kit's 5 nm grid. In cmp_p150 the totals are
+  the netlist's 5.52 um (XM2, 4 x 1.38 um) and 3.52 um (XMD, 4 x 0.88 um), and X1's drain (INP
+  and dummy) equals X2's at 0.38 um x 2.76 um. A dummy is wide - narrow (cmp_m50's 0.6 um for
+  0.58, its fingers at the kit's least); cmp_z0 has none, its INN device in 4 x 0.595 um.
 
 **S lines.** The banks' drains come up and the pair's sources come down, so no line from below
 meets one from above. The two long bank lines swap nets at the axis: S1 is low on the left and
@@ -67,33 +76,38 @@ PMOS for bit 2).
 
 ## Checks (commands and results)
 
-The configuration is `signoff/cmp_p150.toml`: kind analog, the project's three corners, two rows
-(`decide` at most 1.6 ns; `trim_line_dip`, the internal trim lines' dip during a conversion, at
-most 20 mV, bench benches/trim_dip.sp), and one planted fault
+Each comparator has its configuration of kind analog, `signoff/cmp_<cell>.toml` (the corners of
+signoff/common/comparator_corners.toml): DRC, LVS, extraction and one row on the drawn block
+alone, `decide` (at most 1.6 ns) from its bench `benches/cmp_<cell>_tb.sp` (the body is
+benches/cmp_tb.inc: the code-0 threshold searched closed-loop, then the decision time 2 mV past
+it, both ways). cmp_p150's also has `trim_line_dip` (the internal trim lines' dip during a
+conversion, at most 20 mV, bench benches/trim_dip.sp) and the planted layout fault
 (`tests/faults/layout_unit_gate_via.patch`: the weight-0 units' gates lose their via to T0I and
-T0B).
+T0B, in every comparator the script draws; LVS of cmp_p150 must fail).
 
 | command | result |
 |---|---|
-| `time make layout` | 0.32 s user CPU (0.36 s wall) |
-| `time signoff run signoff/cmp_p150.toml` | SIGNOFF PASS: DRC 0 violations (KLayout, main deck and sg13g2_maximal); LVS "56 devices and 11 ports match"; pex 145.4 fF of wiring (cmp_p150.wiring_fF); spec decide 1.0004 ns worst (slow), rows at tt, slow, fast; fault caught by LVS; 13.1 s wall, 41.7 s user CPU |
-| `signoff run signoff/cmp_p150.toml` in run C of the README (pair 6.0 um, trim_dip bench) | SIGNOFF PASS: DRC 0, LVS match, 145.3 fF of wiring; decide 0.562 / 0.992 / 0.440 ns and trim_line_dip 13.8 / 11.4 / 15.4 mV at tt / slow / fast; fault caught by LVS |
-| `signoff extract signoff/cmp_p150.toml` | build/extracted/cmp_p150.spice, 1.3 s CPU |
+| `time make layout` | seven GDS, 2.9 s user CPU |
+| `make extracted` (signoff extract on signoff/common/comparators_magic.toml, then layout/merge_fingers.py) | build/extracted/ (Magic, 116 devices a cell, 112 for cmp_z0) and build/merged/ (55 devices; 54), 10 s CPU |
+| `signoff run signoff/cmp_<cell>.toml`, each of the seven (00:24 to 00:31 UTC) | SIGNOFF PASS: DRC 0, LVS match; cmp_m100 44 s user CPU, cmp_p150 46 s with its second bench and the fault (caught by LVS) |
 
-DRC is the kit's KLayout decks as signoff runs them. Density and antenna rules are not run. LVS
-merges the 30 unit fingers into the eight bank devices and the pair's blocks into XM1, XM2 and
-XMD, and drops the two end dummies (gate, drain and source on TAIL).
+Wiring in the extraction (each net's wiring capacitance to everything, fF; `signoff extract`,
+00:40 UTC). The seven carry the same wiring but for the pair's straps:
 
-Wiring balance in the extraction (each net's wiring capacitance to everything):
+| nets | cmp_m150 | cmp_z0 | cmp_p150 |
+|---|---|---|---|
+| X1, X2 (X1 to X2) | 6.27, 6.45 (2.25) | 5.75, 5.96 (2.08) | 6.43, 6.41 (2.26) |
+| O1, O2 | 6.49, 6.62 | 6.49, 6.62 | 6.49, 6.62 |
+| S1, S2 | 15.65, 16.02 | 14.83, 15.22 | 16.02, 15.90 |
+| TAIL | 11.45 | 11.38 | 11.45 |
+| trim lines TbB / TbI, bits 0 to 3 | 13.2 / 10.6, 13.5 / 7.9, 15.0 / 14.0, 23.7 / 19.9 | the same | the same |
+| all wiring | 151.2 | 150.1 | 151.8 |
 
-| nets | fF |
-|---|---|
-| X1, X2 | 6.094, 6.085 (2.25 of it X1 to X2) |
-| O1, O2 | 4.336, 4.464 (CLK: 0.131, 0.185) |
-| S1, S2 | 16.06, 15.95 |
-| trim lines TbB / TbI, bits 0 to 3 | 12.4 / 10.1, 12.8 / 7.4, 14.3 / 13.5, 23.4 / 19.8 |
+## The first cut's bench (benches/cmp_p150_tb.sp before the seven were drawn)
 
-## The bench (benches/cmp_p150_tb.sp)
+The figures of this section and the next are the first cut's (1.5/0.2 um latch, pair 5.46 and
+6.0 um); the bench then also searched codes +7 and -8. Today each comparator's bench searches code
+0 and times the decision (benches/cmp_tb.inc), and the extracted trim curves come from flash.
 
 The drawn comparator alone, fed as the project's block runs are:
 - inputs through 100 ohm a side at 0.8 V, with 15 fF of route a side;
@@ -208,15 +222,64 @@ is drawn with (`ng`), and this layout draws exactly those (the pair's off-grid f
 | DRC M1.d (16) | a gate contact's Metal1 (0.26 um square) with a via1 pad on it is 0.078 um2 | Metal1 pad 0.34 x 0.29 um at the decoupling gates and driver inputs |
 | DRC M1.b (4), notches | the wing's VSS jump on decoupling row 0's first stripe: a via pad 0.21 um wide on a 0.16 um stripe, above the VSS bar | Metal1 filled between bar and pad |
 
+## Failure 3: the 4-finger latch ran into the wings
+
+Cause: the latch's cross pairs grew from 2 to 4 fingers (doc/notes/comparator.md, failure 18), and
+the latch block's half grew from 8.6 to 10.16 um, over the wings' inner edge at 8.85 um: DRC found
+Activ, poly and contact faults where the latch's outer columns met the bit-3 driver column and
+the wings' decoupling (Act.c, Gat.c, Cnt.j and 17 more, 00:00 UTC), and LVS shorted T3 to DP, DN
+and the supplies. The wings' positions were fixed numbers.
+Fix: the wings' table positions hold for a block ending at 8.6 um, and the wings move outward by
+as much as the latch block is wider (WING_DX); the bases' resistors stand beyond the decoupling's
+row 0. DRC 0 and LVS match on all seven.
+
+## Failure 4: cmp_z0's X straps missed the latch's X links
+
+Cause: cmp_z0's pair row has no dummy blocks and ends at 3.3 um, inside the latch's X links (its
+first two columns, to 5.4 um); the straps, drawn to the row's ends, left the links' vias apart
+(LVS: X1 and X2 in pieces), and drawn to the vias they met the substrate tie's Metal2 beside the
+row (X shorted to VSS; DRC M2.b).
+Fix: the pair row's span is the wider of its blocks and the latch's X links, so the straps reach
+every via and the ties and VSS links stand beyond both.
+
+## Failure 5 (benches): the extraction's fingers doubled the devices
+
+Cause: Magic writes every finger as a device: a comparator of 56 devices (54 MOS, as the netlist
+writes them with ng) extracts as 116, and the kit's PSP models cost the same per device and time
+point. With the seven drawn, flash at tt took 19.6 CPU-minutes (`signoff sim signoff/argel.toml
+flash --corner tt`, 00:13 UTC) against 12.7 in run J, the ramp alone 11 of them: the whole of CI
+would not fit its 60 CPU-minutes.
+Fix: `make extracted` merges each extraction's parallel fingers (same drain, gate, source, body,
+model, width and length) into one device of m copies with the fingers' mean junction areas
+(layout/merge_fingers.py, tests/test_merge_fingers.py); every configuration simulates that
+netlist (`extracted`), which signoff holds to the schematic and to Magic's capacitance. m is
+exact where ng is not: a 4-finger 3/0.3 um NMOS written with ng = 4 had 7.80 fF of gate and
+1.82 fF of gate-drain capacitance against 8.69 and 2.27 fF for its four fingers apart (ngspice
+AC at tt, 00:27 UTC), and m = 4 gave 8.69 and 2.27 fF. On the drawn cmp_p150 (cmp_p150_tb, Magic's
+netlist against the merged one, 00:25 UTC): threshold 122.69 against 122.56 mV and decision
+1.128 against 1.119 ns at slow, 198.19 against 198.19 mV and 0.541 against 0.546 ns at fast (the
+bench's numerics: the time steps differ). flash at tt then took 9.7 CPU-minutes (00:29 UTC).
+
+The ng case also says that the schematics, written with ng, carry about 10 % less gate and
+20 % less drain capacitance on their fingered devices than the drawn fingers do: part of every
+schematic-to-extraction move.
+
 ## Not done yet
 
-- The pair is centred on the schematic; the extraction reads +12.5 mV (tt), +8.7 (slow), +15.1
-  (fast) above it. Re-centring is the netlist's (its owner's) step.
-- O1 and O2 differ by 0.13 fF (mostly CLK), about -2 to -3.5 mV; swapping the O lines at the axis,
-  as the S lines do, would cancel it (not tried).
-- The trim lines' wiring (7 to 23 fF) is not in proportion to their weights: it adds about 30 % to
-  the weight-0 lines' decoupling and 8 % to weight 3's. Codes -1, 0, +1 and the range look as in the
-  schematic; a whole trim curve on the extraction was not run.
-- The project's benches still simulate the schematic. The layout key in signoff/argel.toml and the
-  pending rows are the project's files.
-- No LEF. No mismatch run on the extraction. Antenna and density rules not run.
+- Design review E5 asked this list to be mended. Done since the first cut: every comparator is
+  re-centred on its own extraction (doc/notes/comparator.md, failure 18); every bench simulates
+  the seven extractions (layout keys in signoff/argel.toml); the mismatch bench runs on the
+  extraction of cmp_p150 (rows untrimmed_outer_mismatch, outer_offset_sigma and
+  outer_window_3sigma); the trim curves of all seven extractions come from flash at every corner.
+- A systematic offset of about -7 mV common to the seven drawn cells, which the re-centring
+  absorbs (mirror pairs of equal sizes read 12 to 15 mV apart, failure 18 of the comparator
+  note): the extraction shows CLK coupling 0.27 fF into O2 and 0.17 fF into O1, O2 0.13 fF heavier
+  than O1, and DN's second buffer 0.24 fF lighter on O2B than DP's on O1B. Swapping the O lines at
+  the axis, as the S lines do, and equal CLK clearances would cancel most of it; not tried.
+- X1 and X2 differ by 0.18 to 0.21 fF in cmp_m150 and cmp_z0 (the pair's straps: the mirrored
+  pairs are not mirror images of the cell's other halves); absorbed by the re-centring.
+- The trim lines' wiring (7.9 to 23.7 fF) is not in proportion to their weights: it adds about
+  30 % to the weight-0 lines' decoupling and 8 % to weight 3's; the carry step stays within 9 % of
+  its neighbours (row trim_carry).
+- No LEF. Antenna and density rules not run. The other blocks (SR latch, clock driver, encoder)
+  are not drawn (the issue after the auxiliary SAR).
