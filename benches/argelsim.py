@@ -45,10 +45,10 @@ RELTOL = "1e-3"        # against 1e-4: cmp_p150's 16 thresholds at fast within 1
                        # alone is within 1 mV of 10 ps); block runs and ramp share it, and flash's
                        # block-to-ramp distance stayed 1.8 to 1.9 mV; about half the CPU of 1e-4
                        # (doc/notes/comparator.md, failure 14)
-RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops) and its reltol: against 100 ps and
-RAMP_RELTOL = "2e-3"   # 1e-3, the same codes in 32-step segments at tt and slow and the pins' settling
-                       # within 25 ps, about 40 % less CPU; its transitions (read to +-0.78 mV) no
-                       # longer set block_agreement (notes, failure 16)
+RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops) and its reltol: 300 ps against 100
+RAMP_RELTOL = "1e-3"   # ps gave the same codes at 1e-3 (a segment at slow, notes, failure 19); at 2e-3
+                       # cmp_m150's transition at slow read a step late (2.4 mV from the closed-loop
+                       # search) once the latch grew, eating model_agreement's margin (failure 19)
 RETRY_TSTEP = "40p"    # a run whose transient stopped short is run again, whole, with this step
 STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its time
 

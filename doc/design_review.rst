@@ -82,12 +82,21 @@ test of ``tests/``.
      - Mismatch budget: nominal thresholds at -4 +- 20 mV with sigma 10 mV leave 3.0 sigma for
        every one of 40 samples: one seed set in ten misses.
      - costs margin on untrimmed_outer_mismatch
-     - sigma <= 8 mV, nominal thresholds within -4 +- 15 mV.
-     - Run ``mismatch`` at slow, -40 and 105 C, 40 samples; worst sample and sigma in the README.
+     - sigma <= 8 mV, nominal thresholds within -4 +- 15 mV. **Sigma missed by the first cut,
+       met since E2**: 10.4 and 12.1 mV extracted (run C); with the 3/0.3 um latch {R6_SIGMA}
+       (run M). **Nominal thresholds missed**: at -40 and 105 C the means lie {R6_MEANS} from
+       ideal, -4 {R6_SPREAD} mV (R7: the swing over temperature is larger than planned); the
+       window's extremes still stand 3 sigma inside the row (own row outer_window_3sigma).
+     - Run ``mismatch`` at slow, -40 and 105 C, 40 samples; own rows ``outer_offset_sigma``
+       (8 mV) and ``outer_window_3sigma``; worst sample, mean and sigma in the README.
    * - R7
      - Drift budgets inconsistent (40 mV over -40..105 C implies 21.5 mV over 27..105 C).
      - costs margin (stretch, trim range)
-     - -40..105 C swing <= 30 mV.
+     - -40..105 C swing <= 30 mV. **Missed**: 38 mV in run C; {R7_SWING} for cmp_p150 with the
+       present sizes (the outer pairs' swing is the threshold's gain with the pair's overdrive,
+       not fixed by re-centring; ``make centre``, 00:11 UTC: 40.75 and 41.5 mV for cmp_p150 and
+       cmp_m150, 18 to 30 mV for the inner ones). The stretch row ``drift_105c`` is on
+       ``signoff/pending``.
      - Run ``drift`` (stretch) at tt; the nominal thresholds at -40 and 105 C from ``mismatch``
        and the block runs, in the README.
    * - S1
@@ -204,3 +213,120 @@ are those of run C of the README (``.ci/run`` from a fresh clone) unless a row n
      - dead code
      - Removed, with its 12 tests.
      - Reading.
+
+Third review: the landed design (E1 to E5) and the plan beyond the specification (B1 to B5)
+-------------------------------------------------------------------------------------------
+
+E1 to E5 were found in the design that landed with the specification met; their fixes are in,
+with the figures of run M of the README (``.ci/run`` from a fresh clone) unless a row names
+another run. B1 to B5 were found in the plan's background trim against an auxiliary SAR, which
+the next issue builds: the plan carries each fix, and the tests that must cover them are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - E1
+     - ``power`` at +-175 mV: cmp_m150 at code 0 tripped at -180.4 mV at tt, so THERM0 never
+       fell and CODE0 never toggled, while the deck and the datasheet said every output
+       toggles.
+     - costs margin and a false statement
+     - The input alternates at +-250 mV, beyond every code-0 threshold at every corner; the deck
+       reads each THERM and CODE pin before each capture edge and counts those that took a full
+       level and changed at every measured conversion (doc/notes/power-and-latch.md).
+     - Run ``power`` prints ``toggled_pins`` and prints ``power_mw`` only when all ten toggled
+       ({E1_POWER}); a copy of the deck at +-120 mV counted 8 and printed no power (ngspice,
+       00:02 UTC).
+   * - E2
+     - Offset sigma of the extracted outer comparator 10.4 / 12.1 mV at slow (budget 8): the
+       untrimmed row's +46 mV edge was 2.5 sigma away; at fast a 3-sigma die needed about
+       84 mV of downward range where the least of the seven had 79; trim_reach (25 mV) rested
+       on the budget, not on the measured sigma.
+     - costs margin on untrimmed_outer_mismatch; trim yield at fast
+     - Latch cross pairs 3/0.3 um in four fingers (three times the area) in all seven; every
+       comparator drawn and re-centred on its extraction, the outer two placed for 27 mV of
+       reach at fast (doc/notes/comparator.md, failure 18). Sigma {E2_SIGMA}; trim_reach
+       covers all seven at every corner, its bound 25 mV, above three times the measured sigma.
+     - Run ``mismatch`` (own rows ``outer_offset_sigma`` at 8 mV and ``outer_window_3sigma``);
+       run ``reach`` at every corner for all seven (row ``trim_reach``); ``make trim-mismatch``
+       (outside CI) on the new sizes, README.
+   * - E3
+     - Estimated wire loads missing on schematic nets that cross a block: the SR latch's inner
+       nodes, DP/DN to the latch, trim and CODE routes in the macro.
+     - the schematic runs were lighter than silicon
+     - Loads from the drawn comparator's extraction (0.25 fF/um in a bundle, 0.1 fF/um alone) on
+       QI, QBI, QBX, NA, NB, NO, ND, DP/DN (2 fF, also in the block runs), TRIM (5 fF) and CODE
+       (4 fF) (doc/notes/power-and-latch.md). The comparators, drawn, bring their extraction.
+     - Reading cells/sr_latch.spice and cells/argel.spice; run ``sr_latch_tb`` (row
+       ``latch_hold``) with the loads; every ``argel`` bench includes them.
+   * - E4
+     - The datasheet said that a decision cut short by the precharge keeps the previous THERM;
+       with the NAND latch DP = DN = 0 forces Q = 1 and the precharge then releases SB and RB
+       together. Nothing simulated it.
+     - false statement; metastability at the consumer
+     - Simulated. At the threshold +-0.1 uV the comparator finished every decision (at worst
+       during the precharge's first 0.3 ns) and THERM stood at a full level; driven both-low in
+       a deck of the latch alone and released with a skew, it lands on 0 or 1 by the skew and is still
+       between levels at the next edge within about 8 ps of the balance. The datasheet now
+       states this outcome and its rate (about 1 in 300,000 conversions at slow cut unfinished,
+       an estimate on the regeneration time constant); the latch was not changed (its reset
+       path keeps 1.5 ps of its 150 ps budget at slow).
+     - Run ``undecided`` (slow; row ``latch_undecided``, undecided outputs at the next edge,
+       {E4_UNDEC}); doc/notes/power-and-latch.md; datasheet, "Resolve time against
+       overdrive".
+   * - E5
+     - Documents behind the design: the layout note's "not done yet" list, the comparator note's
+       opening (a generator that was removed), R6 and R7 given as met.
+     - misleads the next designer
+     - Layout note rewritten for the seven drawn cells (its "not done yet" list names what was
+       done and what is open); the comparator note's opening mended; R6 and R7 above marked
+       missed or met with their figures.
+     - Reading doc/notes/layout.md, doc/notes/comparator.md and this table.
+   * - B1
+     - The tracker's estimate assumes an input spread evenly over its window: a current sense
+       idling at 0 mV with 1 mV rms of noise reads e = 24.6 mV and moves the code the wrong way;
+       a sine's density at +-150 mV makes the outer codes toggle.
+     - blocks the background mode
+     - Binned estimate: each bin's disagreement fraction times its width, summed between ideal
+       and the threshold; a bin with too few samples leaves e undecided and moves nothing
+       (architecture, "Tracking rule").
+     - Not built yet (next issue): a model bench with a DC input plus 1 mV rms of seeded noise at
+       each ideal transition, and a steady sine: no code change over 2^20 conversions once
+       converged.
+   * - B2
+     - A fixed hysteresis of 8 mV against a 17.9 mV step leaves a mid-step transition moving at
+       every block; with 350 window samples a code at +7.5 mV moves falsely in 31 % of blocks.
+     - blocks the background mode; breaks the error budget
+     - Move only when abs(e) exceeds h by three standard errors of its own count, the count
+       capped at 16384; h per comparator at half its own step, learned from its own moves.
+       Budget 8.95 + 0.45 + 2.0 + 0.5 = 11.9 mV.
+     - Not built yet (next issue): the model bench of B1 at every corner, with each
+       comparator's largest step.
+   * - B3
+     - A SAR offset fused at one condition drifts with temperature (the flash comparators'
+       sigma moved 10.4 to 12.1 mV from -40 to 105 C): a 3-sigma die moves about 0.9 mV.
+     - costs the error budget
+     - A zero conversion (top plates tied to the common mode) every second SAR sample; the
+       tracker subtracts its running mean.
+     - Not built yet (next issue): the SAR bench at every corner prints the zero conversion's
+       code; the model's SAR carries the offset and its drift.
+   * - B4
+     - The SAR's whole 256-step staircase in co-simulation is 4096 clock periods, 14 to 29
+       CPU-minutes a corner, over the CI budget.
+     - costs CI time
+     - At the corners, the steps within +-W of the seven transitions only; the whole staircase
+       at tt as a make target outside CI, recorded.
+     - Not built yet (next issue): the README's CPU table.
+   * - B5
+     - Ungated soft logic: about 270 flip-flops on the 200 MHz clock take 0.16 to 0.5 mW, above
+       the SAR's 0.1 mW.
+     - costs power
+     - Clock-gate ``trim_track`` on ``valid`` and ``sar_logic`` outside its active periods.
+     - Not built yet (next issue): the flow's power report with that activity, printed by the
+       flow bench.

@@ -58,7 +58,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 #   extraction (doc/notes/comparator.md, failure 18).
 #   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
 CELLS = {
-    "cmp_m150": ("INN", 2, 4.74, 2.74, 1.1, 2.84),
+    "cmp_m150": ("INN", 2, 4.8, 2.8, 1.1, 2.84),
     "cmp_m100": ("INN", 2, 3.56, 1.56, 0.98, 3.22),
     "cmp_m50": ("INN", 2, 2.58, 0.6, 0.92, 3.42),
     "cmp_z0": ("INP", 2, 2.38, 0, 0.87, 3.64),

@@ -234,7 +234,7 @@ bench `undecided` (row latch_undecided, slow) puts the input at the outer compar
 +-0.1 uV, each after a conversion of the other sign: in every run the comparator finished its
 decision, at worst during the precharge's first 0.3 ns, and its SR latch stood at a full level at
 the next edge; closer to a true tie the simulator's numerics, not the input, decide, so a tie at
-the latch is not reached from the input. Driven so by hand (kit inverters, slow), both latch
+the latch is not reached from the input. In a deck of the latch alone (kit inverters, slow), both latch
 inputs low force THERM to 1 while they are low (the NAND latch), and the precharge's release
 then leaves it 0 or 1 by which input rises first: within about 8 ps of the balance point (near
 55 ps of release skew) THERM was still between levels at the next capture edge. So a decision cut

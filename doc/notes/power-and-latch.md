@@ -29,7 +29,7 @@ of VDD and it changed at each of the ten measured conversions. It prints `toggle
 | 00:21:31 | slow | 10 | 0.3307 | 0.481 / 0.025 |
 | 00:21:31 | fast | 10 | 0.5541 | 3.32 / 3.32 |
 
-The count was checked on copies of the tt run's deck (ngspice by hand in build/h1/power_tt_175):
+The count was checked on copies of the tt run's deck, run in ngspice outside the benches (build/h1/power_tt_175, not kept):
 at +-120 mV (00:02:47) THERM0 and THERM6 changed at 0 of 10 conversions, `toggled_pins = 8`
 and no power figure; at the old +-175 mV (00:01:57) all ten toggled on that day's comparators,
 so the review's case no longer shows at tt, but the count now holds the deck to its claim.
@@ -89,7 +89,7 @@ threshold + 0.1 uV after a conversion at -50 mV, and - 0.1 uV after one at +50 m
 | | | -0.1 uV | 1.0778 V, -0.49 mV | 2.074 ns | 2.3 uV |
 
 Both runs: no unfinished decision, no undecided output. The row passes, but it does not reach
-the race, for two reasons found by hand (build/h1/e4probe, 00:08, the netlist of the 00:06:56 run):
+the race, for two reasons found on copies of the deck run outside the bench (build/h1/e4probe, 00:08, the netlist of the 00:06:56 run):
 - The threshold depends on the previous decision by several uV. Searched with every probe after
   a conversion 50 mV below, it lay 13.5 uV under the mixed search's printed 126.970 mV; after one
   50 mV above, 3.2 uV under it: 10.3 uV apart. In the 00:06:56 run the -0.1 uV case therefore
@@ -102,7 +102,7 @@ the race, for two reasons found by hand (build/h1/e4probe, 00:08, the netlist of
   0.3 ns later), and the latch reset to a clean 0 (q = 3 uV at the next edge). DP and DN were
   never low together.
 
-The latch's own race, by hand (build/h1/e4race, slow, 00:15 to 00:17; the sr_latch bench's loads
+The latch's own race, in a deck of its own outside the benches (build/h1/e4race, slow, 00:15 to 00:17; the sr_latch bench's loads
 on Q): SB and RB driven low together for 1 ns by kit inverters, then released, RB earlier by a
 skew. While both are low Q is forced to 1.080 V (from 0). After the release it falls back to 0
 for skews from +10 to -50 ps (the loaded Q against the unloaded QBX tips the tie), and lands on
