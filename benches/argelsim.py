@@ -45,10 +45,12 @@ RELTOL = "1e-3"        # against 1e-4: cmp_p150's 16 thresholds at fast within 1
                        # alone is within 1 mV of 10 ps); block runs and ramp share it, and flash's
                        # block-to-ramp distance stayed 1.8 to 1.9 mV; about half the CPU of 1e-4
                        # (doc/notes/comparator.md, failure 14)
-RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops) and its reltol: 300 ps against 100
-RAMP_RELTOL = "1e-3"   # ps gave the same codes at 1e-3 (a segment at slow, notes, failure 19); at 2e-3
-                       # cmp_m150's transition at slow read a step late (2.4 mV from the closed-loop
-                       # search) once the latch grew, eating model_agreement's margin (failure 19)
+RAMP_TSTEP = "300p"    # the ramp's largest step (it has no stops) and its reltol, by process corner:
+RAMP_RELTOL = {"ss": "1e-3"}   # at ss, where the latch regenerates slowest, 2e-3 read cmp_m150's
+RAMP_RELTOL_ELSE = "2e-3"      # transition a step late once the latch grew (2.4 mV from the
+                       # closed-loop search, model_agreement 4.4 of 5 mV) and 1e-3 read it right, at
+                       # 1.4 times the CPU; 100 ps against 300 ps changed nothing (notes, failure 19).
+                       # At tt and ff 2e-3 reads within 1.7 mV of the closed-loop searches.
 RETRY_TSTEP = "40p"    # a run whose transient stopped short is run again, whole, with this step
 STOP_SLACK_NS = 0.11   # a stop may land up to one largest time step after its time
 
@@ -79,7 +81,7 @@ class BenchError(RuntimeError):
 def signoff_env():
     """The variables signoff gives a command bench; each one missing fails the bench."""
     keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-            "SIGNOFF_CORNER")
+            "SIGNOFF_CORNER", "SIGNOFF_PROCESS")
     missing = [k for k in keys if not os.environ.get(k)]
     if missing:
         raise BenchError("not run by signoff: missing " + ", ".join(missing))
@@ -612,7 +614,8 @@ def ramp_deck(codes, env, steps_mv, warm_mv, out="ramp.txt"):
     lines += _macro_with_pins(codes, env)
     tstop = ramp_edge_ns(n) + 0.5     # past the last conversion's closing clock edge
     vecs = "v(clk) " + " ".join(f"v({p})" for p in PINS)
-    lines += [f".option reltol={RAMP_RELTOL} method=gear",
+    reltol = RAMP_RELTOL.get(env.get("SIGNOFF_PROCESS", ""), RAMP_RELTOL_ELSE)
+    lines += [f".option reltol={reltol} method=gear",
               ".control",
               f"save {vecs}",
               f"tran {RAMP_TSTEP} {tstop:.3f}n",

@@ -35,12 +35,20 @@ imbalance of 1 fF between the CLK couplings of O1 and O2 moved the threshold by 
 (doc/notes/layout.md).
 Units are um. The device tables and the rows' order below are the parts that follow the netlist.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(PDK, "python"), os.path.join(PDK, "python", "pycell4klayout-api", "source", "python")]
 os.environ.setdefault("KLAYOUT_PATH", PDK)
+# The kit's PCell library writes a module of a fixed name into the temporary folder and removes
+# it on import; two layout runs at once (signoff plants its faults side by side) removed each
+# other's (doc/notes/layout.md, failure 6). Each run takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="argel_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 

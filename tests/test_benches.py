@@ -94,9 +94,16 @@ def test_ramp_sample_times_fall_before_the_next_edge():
         assert sim.ramp_edge_ns(i) * 1e-9 < t < sim.ramp_edge_ns(i + 1) * 1e-9
 
 
+def test_ramp_reltol_by_process_corner():
+    steps = [ramp.step_mv(i) for i in range(40, 42)]
+    for process, want in (("ss", "1e-3"), ("tt", "2e-3"), ("ff", "2e-3")):
+        deck = sim.ramp_deck([0] * 7, dict(ENV, SIGNOFF_PROCESS=process), steps, ramp.step_mv(39))
+        assert f".option reltol={want} method=gear" in deck.splitlines(), process
+
+
 def test_missing_signoff_environment_fails(monkeypatch):
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-              "SIGNOFF_CORNER"):
+              "SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
         monkeypatch.delenv(k, raising=False)
     with pytest.raises(sim.BenchError):
         sim.signoff_env()

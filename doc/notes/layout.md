@@ -264,6 +264,16 @@ The ng case also says that the schematics, written with ng, carry about 10 % les
 20 % less drain capacitance on their fingered devices than the drawn fingers do: part of every
 schematic-to-extraction move.
 
+## Failure 6 (build): two layout runs at once broke each other
+
+Cause: in the first `.ci/run` with the faults planted in the layout (run M, 01:20 UTC), signoff
+built two faulty copies side by side (`make extracted` and `make model-step`); the kit's PCell
+library, on import, writes `bondpad_code_pre.py` into the temporary folder and removes it, and one
+run removed the other's: "FileNotFoundError: /tmp/bondpad_code_pre.py", the build failed, and
+signoff counted the fault as not caught.
+Fix: layout/comparator.py gives each run a temporary folder of its own before it imports the
+library (and removes it at exit).
+
 ## Not done yet
 
 - Design review E5 asked this list to be mended. Done since the first cut: every comparator is
