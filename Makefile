@@ -4,6 +4,7 @@
 #   make check                 the measurement code's tests
 #   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
 #   make centre                each comparator's code 0 in the untrimmed window at slow (outside CI)
+#   make reach CORNER=fast     every comparator's trim reach, short block runs (the m150 fault's own test)
 #   make logic                 the trim search's bench on the model and its reset test (Icarus)
 #   make flow                  the trim search through the kit's OpenROAD flow (build/flow)
 #   make model-step            cmp_p100's 16-code curve as the model holds it (the model fault's own test)
@@ -68,6 +69,13 @@ crossings: extracted
 # (about 60 CPU-minutes); the worst error and the distribution go in the README
 trim-mismatch: extracted
 	@for c in slow fast; do signoff sim signoff/trim_mismatch/argel_trim_mismatch.toml trim_mismatch --corner $$c --out build/signoff/trim_mismatch_$$c; done
+
+# Every comparator's trim reach from fourteen short block runs at one corner (make reach
+# CORNER=fast): the own test of the planted fault cmp_m150_bank_gate; CI's row trim_reach reads
+# the same margin off flash (signoff/reach/argel_reach.toml)
+.PHONY: reach
+reach: extracted
+	signoff sim signoff/reach/argel_reach.toml reach --corner $(CORNER)
 
 # Where each comparator's code 0 sits in the untrimmed window at slow, -40 and 105 C (fourteen
 # block runs, about 2 CPU-minutes; outside CI): the pairs' sizing step (benches/centre.py)

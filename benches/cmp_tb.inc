@@ -44,7 +44,9 @@ XL4 qbx dn q vdd 0 sg13g2_nand2_2
 * DP and DN's route to the latch, as in cells/argel.spice: 2 fF each
 XWDP dp 0 cparasitic c=2f
 XWDN dn 0 cparasitic c=2f
-.option reltol=1e-4 method=gear
+* reltol 3e-4: against 1e-4 the threshold within 0.125 mV and the decision time within 5 ps
+* (cmp_m100 at slow, ngspice on the bench's deck, 01:53 UTC), in two thirds of the CPU
+.option reltol=3e-4 method=gear
 .control
 set num_threads=1
 save v(q) v(clk) v(dp) v(dn) v(vdd)

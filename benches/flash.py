@@ -11,7 +11,7 @@
    256-step staircase, its seven codes and the conversions it took (trim_conversions); the model's
    transitions at those codes on a fine staircase (0.05 mV steps); the model's 19 MHz sine at
    -0.5 dBFS, 4096 coherent conversions, its ENOB (enob_bits). benches/modelsim.py runs them.
-4. The whole circuit with the search's codes over the 256-step staircase (eight transients side by
+4. The whole circuit with the search's codes over the 256-step staircase (four transients side by
    side): missing codes and backward steps; the seven transitions read off it, each known to
    +-0.78 mV (half a staircase step), so that the errors printed are bounds: the reading's
    distance plus 0.78 mV (D4); the model's transitions against the ramp's (model_error_mv, plus
@@ -35,7 +35,8 @@ from argelsim import COMPARATORS, IDEAL_MV, OUTER
 from meas import block, curve, enob, model, ramp, timing
 
 ALL_CODES = list(range(-8, 8))
-SEGMENT = 32   # steps a transient: eight transients of the ramp run side by side
+SEGMENT = 64   # steps a transient: four transients of the ramp side by side (eight of 32 steps
+               # cost four more operating points and warm-up conversions, about 0.3 CPU-minute a corner)
 
 
 def block_runs(env, folder, temp=None, codes=None, timed=True, vdd=None, workers=7):
@@ -82,7 +83,7 @@ def convert_ramp(codes, env, folder):
     """The whole circuit over the 256-step staircase with `codes` loaded.
 
     Returns (bits 256 x 10, output timing: settle PinTime, earliest-change PinTime). The ramp runs
-    as eight transients of 32 steps, side by side; each starts with a warm-up conversion at the
+    as four transients of 64 steps, side by side; each starts with a warm-up conversion at the
     step before it, so its latches hold what they held in an unbroken ramp.
     """
     stairs = [ramp.step_mv(i) for i in range(ramp.RAMP_STEPS)]
@@ -91,7 +92,7 @@ def convert_ramp(codes, env, folder):
         warm = stairs[max(s - 1, 0)]
         deck = sim.ramp_deck(codes, env, stairs[s:s + SEGMENT], warm)
         jobs.append((deck, folder / f"seg{s:03d}", "ramp"))
-    sim.run_parallel(jobs, workers=8)
+    sim.run_parallel(jobs, workers=len(jobs))
     rows, settles, changes = [], [], []
     after = sim.ramp_edge_ns(0) * 1e-9 - 0.1e-9      # time from the segment's first conversion on
     for s in range(0, ramp.RAMP_STEPS, SEGMENT):
@@ -125,10 +126,11 @@ def whole_transitions(codes, ramp_mv, env, folder):
 def curve_figures(curves):
     """Steps, carry, ranges and monotonicity over the seven curves, and each comparator's code
     nearest its ideal transition on its curve (printed beside the search's codes)."""
-    steps, ups, downs, carries, nonmono, codes = [], [], [], [], 0, []
+    steps, ups, downs, carries, nonmono, codes, reaches = [], [], [], [], 0, [], []
     for k in range(7):
         c = curves[k]
         steps += curve.steps(c)
+        reaches.append(curve.reach(c, IDEAL_MV[k]))
         up, down = curve.trim_range(c)
         ups.append(up)
         downs.append(down)
@@ -141,7 +143,7 @@ def curve_figures(curves):
             "trim_up_min_mv": min(ups), "trim_down_min_mv": min(downs),
             "trim_up_mv": ups[OUTER], "trim_down_mv": downs[OUTER],
             "carry_ratios": carries, "trim_up_all_mv": ups, "trim_down_all_mv": downs,
-            "nearest_codes": codes}
+            "nearest_codes": codes, "reach_mv": min(reaches), "reach_all_mv": reaches}
 
 
 def on_model(curves, params, env, folder):
@@ -205,7 +207,7 @@ def main():
     print(f"trim_conversions = {mod['trim_conversions']}")
     print(f"block_ramp_error_mv = {ramp_err:.3f}")
     for name in ("step_min_mv", "step_max_mv", "carry_dev_pct", "trim_up_min_mv",
-                 "trim_down_min_mv", "trim_up_mv", "trim_down_mv"):
+                 "trim_down_min_mv", "trim_up_mv", "trim_down_mv", "reach_mv"):
         print(f"{name} = {fig[name]:.3f}")
     print(f"monotonic_faults = {fig['monotonic_faults']}")
     print(f"bubbles = {ramp.bubbles(therm)}")
@@ -232,7 +234,8 @@ def main():
               f" {mod['model_transitions_mv'][k]:+8.3f} whole {whole[k]:+8.3f} ramp"
               f" {trans[k]:+8.2f} mV at code"
               f" {codes[k]:+d}, carry ratio {fig['carry_ratios'][k]:.3f}, range"
-              f" +{fig['trim_up_all_mv'][k]:.1f}/-{fig['trim_down_all_mv'][k]:.1f}")
+              f" +{fig['trim_up_all_mv'][k]:.1f}/-{fig['trim_down_all_mv'][k]:.1f},"
+              f" reach {fig['reach_all_mv'][k]:.1f}")
 
 
 if __name__ == "__main__":

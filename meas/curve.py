@@ -61,6 +61,14 @@ def trim_range(curve):
     return t[-8] - t[0], t[0] - t[7]
 
 
+def reach(curve, ideal_mv):
+    """How far inside the span t(7) .. t(-8) the ideal transition lies: min(t(-8) - ideal,
+    ideal - t(7)); negative where it lies outside (no code reaches it). A die whose mismatch moves
+    the whole curve by less than this still trims."""
+    t = _checked(curve)
+    return min(t[-8] - ideal_mv, ideal_mv - t[7])
+
+
 def nearest_code(curve, ideal_mv):
     """The code whose threshold is nearest the ideal; ties go to the lower |C|, then the lower C.
 

@@ -3,7 +3,7 @@
 import pytest
 
 from meas import MeasError
-from meas.curve import check_monotonic, nearest_code, steps, trim_range
+from meas.curve import check_monotonic, nearest_code, reach, steps, trim_range
 
 CODES = range(-8, 8)
 
@@ -56,6 +56,14 @@ def test_trim_range_known_curve():
     assert (rev_up, rev_down) == pytest.approx((59.0, 58.0))
 
 
+def test_reach_known_curve_both_ends():
+    curve = ideal_curve(t_bal=150.0)               # t(-8) = 210, t(7) = 90
+    assert reach(curve, 150.0) == pytest.approx(60.0)
+    assert reach(curve, 185.0) == pytest.approx(25.0)     # the top end is the nearer
+    assert reach(curve, 110.0) == pytest.approx(20.0)     # the bottom end is the nearer
+    assert reach(curve, 220.0) == pytest.approx(-10.0)    # outside the span: negative
+
+
 def test_trim_range_of_a_short_bank_is_below_the_design_need():
     up, down = trim_range(ideal_curve(delta=6.0))
     assert up == pytest.approx(48.0) and up < 54.0
@@ -105,7 +113,8 @@ def test_nearest_code_tie_of_equal_magnitude_takes_the_lower_code():
     assert nearest_code(curve, 99.0) == -1         # t(1) = t(-1) = 99
 
 
-@pytest.mark.parametrize("fn", [steps, check_monotonic, trim_range, lambda c: nearest_code(c, 0.0)])
+@pytest.mark.parametrize("fn", [steps, check_monotonic, trim_range, lambda c: nearest_code(c, 0.0),
+                                lambda c: reach(c, 0.0)])
 def test_missing_code_raises(fn):
     curve = ideal_curve()
     del curve[5]

@@ -1,11 +1,12 @@
-# Argel datasheet (the outer comparator extracted, the rest from netlists)
+# Argel datasheet (the seven comparators extracted, the rest from netlists)
 
-Trimmed, reference-less 3-bit flash ADC hard macro, IHP SG13G2, 1.2 V. The outer comparator
-`cmp_p150` is drawn and simulated from its extraction; the other blocks from their hand-written
-netlists (which carry the drawn cell's wire loads). Every figure below comes from run J of the
-README (`.ci/run` from a fresh clone of commit 9512fab, 2026-12-22 21:22 UTC) unless another run
-is named, and each says whether it comes from the transistors (extracted) or from the real-number
-model (`model/argel_model.sv`, with the parameters of the same run's block runs at that corner).
+Trimmed, reference-less 3-bit flash ADC hard macro, IHP SG13G2, 1.2 V. The seven comparators are
+drawn (layout/comparator.py) and simulated from their extractions; the SR latches, the clock
+driver and the encoder from their hand-written netlists, with estimated wire loads. Every figure
+below comes from run M2 of the README (`.ci/run` from a fresh clone of commit 2acf00a, 2026-12-23
+01:40 UTC) unless another run is named, and each says whether it comes from the transistors
+(extracted) or from the real-number model (`model/argel_model.sv`, with the parameters of the same
+run's block runs at that corner).
 
 ## Operating conditions
 

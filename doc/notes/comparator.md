@@ -264,6 +264,21 @@ Fix:
 - cmp_p150 at those sizes (mismatch bench, 40 samples a temperature, run of the README): see the
   README's results (rows untrimmed_outer_mismatch, outer_offset_sigma, outer_window_3sigma).
 
+## Failure 19 (bench): the ramp read a transition a step late at slow
+
+Cause: with the 3/0.3 um latch the decision at slow regenerates more slowly, and the ramp's loose
+numerics (reltol 2e-3, failure 16) read cmp_m150's transition at -146.88 mV where the closed-loop
+search of the whole circuit found -149.31 mV (flash at slow, 00:32 UTC): model_agreement, which
+reads the ramp, came to 4.43 of 5 mV, and on the schematic (00:53 UTC) a ramp reading 4 mV off
+put the closed-loop search's +-4 mV window beside the transition, and flash failed (no
+crossing). The segment holding it, run again by itself in ngspice (01:01 UTC): reltol 1e-3 with
+a 100 ps or a 300 ps largest step switched THERM0 one step earlier (between -149.22 and
+-147.66 mV, with the closed-loop search), in 60 s of CPU against 43 s at 2e-3.
+Fix: the ramp at reltol 1e-3 at the ss corners (slow and the crossing with fast passives), 2e-3
+at tt and ff, where it reads within 1.7 mV of the closed-loop searches; at 1e-3 everywhere the
+whole of CI came to about 65 CPU-minutes (run M, 01:07 UTC, which also failed on failure 6 of the
+layout note). The README gives model_agreement at each corner.
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
