@@ -12,8 +12,8 @@ pair's overdrive is highest): by the least that leaves each 26 to 27 mV of trim 
 (row trim_reach, at least 25 mV, bench reach), cmp_p150 at -6 mV and cmp_m150 at 0 mV, where its
 reach at fast and at the crossing ss 1.08 V -40 C with fast passives (make crossings) are equal;
 cmp_p150's untrimmed window at slow keeps more than 16 mV to each edge (rows
-untrimmed_outer_mismatch and outer_window_3sigma). Fourteen block runs (the flash bench's, code 0 alone), seven at a time.
-Prints per comparator its code-0 threshold less its ideal at both temperatures, the midpoint and
+untrimmed_outer_mismatch and outer_window_3sigma). Fourteen block runs (the flash bench's, code 0
+alone), seven at a time. Prints per comparator its code-0 threshold less its ideal at both temperatures, the midpoint and
 the swing, and centre_error_mv, the largest distance of a midpoint from its target.
 """
 import argelsim as sim

@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-"""The `reach` bench: every comparator's trim reach, a short bench at every corner.
+"""The `reach` bench: every comparator's trim reach from short block runs, at one corner.
 
 Each comparator's untrimmed threshold moves with the corner (its built-in threshold follows the
 pair's overdrive: the outer ones sit about 50 mV from ideal at code 0 at fast) and with the die's
 mismatch. Each must still bring a die whose mismatch moves it 3 sigma further to its ideal
 transition: the ideal must lie at least 3 sigma inside the span of its trim curve, t(7) + 3 sigma
-<= ideal <= t(-8) - 3 sigma; with the outer comparator's measured sigma at most 8 mV (rows
-outer_offset_sigma, 7.6 mV at slow 105 C), the row's bound of 25 mV holds 3 sigma. Fourteen block
-runs (benches/argelsim.py, the same as flash's, one code each, searched over the ideal +-256 mV in
-eleven probes), seven at a time. Prints reach_mv, the least of the fourteen margins, and each
-margin.
+<= ideal <= t(-8) - 3 sigma (25 mV; the outer comparator's sigma is at most 8 mV, row
+outer_offset_sigma). In CI the row trim_reach reads this margin off flash's 16-code block runs;
+this bench (signoff/reach/argel_reach.toml, row reach_margin) gives it from fourteen block runs
+(benches/argelsim.py, one code each, searched over the ideal +-256 mV in eleven probes), seven at
+a time: the own test of the planted fault cmp_m150_bank_gate (`make reach CORNER=fast`) and the
+crossings' shortest comparator bench. Prints reach_mv, the least of the fourteen margins, and
+each margin.
 """
 import argelsim as sim
 from argelsim import COMPARATORS, IDEAL_MV

@@ -83,20 +83,21 @@ test of ``tests/``.
        every one of 40 samples: one seed set in ten misses.
      - costs margin on untrimmed_outer_mismatch
      - sigma <= 8 mV, nominal thresholds within -4 +- 15 mV. **Sigma missed by the first cut,
-       met since E2**: 10.4 and 12.1 mV extracted (run C); with the 3/0.3 um latch {R6_SIGMA}
-       (run M). **Nominal thresholds missed**: at -40 and 105 C the means lie {R6_MEANS} from
-       ideal, -4 {R6_SPREAD} mV (R7: the swing over temperature is larger than planned); the
-       window's extremes still stand 3 sigma inside the row (own row outer_window_3sigma).
+       met since E2**: 10.4 and 12.1 mV extracted (run C); with the 3/0.3 um latch 6.45 and
+       7.57 mV (run M3 of the README). **Nominal thresholds missed**: at -40 and 105 C the means
+       lie at -26.95 and +13.76 mV from ideal, -6.6 +- 20.4 mV (R7: the swing over temperature
+       is larger than planned); the window's extremes, mean -/+ 3 sigma, still stand 7.7 mV and
+       9.5 mV inside the row (own row outer_window_3sigma).
      - Run ``mismatch`` at slow, -40 and 105 C, 40 samples; own rows ``outer_offset_sigma``
        (8 mV) and ``outer_window_3sigma``; worst sample, mean and sigma in the README.
    * - R7
      - Drift budgets inconsistent (40 mV over -40..105 C implies 21.5 mV over 27..105 C).
      - costs margin (stretch, trim range)
-     - -40..105 C swing <= 30 mV. **Missed**: 38 mV in run C; {R7_SWING} for cmp_p150 with the
-       present sizes (the outer pairs' swing is the threshold's gain with the pair's overdrive,
+     - -40..105 C swing <= 30 mV. **Missed**: 38 mV in run C; 40.7 mV for cmp_p150 with the
+       present sizes (the mismatch means of run M3) (the outer pairs' swing is the threshold's gain with the pair's overdrive,
        not fixed by re-centring; ``make centre``, 00:11 UTC: 40.75 and 41.5 mV for cmp_p150 and
-       cmp_m150, 18 to 30 mV for the inner ones). The stretch row ``drift_105c`` is on
-       ``signoff/pending``.
+       cmp_m150, 18 to 30 mV for the inner ones). The stretch row ``drift_105c`` is met
+       by 0.125 mV in run M3 (24.875 mV at tt).
      - Run ``drift`` (stretch) at tt; the nominal thresholds at -40 and 105 C from ``mismatch``
        and the block runs, in the README.
    * - S1
@@ -218,7 +219,7 @@ Third review: the landed design (E1 to E5) and the plan beyond the specification
 -------------------------------------------------------------------------------------------
 
 E1 to E5 were found in the design that landed with the specification met; their fixes are in,
-with the figures of run M of the README (``.ci/run`` from a fresh clone) unless a row names
+with the figures of run M3 of the README (``.ci/run`` from a fresh clone) unless a row names
 another run. B1 to B5 were found in the plan's background trim against an auxiliary SAR, which
 the next issue builds: the plan carries each fix, and the tests that must cover them are not
 built yet.
@@ -241,7 +242,7 @@ built yet.
        reads each THERM and CODE pin before each capture edge and counts those that took a full
        level and changed at every measured conversion (doc/notes/power-and-latch.md).
      - Run ``power`` prints ``toggled_pins`` and prints ``power_mw`` only when all ten toggled
-       ({E1_POWER}); a copy of the deck at +-120 mV counted 8 and printed no power (ngspice,
+       (10 pins and 0.423 mW at tt, run M3); a copy of the deck at +-120 mV counted 8 and printed no power (ngspice,
        00:02 UTC).
    * - E2
      - Offset sigma of the extracted outer comparator 10.4 / 12.1 mV at slow (budget 8): the
@@ -251,11 +252,12 @@ built yet.
      - costs margin on untrimmed_outer_mismatch; trim yield at fast
      - Latch cross pairs 3/0.3 um in four fingers (three times the area) in all seven; every
        comparator drawn and re-centred on its extraction, the outer two placed for 27 mV of
-       reach at fast (doc/notes/comparator.md, failure 18). Sigma {E2_SIGMA}; trim_reach
+       reach (doc/notes/comparator.md, failure 18). Sigma 6.45 and 7.57 mV at -40 and 105 C (run M3); trim_reach
        covers all seven at every corner, its bound 25 mV, above three times the measured sigma.
      - Run ``mismatch`` (own rows ``outer_offset_sigma`` at 8 mV and ``outer_window_3sigma``);
-       run ``reach`` at every corner for all seven (row ``trim_reach``); ``make trim-mismatch``
-       (outside CI) on the new sizes, README.
+       row ``trim_reach`` on flash's block runs of all seven at every corner (``flash.reach_mv``;
+       least 26.4 mV, at fast, run M3); ``make trim-mismatch`` (outside CI) on the new sizes,
+       README.
    * - E3
      - Estimated wire loads missing on schematic nets that cross a block: the SR latch's inner
        nodes, DP/DN to the latch, trim and CODE routes in the macro.
@@ -274,11 +276,11 @@ built yet.
        during the precharge's first 0.3 ns) and THERM stood at a full level; driven both-low in
        a deck of the latch alone and released with a skew, it lands on 0 or 1 by the skew and is still
        between levels at the next edge within about 8 ps of the balance. The datasheet now
-       states this outcome and its rate (about 1 in 300,000 conversions at slow cut unfinished,
+       states this outcome and its rate (about 1 in 80,000 conversions at slow cut unfinished,
        an estimate on the regeneration time constant); the latch was not changed (its reset
        path keeps 1.5 ps of its 150 ps budget at slow).
      - Run ``undecided`` (slow; row ``latch_undecided``, undecided outputs at the next edge,
-       {E4_UNDEC}); doc/notes/power-and-latch.md; datasheet, "Resolve time against
+       0 in run M3); doc/notes/power-and-latch.md; datasheet, "Resolve time against
        overdrive".
    * - E5
      - Documents behind the design: the layout note's "not done yet" list, the comparator note's

@@ -248,7 +248,7 @@ Fix:
   its code-0 thresholds at -40 and 105 C (slow, block runs: `make centre`) sits at ideal - 4 mV,
   the untrimmed window's centre. Four rounds (00:02 to 00:10 UTC): cmp_p150 5.54 um read -3.5 mV,
   where 6.0 um had read +5.3 mV; the negative comparators needed narrower wide devices than their
-  positive mirrors (cmp_m150 4.74 um against cmp_p150's 5.52): the drawn cells carry a systematic
+  positive mirrors (cmp_m150 4.80 um against cmp_p150's 5.52): the drawn cells carry a systematic
   offset of about -7 mV common to all seven (the mirror pairs' midpoints lay 12 to 15 mV apart at
   equal sizes), from the latch's and the output lines' asymmetries in the extraction (CLK couples
   0.27 fF into O2 and 0.17 fF into O1; O1B and O2B load DP and DN unequally by 0.24 fF), which the
@@ -259,8 +259,12 @@ Fix:
   is 0.58; without a dummy, 2.46 um read 41 mV nearer zero (failure 1 again).
 - At fast the outer comparators' thresholds lie farthest out, and with the centre at -4 mV the
   least trim reach was 21.9 mV (cmp_m150, reach at fast, 00:08 UTC; the row asks 25). Their code 0
-  sits off the centre toward ideal at fast by the least that leaves 27 mV: cmp_m150 at +1.9 mV and
-  cmp_p150 at -6.4 mV (`make centre`, 00:11 UTC), the other five within 0.9 mV of -4 mV.
+  sits off the centre toward ideal at fast by the least that leaves 27 mV: cmp_p150 at -6.4 mV,
+  cmp_m150 first at +1.9 mV (4.74 um). The crossing ss 1.08 V -40 C with fast passives then gave
+  cmp_m150 24.6 mV of reach the other way (make crossings, 00:43 UTC), so its wide device went to
+  4.80 um, midpoint -0.4 mV, where its reach is 26.4 mV at fast and 26.5 mV at that crossing (runs
+  M3 and the crossings of 02:53 UTC). `make centre` at the final sizes (01:06 UTC): the other five
+  within 0.9 mV of -4 mV.
 - cmp_p150 at those sizes (mismatch bench, 40 samples a temperature, run of the README): see the
   README's results (rows untrimmed_outer_mismatch, outer_offset_sigma, outer_window_3sigma).
 
@@ -275,9 +279,10 @@ crossing). The segment holding it, run again by itself in ngspice (01:01 UTC): r
 a 100 ps or a 300 ps largest step switched THERM0 one step earlier (between -149.22 and
 -147.66 mV, with the closed-loop search), in 60 s of CPU against 43 s at 2e-3.
 Fix: the ramp at reltol 1e-3 at the ss corners (slow and the crossing with fast passives), 2e-3
-at tt and ff, where it reads within 1.7 mV of the closed-loop searches; at 1e-3 everywhere the
-whole of CI came to about 65 CPU-minutes (run M, 01:07 UTC, which also failed on failure 6 of the
-layout note). The README gives model_agreement at each corner.
+at tt and ff, where it reads within 1.7 mV of the closed-loop searches: at 1e-3 everywhere, run M
+of the README (01:07 UTC) had taken 55.8 CPU-minutes when it stopped on failure 6 of the layout
+note, before the comparators' own configurations (about 6 more), over CI's 60. The README gives
+model_agreement at each corner.
 
 ## Sizing summary
 

@@ -90,6 +90,7 @@ T0B, in every comparator the script draws; LVS of cmp_p150 must fail).
 | `time make layout` | seven GDS, 2.9 s user CPU |
 | `make extracted` (signoff extract on signoff/common/comparators_magic.toml, then layout/merge_fingers.py) | build/extracted/ (Magic, 116 devices a cell, 112 for cmp_z0) and build/merged/ (55 devices; 54), 10 s CPU |
 | `signoff run signoff/cmp_<cell>.toml`, each of the seven (00:24 to 00:31 UTC) | SIGNOFF PASS: DRC 0, LVS match; cmp_m100 44 s user CPU, cmp_p150 46 s with its second bench and the fault (caught by LVS) |
+| the same in run M3 of the README (`.ci/run` from a fresh clone of a4c8fa2, 02:36 UTC) | SIGNOFF PASS on all seven; decide 0.69 to 0.73 / 1.14 to 1.20 / 0.56 to 0.60 ns at tt / slow / fast; cmp_p150's trim_line_dip 13.5 / 11.2 / 15.1 mV; the layout fault caught by LVS |
 
 Wiring in the extraction (each net's wiring capacitance to everything, fF; `signoff extract`,
 00:40 UTC). The seven carry the same wiring but for the pair's straps:
