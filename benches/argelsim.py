@@ -11,8 +11,8 @@ Two decks are written here:
   conversion. The first code is searched over its ideal transition +-256 mV in eleven probes
   (design-review finding R2), the second code (and any code whose predicted window misses) over
   56 mV below to 8 mV above the code before (the threshold falls 3 to 16 mV a code, and a bank
-  fault can make it fall two steps at once) in eight probes, both to 0.25 mV, and every other code about its prediction from the two before, +-4 mV
-  in four probes (0.5 mV). Then,
+  fault can make it fall two steps at once) in eight probes, both to 0.25 mV, and every other
+  code about its prediction from the two before, +-4 mV in four probes (0.5 mV). Then,
   optionally, the model's timing figures at code 0: the decision delay (CLK pin to the SR latch
   output) and the aperture (when the comparator samples its input).
 - the whole circuit: the macro `argel` on transistors, with its trim codes loaded through kit

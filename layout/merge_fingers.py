@@ -63,7 +63,7 @@ def merge(text):
     lines = text.splitlines()
     if not any(ln.lower().startswith(".subckt") for ln in lines):
         raise MergeError("no .subckt line")
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for ln in lines:
         if ln.startswith("+"):
             raise MergeError("continuation lines are not read")
@@ -80,13 +80,12 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "nodes": (min(d, s), g, max(d, s), b), "model": model,
                            "fixed": fixed, "sum": dict.fromkeys(_SUMMED, 0.0), "m": 0}
-            order.append(key)
             out.append(key)           # placeholder: the merged device goes where its first finger was
         grp = groups[key]
         for k in _SUMMED:
             grp["sum"][k] += value(p[k])
         grp["m"] += 1
-    if not order:
+    if not groups:
         raise MergeError("no MOS device read")
     text_out = ["* parallel MOS fingers merged into devices of m copies by layout/merge_fingers.py"]
     for item in out:
