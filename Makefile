@@ -17,7 +17,12 @@
 CONFIG  ?= signoff/argel.toml
 BENCH   ?= flash
 CORNER  ?= tt
-PYTHON  ?= python3
+# The project's Python packages (requirements.txt: numpy, pytest) live in a virtual environment in
+# build/venv, made on first use by any target that needs it; its bin comes first on PATH, so the
+# command benches that signoff starts (python3 benches/...) run in it too.
+VENV    := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON  ?= $(VENV)/bin/python3
 # the EDA tools' Python, with the klayout module (the machine's $PYTHON_EXE), and the IHP SG13G2
 # kit ($PDK_ROOT/ihp-sg13g2): the same defaults as .ci/run, exported to signoff, the benches and
 # the layout script
@@ -27,12 +32,23 @@ export PDK_ROOT PYTHON_EXE
 # a missing kit stops the layout (and every target that needs it) with one line
 KIT_CHECK = $(if $(wildcard $(PDK_ROOT)/ihp-sg13g2),,$(error no IHP SG13G2 kit at PDK_ROOT=$(PDK_ROOT): $(PDK_ROOT)/ihp-sg13g2 is missing))
 
-.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout model-step logic flow
+.PHONY: benches ramp bench check test signoff pending crossings trim-mismatch layout model-step logic flow venv
+# the virtual environment, made when it is missing (remove build/venv after changing requirements.txt)
+venv: $(VENV)/.installed
+$(VENV)/.installed:
+	@echo "== making the virtual environment $(VENV) (requirements.txt)"
+	@python3 -m venv $(VENV)
+	@$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	@touch $@
+
 # signoff sim exits 1 while rows have no value; show_ramp.py accepts that only for rows on
 # signoff/pending, and fails on no or a garbled flash.json, a missed row or a failed run.
-ramp: extracted
+ramp: venv extracted
 	@rm -f build/signoff/argel.sim.flash/spec/flash/tt/flash.json build/signoff/ramp.log build/signoff/ramp.exit
 	@mkdir -p build/signoff
+	@echo "== signoff sim flash at tt: the seven block runs (16 codes each), the model and the trim search,"
+	@echo "   then the whole circuit converts the 256-step ramp (about 9 CPU-minutes, 3 minutes of wall"
+	@echo "   on 8 cores); signoff prints nothing until the bench ends"
 	{ signoff sim $(CONFIG) flash --corner tt; echo $$? > build/signoff/ramp.exit; } 2>&1 | tee build/signoff/ramp.log
 	$(PYTHON) benches/show_ramp.py build/signoff/argel.sim.flash/spec/flash/tt/flash.json \
 	  --signoff-log build/signoff/ramp.log --signoff-exit "$$(cat build/signoff/ramp.exit)"
@@ -44,7 +60,7 @@ benches:
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-check:
+check: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -55,7 +71,7 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items: unmet rows, parts not built yet)"; cat signoff/pending
 
-test: check extracted signoff pending
+test: venv check extracted signoff pending
 
 # The corner crossings (specification, "The check": before the corners count as closed), outside CI:
 # each block's shortest bench (the comparators: reach; the SR latch, clock driver and encoder: their
@@ -95,7 +111,8 @@ layout:
 # build/extracted/, then each with its parallel fingers merged into build/merged/ (the
 # configurations' `extracted`; layout/merge_fingers.py)
 .PHONY: extracted
-extracted: layout
+extracted: venv layout
+	@echo "== drawing the seven comparators (layout/comparator.py) and extracting them (signoff extract, Magic)"
 	@mkdir -p build/merged
 	@signoff extract signoff/common/comparators_magic.toml > build/merged/extract.log 2>&1 \
 	  || { cat build/merged/extract.log; exit 1; }

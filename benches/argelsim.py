@@ -160,8 +160,27 @@ def check_log(text, where):
             raise BenchError(f"{where}: ngspice reported '{bad.group(0).strip()}'")
 
 
+def corner_workers(cores=None):
+    """The most ngspice processes one bench at one corner runs at once: a quarter of the cores,
+    at least one. signoff runs a bench's three corners side by side, beside other benches (in
+    CI four workers a corner on an 8-core machine made 16 to 18 processes, and the same run took
+    58 to 74 CPU-minutes: design review F6), so a corner takes a quarter of the machine and the
+    run holds about as many ngspice processes as cores. ARGEL_WORKERS, when set, overrides it
+    (the make targets outside CI that run one corner alone)."""
+    forced = os.environ.get("ARGEL_WORKERS", "")
+    if forced:
+        if not forced.isdigit() or int(forced) < 1:
+            raise BenchError(f"ARGEL_WORKERS={forced!r}: not a positive whole number")
+        return int(forced)
+    cores = os.cpu_count() if cores is None else cores
+    return max(1, (cores or 1) // 4)
+
+
 def run_parallel(jobs, workers=7):
-    """jobs: list of (deck, folder, name); one ngspice process (one thread) per worker."""
+    """jobs: list of (deck, folder, name); one ngspice process (one thread) per worker, at most
+    corner_workers() at once. The results do not depend on the number of workers: each job is a
+    deck of its own."""
+    workers = max(1, min(workers, corner_workers()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda j: run(*j), jobs))
 

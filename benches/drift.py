@@ -10,13 +10,19 @@ every corner), then taking the nearer: the code nearest the ideal on flash's ful
 about a quarter of the searches. flash trims with the RTL search on the model, which rounds to the
 nearer code in whole staircase steps (1.5625 mV): where the two bracketing codes lie within a step
 of equally far, the two rules may pick different codes (at tt in the run of 19:35 UTC they agreed
-on all seven). Prints error_105c_mv, the worst distance from ideal at 105 C.
+on all seven). Prints error_105c_mv, the worst distance from ideal at 105 C as a bound: the
+block run's threshold lies in a last bracket of READING_MV (its first search: ideal +-256 mV in
+eleven probes), so half of it is added, as trimmed_transitions adds half a staircase step. It is
+a block-run figure: the whole circuit's transitions lie up to the row block_agreement's distance
+(at most 2.5 mV) from the block runs', which this bench does not add (README, results).
 """
 import argelsim as sim
 import flash
 from meas import MeasError
 
 HOT_C = 105
+# the single-code block run's last bracket: 2 * 256 mV / 2**11 = 0.25 mV
+READING_MV = 2 * sim.FIRST_HALF * sim.UNIT_MV / 2 ** sim.FIRST_STEPS
 
 
 def next_code(known, c, ideal):
@@ -63,9 +69,11 @@ def main():
     codes = bracket_codes(env, env["dir"] / "at27")
     hot, _ = flash.block_runs(env, env["dir"] / "at105", temp=HOT_C,
                               codes={k: [codes[k]] for k in range(7)}, timed=False)
-    err = max(abs(hot[k][codes[k]] - sim.IDEAL_MV[k]) for k in range(7))
-    print(f"error_105c_mv = {err:.3f}")
+    errs = [hot[k][codes[k]] - sim.IDEAL_MV[k] for k in range(7)]
     print("# codes picked at 27 C: " + " ".join(str(c) for c in codes))
+    print("# block-run thresholds at 105 C less ideal (mV, read to +-%.3f): " % (READING_MV / 2)
+          + " ".join(f"{e:+.3f}" for e in errs))
+    print(f"error_105c_mv = {max(abs(e) for e in errs) + READING_MV / 2:.3f}")
 
 
 if __name__ == "__main__":

@@ -220,9 +220,9 @@ Third review: the landed design (E1 to E5) and the plan beyond the specification
 
 E1 to E5 were found in the design that landed with the specification met; their fixes are in,
 with the figures of run M3 of the README (``.ci/run`` from a fresh clone) unless a row names
-another run. B1 to B5 were found in the plan's background trim against an auxiliary SAR, which
-the next issue builds: the plan carries each fix, and the tests that must cover them are not
-built yet.
+another run. B1 to B5 were found in the plan's background trim against an auxiliary SAR (the
+specification's later mode, not built yet): the plan carries each fix, and the tests that must
+cover them are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ built yet.
      - Binned estimate: each bin's disagreement fraction times its width, summed between ideal
        and the threshold; a bin with too few samples leaves e undecided and moves nothing
        (architecture, "Tracking rule").
-     - Not built yet (next issue): a model bench with a DC input plus 1 mV rms of seeded noise at
+     - Not built yet (the background trim): a model bench with a DC input plus 1 mV rms of seeded noise at
        each ideal transition, and a steady sine: no code change over 2^20 conversions once
        converged.
    * - B2
@@ -308,7 +308,7 @@ built yet.
      - Move only when abs(e) exceeds h by three standard errors of its own count, the count
        capped at 16384; h per comparator at half its own step, learned from its own moves.
        Budget 8.95 + 0.45 + 2.0 + 0.5 = 11.9 mV.
-     - Not built yet (next issue): the model bench of B1 at every corner, with each
+     - Not built yet (the background trim): the model bench of B1 at every corner, with each
        comparator's largest step.
    * - B3
      - A SAR offset fused at one condition drifts with temperature (the flash comparators'
@@ -316,7 +316,7 @@ built yet.
      - costs the error budget
      - A zero conversion (top plates tied to the common mode) every second SAR sample; the
        tracker subtracts its running mean.
-     - Not built yet (next issue): the SAR bench at every corner prints the zero conversion's
+     - Not built yet (the background trim): the SAR bench at every corner prints the zero conversion's
        code; the model's SAR carries the offset and its drift.
    * - B4
      - The SAR's whole 256-step staircase in co-simulation is 4096 clock periods, 14 to 29
@@ -324,11 +324,11 @@ built yet.
      - costs CI time
      - At the corners, the steps within +-W of the seven transitions only; the whole staircase
        at tt as a make target outside CI, recorded.
-     - Not built yet (next issue): the README's CPU table.
+     - Not built yet (the background trim): the README's CPU table.
    * - B5
      - Ungated soft logic: about 270 flip-flops on the 200 MHz clock take 0.16 to 0.5 mW, above
        the SAR's 0.1 mW.
      - costs power
      - Clock-gate ``trim_track`` on ``valid`` and ``sar_logic`` outside its active periods.
-     - Not built yet (next issue): the flow's power report with that activity, printed by the
+     - Not built yet (the background trim): the flow's power report with that activity, printed by the
        flow bench.

@@ -320,3 +320,45 @@ def test_whole_thresholds_need_one_window_each_where_the_deck_puts_it():
     bad = "\n".join(lines).replace("window 3 0 -4.0 4.0 6", "window 3 0 -3.0 5.0 6")
     with pytest.raises(sim.MeasError):
         sim.whole_thresholds_from_log(codes, centres, bad)
+
+
+def test_corner_workers_a_quarter_of_the_cores(monkeypatch):
+    monkeypatch.delenv("ARGEL_WORKERS", raising=False)
+    assert sim.corner_workers(8) == 2
+    assert sim.corner_workers(16) == 4
+    assert sim.corner_workers(2) == 1
+    assert sim.corner_workers(1) == 1
+    assert sim.corner_workers(0) == 1
+
+
+def test_corner_workers_override_and_garbled(monkeypatch):
+    monkeypatch.setenv("ARGEL_WORKERS", "3")
+    assert sim.corner_workers(8) == 3
+    for bad in ("0", "-1", "two", "1.5"):
+        monkeypatch.setenv("ARGEL_WORKERS", bad)
+        with pytest.raises(sim.BenchError):
+            sim.corner_workers(8)
+
+
+def test_run_parallel_caps_the_workers(monkeypatch):
+    monkeypatch.setenv("ARGEL_WORKERS", "1")
+    seen = []
+
+    class Pool:
+        def __init__(self, max_workers):
+            seen.append(max_workers)
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *a):
+            return False
+
+        def map(self, f, jobs):
+            return []
+
+    monkeypatch.setattr(sim, "ThreadPoolExecutor", Pool)
+    sim.run_parallel([], workers=7)
+    monkeypatch.setenv("ARGEL_WORKERS", "4")
+    sim.run_parallel([], workers=2)
+    assert seen == [1, 2]

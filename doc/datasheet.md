@@ -163,8 +163,8 @@ scale times threshold, the offsets lie within 2.0 mV and the residuals within 4.
 prints the fit); the last row gives the scale, that is the full scale's change (0.4 V nominal).
 In the application the converter behaves as one with a reference that follows temperature
 (+18 % from 27 to 105 C) and supply (+5 % from 1.2 to 1.32 V); trimming at the operating
-temperature, a gain correction downstream, or the background trim of the next issue removes
-most of it.
+temperature, a gain correction downstream, or the background trim against the auxiliary SAR
+(the specification's later mode, not built yet) removes most of it.
 
 ## Input-referred noise (estimate)
 

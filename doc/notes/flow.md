@@ -26,7 +26,7 @@ that drive nothing, slew/capacitance/fan-out violations, and the run's CPU and w
 
 The stock reports name the worst slack over both corners only (6_finish.rpt's report_worst_slack,
 6_report.json's finish__timing__setup__ws), so `corner_report.tcl` (POST_FINAL_REPORT_TCL), in
-the same OpenROAD session, after the stock report, with the flow's SPEF and SDC, writes each
+the same OpenROAD run, after the stock report, with the flow's SPEF and SDC, writes each
 corner's `worst_slack` to reports/.../6_corners.rpt and as metrics
 `finish__timing__{setup,hold}__ws__corner:{slow,fast}` in 6_report.json. The script reads the
 metrics, checks them against the report, and checks that the worse of the two corners equals the
@@ -101,7 +101,7 @@ On rtl/trim_search.sv as committed on 2026-12-22, with the kept settings (4 and 
 | from THERM: setup / hold (ns) | 1.966 / 0.255 | 2.239 / 0.174 |
 
 route_violations 0; 2637 cells (279 flip-flops), cell area 38 950 um2 in a 117 250 um2 core; no
-slew, capacitance or fan-out violation; 3.32 CPU-minutes, 2.1 minutes of wall. The helper's runs
+slew, capacitance or fan-out violation; 3.32 CPU-minutes, 2.1 minutes of wall. The earlier runs
 with 2 and 2 sites at 35 % (below) gave setup 0.795 / hold 0.122 ns and 2561 cells. There the worst
 setup path (slow) ran from the slot counter (slot[4]) through the "slot == DECIDE" decode and the
 next trial code to a code register (cmp[0].code[2]): 12 gates, 3.6 ns after a clock tree of
@@ -121,7 +121,7 @@ CPU-minutes, all three rows met.
 
 1. **Per-corner slack not in the stock reports.** 6_finish.rpt and the metrics give the worst
    over both corners only; report_checks lines name the corner of one path each. Fix: the hook
-   `corner_report.tcl` writes each corner's `worst_slack` in the same session.
+   `corner_report.tcl` writes each corner's `worst_slack` in the same OpenROAD run.
 2. **OpenROAD 26Q2 API.** The hook's first form called `sta::corners`, which this OpenSTA no
    longer has (its corners are scenes); then its metric names came out as
    `finish__finish__timing__...`, since `utl::metric_float` adds the step's prefix; then the
@@ -143,7 +143,7 @@ CPU-minutes, all three rows met.
    routing's adjustment 0.5 and PLACE_DENSITY 0.45 each came within 10 % of the kept settings,
    inside the spread that the machine's load gives, so neither was taken. Fix: 2 sites of padding in global and
    detailed placement (pin access 36 -> 10 CPU-s, each full iteration about 40 CPU-s). The margin
-   is thin on a loaded or slower machine (above). Then (the lead, after the helper's runs): 4 and
+   is thin on a loaded or slower machine (above). Then, after those runs: 4 and
    4 sites at 30 % utilization, one run on a quieter machine (ended 21:17 UTC): 3.32 CPU-minutes, 90
    CPU-s of detailed routing, 0 violations, setup 0.805 / hold 0.108 ns; kept. It was not run
    side by side with 2 and 2, so the gain over that setting's quiet 3.8 is not separated from the

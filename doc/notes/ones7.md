@@ -55,7 +55,7 @@ Budgets:
 Why the delay misses: the Wallace tree puts four xor levels on S0 (two per adder rank), and
 an equivalent depth on S1 and S2. A single kit xnor2_1 or xor2_1 takes 140-220 ps at slow into
 8 fF plus an inv_1 (every arc, measured with a separate ngspice script that was not kept). Four of them already exceed 600 ps. Options
-that need the lead's decision:
+that need a decision on the encoder's architecture:
 - a 3-level parity tree for S0;
 - dual-rail sums from a22oi (one complex stage per xor level, about twice the devices and new
   full_adder ports);
