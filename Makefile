@@ -2,7 +2,7 @@
 #   make ramp                  the whole circuit converts the 256-step ramp at tt; prints the codes
 #   make bench BENCH=flash CORNER=slow   one bench at one corner (prints all its figures)
 #   make check                 the measurement code's tests
-#   make trim-mismatch         the outer comparator trimmed on 80 mismatched dies (outside CI)
+#   make trim-mismatch         the seven comparators trimmed on 80 mismatched dies, and the summary (outside CI)
 #   make centre                each comparator's code 0 in the untrimmed window at slow (outside CI)
 #   make reach CORNER=fast     every comparator's trim reach, short block runs (the m150 fault's own test)
 #   make logic                 the trim search's bench on the model and its reset test (Icarus)
@@ -65,10 +65,27 @@ CROSS_BENCHES ?= reach sr_latch_tb clkdrv_tb ones7_tb power flash
 crossings: extracted
 	@for c in $(CROSSINGS); do signoff sim signoff/crossings/argel_crossings.toml $(CROSS_BENCHES) --corner $$c --out build/signoff/cross_$$c; done
 
-# The outer comparator trimmed on 40 fixed-seed mismatched dies at slow and at fast, outside CI
-# (about 60 CPU-minutes); the worst error and the distribution go in the README
+# The seven comparators trimmed on 40 fixed-seed mismatched dies at slow and 40 at fast, outside
+# CI (signoff/trim_mismatch/argel_trim_mismatch.toml): one sample is one die, whose seven block
+# runs take disjoint parts of its seed's draw and whose model the trim search runs on
+# (benches/trim_mismatch.py); then each corner's summary (benches/trim_summary.py: each
+# comparator's worst trimmed error, the codes used, the least code margin, the worst die).
+# About 4 CPU-minutes a die, 330 for the 80 (doc/notes/trim_mismatch.md). TRIM_JOBS dies run at
+# once, each with TRIM_WORKERS ngspice processes: at most TRIM_JOBS x TRIM_WORKERS at a time.
+# TRIM_SAMPLES=N runs N dies a corner in place of the rows' 40 (a trial).
+TRIM_JOBS    ?= 1
+TRIM_WORKERS ?= 2
+TRIM_CORNERS ?= slow fast
+TRIM_SAMPLES ?=
 trim-mismatch: extracted
-	@for c in slow fast; do signoff sim signoff/trim_mismatch/argel_trim_mismatch.toml trim_mismatch --corner $$c --out build/signoff/trim_mismatch_$$c; done
+	@fail=0; for c in $(TRIM_CORNERS); do \
+	  signoff sim signoff/trim_mismatch/argel_trim_mismatch.toml trim_mismatch --corner $$c \
+	    -j $(TRIM_JOBS) -D workers=$(TRIM_WORKERS) $(if $(TRIM_SAMPLES),--samples $(TRIM_SAMPLES)) \
+	    --out build/signoff/trim_mismatch_$$c || fail=1; done; \
+	for c in $(TRIM_CORNERS); do \
+	  $(PYTHON) benches/trim_summary.py build/signoff/trim_mismatch_$$c --corner $$c \
+	    --dies $(or $(TRIM_SAMPLES),40) || fail=1; done; \
+	exit $$fail
 
 # Every comparator's trim reach from fourteen short block runs at one corner (make reach
 # CORNER=fast): the own test of the planted fault cmp_m150_bank_gate; CI's row trim_reach reads

@@ -316,8 +316,9 @@ class _Control:
     is read at its stop, MOVE_NS after its edge, where the inputs and trim pins for conversion
     n + 1 are set; ngspice counts the conversions (set variable n), since a search may retry."""
 
-    def __init__(self, k, env, node="q"):
+    def __init__(self, k, env, node="q", predict_steps=PREDICT_STEPS):
         self.k, self.vdd, self.lines, self.node = k, env["vdd"], [], node
+        self.predict_steps = predict_steps
 
     def add(self, *lines):
         self.lines += lines
@@ -375,7 +376,8 @@ class _Control:
 
         i = 0: its ideal +-256 mV in eleven probes. i = 1: 56 mV below to 8 mV above the code
         before, eight probes. Later: +-4 mV about the code before less the step before it, four
-        probes; a result within a step of that window's edge is searched again as for i = 1."""
+        probes (predict_steps); a result within a step of that window's edge is searched again as
+        for i = 1."""
         ideal_u = round(IDEAL_MV[self.k] / UNIT_MV)
         self.set_code(code)
         if i == 0:
@@ -387,7 +389,7 @@ class _Control:
         else:
             self.add(f"let lo = 2*$r - $rp - {PREDICT_HALF}", "set lo = \"$&lo\"",
                      f"let hi = 2*$r - $rp + {PREDICT_HALF}", "set hi = \"$&hi\"")
-            self.bisect(code, PREDICT_STEPS)
+            self.bisect(code, self.predict_steps)
             self.add("let edge = ($lo eq $wl) + ($hi eq $wh)", "if edge gt 0")
             self._track()
             self.bisect(code, TRACK_STEPS)
@@ -399,7 +401,31 @@ class _Control:
                  f"let hi = $r + {TRACK_ABOVE}", "set hi = \"$&hi\"")
 
 
-def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
+SKIP_TERMS = 256       # agauss terms a line of draw_skip
+
+
+def draw_skip(n):
+    """Deck lines that take n draws of the sample's mismatch stream and do nothing else.
+
+    ngspice draws the kit's mismatch (agauss, seeded by the header's `.option seed`) one number
+    at a time in the order of the deck's lines, so two decks whose devices stand in the same
+    order draw the same numbers: seven block runs of one seed gave the seven comparators the same
+    draw, device by device (doc/notes/trim_mismatch.md, failure 1). A resistor from ground to
+    ground whose value is 1 plus zero times a sum of agauss terms takes one number a term and
+    carries no current; placed before the deck's first device, it moves every later draw n
+    numbers along the stream. n = 0: no lines."""
+    if n < 0 or int(n) != n:
+        raise BenchError(f"skip_draws must be a whole number >= 0, got {n}")
+    n = int(n)
+    lines = [f"* {n} mismatch draws of this sample's seed passed over (argelsim.draw_skip)"] if n else []
+    for i, at in enumerate(range(0, n, SKIP_TERMS)):
+        terms = "+".join(["agauss(0,1,1)"] * min(SKIP_TERMS, n - at))
+        lines.append(f"RSKIP{i} 0 0 r='1+0*({terms})'")
+    return lines
+
+
+def block_deck(k, codes, env, temp=None, timing=False, vdd=None, skip_draws=0,
+               predict_steps=PREDICT_STEPS):
     """The block run of comparator k: its threshold searched at each code of `codes`, in order,
     in one transient; with timing, then at code 0 (which must be among them) its decision delay
     and aperture.
@@ -408,6 +434,13 @@ def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
     replaces it in this deck alone: the supply source, the clock's swing, the trim drivers'
     levels and the decision level (a fused code measured at another supply, benches/supply.py).
     The input's common mode stays VCM: it does not follow the supply.
+
+    skip_draws: mismatch draws of the sample's seed that this deck passes over before its first
+    device (draw_skip), so that block runs of one sample can take disjoint parts of its draw
+    (benches/trim_mismatch.py); 0 (the default) adds nothing to the deck.
+
+    predict_steps: the probes of each predicted code's +-4 mV window (PREDICT_STEPS, 0.5 mV, by
+    default; 3 gives 1 mV steps, a threshold within +-0.5 mV: benches/trim_mismatch.py).
 
     Prints 'window k code lo hi steps' (in units of UNIT_MV) and one line
     'probe k code vin_mv q vdd' per probe (read by meas.probes), 'aperture k step_ps q vdd' per
@@ -421,6 +454,7 @@ def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
         env = dict(env, vdd=float(vdd))
     lines = [f"* Argel block run: {COMPARATORS[k]} with its SR latch, clock driver and loads"]
     lines += _header(env, temp=temp)
+    lines += draw_skip(skip_draws)
     lines += [
         "VDD vdd 0 {vdd}",
         "* the source: two DC sources (altered by the search) and 100 ohm a side",
@@ -456,7 +490,9 @@ def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
         "XFA q 0 0 fas faco vdd 0 full_adder",
         f".option reltol={RELTOL} method=gear",
     ]
-    c = _Control(k, env)
+    if not 1 <= predict_steps <= 8:
+        raise BenchError(f"predict_steps {predict_steps}: 1 to 8 probes")
+    c = _Control(k, env, predict_steps=predict_steps)
     for i, code in enumerate(codes):
         c.search(code, i)
         if code == 0:
@@ -465,7 +501,7 @@ def block_deck(k, codes, env, temp=None, timing=False, vdd=None):
         _timing(c)
     # the most conversions the searches can take (every predicted window retried), then timing
     most = FIRST_STEPS + min(len(codes) - 1, 1) * TRACK_STEPS
-    most += max(len(codes) - 2, 0) * (PREDICT_STEPS + TRACK_STEPS)
+    most += max(len(codes) - 2, 0) * (predict_steps + TRACK_STEPS)
     most += (DELAY_CONVERSIONS + APERTURE_STEPS) if timing else 0
     tstop = conversion_edge_ns(most) + MOVE_NS + 0.1
     lines += [".control", "save v(q) v(ckp)", f"set vdd = {env['vdd']}",
@@ -512,15 +548,18 @@ def macro_decoupling():
     return found
 
 
-def search(k, codes, env, folder, temp=None, timing=False, vdd=None):
-    """Deck and folder of comparator k's block run (a job for run_parallel); vdd as block_deck."""
-    return (block_deck(k, codes, env, temp=temp, timing=timing, vdd=vdd), folder,
-            f"block_{COMPARATORS[k]}")
+def search(k, codes, env, folder, temp=None, timing=False, vdd=None, skip_draws=0,
+           predict_steps=PREDICT_STEPS):
+    """Deck and folder of comparator k's block run (a job for run_parallel); vdd, skip_draws and
+    predict_steps as block_deck."""
+    return (block_deck(k, codes, env, temp=temp, timing=timing, vdd=vdd, skip_draws=skip_draws,
+                       predict_steps=predict_steps), folder, f"block_{COMPARATORS[k]}")
 
 
-def thresholds_from_log(k, codes, log):
+def thresholds_from_log(k, codes, log, predict_steps=PREDICT_STEPS):
     """{code: threshold mV} of comparator k from its block run's log, which must hold exactly the
-    searches of `codes`, in order, each window placed where the search puts it (_Control.search)."""
+    searches of `codes`, in order, each window placed where the search puts it (_Control.search;
+    predict_steps as the deck's)."""
     wins = probes.parse_windows(log)
     found = probes.parse_probes(log)
     if set(found) != {(k, c) for c in codes} or list(wins) != [(k, c) for c in codes]:
@@ -536,7 +575,8 @@ def thresholds_from_log(k, codes, log):
             want = [track]
         else:
             pred = 2 * prev[-1] - prev[-2]
-            want = [(pred - PREDICT_HALF * u, pred + PREDICT_HALF * u, PREDICT_STEPS), track][:len(got)]
+            want = [(pred - PREDICT_HALF * u, pred + PREDICT_HALF * u, predict_steps),
+                    track][:len(got)]
         if len(got) != len(want) or any(abs(a - b) > 1e-6 for g, w in zip(got, want)
                                          for a, b in zip(g, w)):
             raise MeasError(f"{COMPARATORS[k]} code {c}: windows {got}, the search puts them at {want}")

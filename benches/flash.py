@@ -39,19 +39,24 @@ SEGMENT = 64   # steps a transient: four transients of the ramp side by side (ei
                # cost four more operating points and warm-up conversions, about 0.3 CPU-minute a corner)
 
 
-def block_runs(env, folder, temp=None, codes=None, timed=True, vdd=None, workers=7):
+def block_runs(env, folder, temp=None, codes=None, timed=True, vdd=None, workers=7,
+               skip_draws=None, predict_steps=sim.PREDICT_STEPS):
     """The block runs, `workers` ngspice workers (one a comparator). codes: None for all 16 codes
     of each comparator (searched from -8 up), or {k: [codes]} for the comparators k to run; temp
-    and vdd as argelsim.block_deck (None: the corner's). Returns (curves, params): k -> {code: mV};
-    k -> the timing figures at code 0 (timed only)."""
+    and vdd as argelsim.block_deck (None: the corner's); skip_draws: None, or {k: n} the mismatch
+    draws that comparator k's deck passes over (argelsim.draw_skip; one die's seven comparators,
+    benches/trim_mismatch.py); predict_steps as argelsim.block_deck. Returns (curves, params):
+    k -> {code: mV}; k -> the timing figures at code 0 (timed only)."""
     codes = {k: ALL_CODES for k in range(7)} if codes is None else codes
+    skip = {} if skip_draws is None else skip_draws
     ks = sorted(codes)
     jobs = [sim.search(k, codes[k], env, folder / COMPARATORS[k], temp=temp, timing=timed,
-                       vdd=vdd) for k in ks]
+                       vdd=vdd, skip_draws=skip.get(k, 0), predict_steps=predict_steps)
+            for k in ks]
     logs = sim.run_parallel(jobs, workers=workers)
     curves, params = {}, {}
     for k, log in zip(ks, logs):
-        curves[k] = sim.thresholds_from_log(k, codes[k], log)
+        curves[k] = sim.thresholds_from_log(k, codes[k], log, predict_steps=predict_steps)
         if timed:
             params[k] = timing_figures(k, log, folder / COMPARATORS[k], env["vdd"])
     return curves, params

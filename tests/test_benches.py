@@ -217,7 +217,7 @@ def test_search_deck_fails_a_transient_that_ends_short():
     assert tstop >= sim.conversion_edge_ns(most) + sim.MOVE_NS
 
 
-def _deck_log(k, curve_mv, codes):
+def _deck_log(k, curve_mv, codes, predict_steps=sim.PREDICT_STEPS):
     """The lines a block run prints for comparator k whose threshold at code c is curve_mv[c]:
     the deck's searches replayed (units of 1/8 mV)."""
     u = sim.UNIT_MV
@@ -240,7 +240,7 @@ def _deck_log(k, curve_mv, codes):
             lo, hi = bisect(code, r - sim.TRACK_BELOW, r + sim.TRACK_ABOVE, sim.TRACK_STEPS)
         else:
             wl, wh = 2 * r - rp - sim.PREDICT_HALF, 2 * r - rp + sim.PREDICT_HALF
-            lo, hi = bisect(code, wl, wh, sim.PREDICT_STEPS)
+            lo, hi = bisect(code, wl, wh, predict_steps)
             if lo == wl or hi == wh:
                 lo, hi = bisect(code, r - sim.TRACK_BELOW, r + sim.TRACK_ABOVE, sim.TRACK_STEPS)
         rp, r = r, (lo + hi) // 2
@@ -261,6 +261,43 @@ def test_thresholds_from_log_follows_the_searches():
     got = sim.thresholds_from_log(6, codes, log)
     for c in codes:
         assert got[c] == pytest.approx(kinked[c], abs=0.25 + 1e-9), c
+
+
+def test_predicted_windows_with_fewer_probes():
+    # three probes in the predicted +-4 mV window: 1 mV steps, each threshold within 0.5 mV;
+    # the default deck is unchanged, and a log of three-probe windows is refused as four-probe
+    codes = list(range(-8, 8))
+    deck = sim.block_deck(6, codes, ENV, predict_steps=3)
+    assert deck.count("repeat 3") == len(codes) - 2
+    assert deck.count("repeat 4") == 0 and "repeat 4" in sim.block_deck(6, codes, ENV)
+    assert sim.block_deck(6, codes, ENV) == sim.block_deck(6, codes, ENV, predict_steps=4)
+    even = {c: 146.3 - 10.0 * c for c in codes}
+    log = _deck_log(6, even, codes, predict_steps=3)
+    got = sim.thresholds_from_log(6, codes, log, predict_steps=3)
+    for c in codes:
+        assert got[c] == pytest.approx(even[c], abs=0.5 + 1e-9), c
+    from meas import MeasError
+    with pytest.raises(MeasError):
+        sim.thresholds_from_log(6, codes, log)
+    with pytest.raises(sim.BenchError):
+        sim.block_deck(6, codes, ENV, predict_steps=0)
+
+
+def test_draw_skip_takes_n_draws_before_the_first_device():
+    # n agauss terms on ground-to-ground resistors, before any device of the deck; none by default
+    assert sim.draw_skip(0) == []
+    for n in (1, 255, 256, 257, 6 * 16384):
+        lines = sim.draw_skip(n)
+        assert sum(ln.count("agauss(0,1,1)") for ln in lines) == n
+        assert all(re.match(r"^RSKIP\d+ 0 0 r='1\+0\*\(", ln) for ln in lines[1:])
+    for bad in (-1, 2.5):
+        with pytest.raises(sim.BenchError):
+            sim.draw_skip(bad)
+    deck = sim.block_deck(2, [0], ENV, skip_draws=1000).splitlines()
+    first_device = min(i for i, ln in enumerate(deck) if re.match(r"^[VXRC]", ln))
+    assert deck[first_device].startswith("RSKIP0 ")
+    assert sum(ln.count("agauss") for ln in deck) == 1000
+    assert "agauss" not in sim.block_deck(2, [0], ENV)
 
 
 def test_thresholds_from_log_needs_exactly_the_codes_searched():

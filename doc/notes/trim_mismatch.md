@@ -1,0 +1,85 @@
+# trim_mismatch: the seven comparators trimmed on mismatched dies
+
+Files: `benches/trim_mismatch.py` (bench `trim_mismatch`, one die a run),
+`benches/trim_summary.py` (the summary over a corner's dies), `meas/trim.py` (a die's record, the
+summary), `tests/test_meas_trim.py`, `signoff/trim_mismatch/argel_trim_mismatch.toml`, `make
+trim-mismatch` (outside CI). Design review F3.
+
+## What a run does
+One signoff sample is one die, named by its seed. The bench runs the die's seven block runs
+(flash's: one comparator extracted with its SR latch, the clock driver, the six siblings' front-end
+replicas and the pin loads; 16 codes searched from -8 up, then the decision delay and aperture at
+code 0), `--workers` ngspice processes at a time. Block run k first passes over k x 16384 numbers
+of the sample's mismatch stream (failure 1), so the seven comparators draw disjoint parts of one
+seed's draw. The seven curves and timing figures are the die's model (`meas.model`); the trim
+search (`rtl/trim_search.sv`, through `benches/modelsim.py`) runs on it over the 256-step
+staircase, as in production, and its seven codes are the die's. For each comparator the bench
+prints the trimmed error (the block run's threshold at the search's code, less the ideal), the
+code, the code nearest the ideal on the curve, the codes left to the nearer end of -8 .. +7, and
+the error at code 0 (untrimmed); it writes them with the curves to `trim_mismatch.json`.
+
+Rows (each at slow and fast, 40 dies): every comparator's trimmed error within +-12.5 mV (the
+specification's quarter LSB after production trim, asked of every die); the first,
+`trimmed_outer_mismatch`, keeps its name and figure (cmp_p150's) from the bench's first form, which
+trimmed cmp_p150 alone; `trim_monotonic_mismatch`: no code of the die's seven curves at which the
+threshold fails to fall (R1). The summary (`benches/trim_summary.py OUT --corner C --dies 40`,
+printed by `make trim-mismatch` after the runs) gives, for each comparator, its worst trimmed
+error and that die, the codes used, the least margin to an end of the range and its die, the
+untrimmed range; then the worst die with its worst transition, and the largest correlation of the
+untrimmed errors between two comparators over the dies (near 0 for independent draws, near 1 if
+the seven shared one). It fails on a sample folder without a record, a garbled record, a count of
+dies other than `--dies`, or a trim outside the limit.
+
+## Reading
+Each block-run threshold is the midpoint of its search's last interval: 0.25 mV at the first two
+codes and at a window searched again (+-0.125 mV), 1 mV at the predicted codes (+-0.5 mV; flash's
+are 0.5 mV). The trim search reads a threshold only to a staircase step, 1.5625 mV (its rule: half
+the local step plus half a staircase step), so the coarser step leaves its codes alone: on the two
+dies below at fast, the 0.5 mV and the 1 mV steps gave the same 14 codes, and curves within
+0.75 mV (the two readings together). The errors printed are block-run figures: the whole circuit
+adds its distance from the block runs (flash's `block_agreement`, at most 1.63 mV in run M3).
+
+## Cost
+On this machine, shared with three other workers' runs; `/usr/bin/time -v` of `signoff sim
+signoff/trim_mismatch/argel_trim_mismatch.toml trim_mismatch --corner C --samples 2 -j 1`, two
+workers a die:
+
+| run (UTC, working tree on commit 6390161) | dies | user CPU | a die |
+|---|---|---|---|
+| fast, 0.5 mV predicted step (flash's), 05:57 to 06:02 | 2 | 491.9 s | 4.10 min |
+| fast, 1 mV predicted step, 06:07 to 06:11 | 2 | 486.9 s | 4.06 min |
+| slow, 1 mV predicted step, 06:14 to 06:19 | 2 | 520.2 s | 4.34 min |
+
+A block run is 87 conversions with flash's step and 73 with the 1 mV step (75 and 61 probes, 11
+timing conversions, the warm-up), 8572 and 7225 time points; the two side by side on one deck of
+cmp_m150 (06:13 UTC): 42.2 and 37.4 s of CPU. The first two rows ran under different loads from the
+other workers, which moves a run's CPU by 10 to 20 %: the paired run is the measure of the step.
+Parsing and the operating point take 1.5 s of a block run, the draw skip 0.3 s at most. Tried on
+the 196 predicted codes of these runs and not taken: a +-2 mV window (18 % of codes then fall
+outside it and are searched again: more probes), a prediction that repeats the last step of the
+same carry length (2 % fewer probes), two probes a window (more codes searched again: more
+probes in the mean). The timing
+figures (11 conversions) stay: the model needs them.
+
+80 dies take about 80 x 4.2 = 340 CPU-minutes. `make trim-mismatch TRIM_JOBS=J TRIM_WORKERS=W`
+runs J dies at once with W ngspice processes each: at most J x W processes. A die's seven block
+runs take 4 rounds at W = 2 (one slot idle in the last) and 7 at W = 1 (none idle), so on 8 free
+cores J = 8, W = 1 is the fastest, about 45 minutes of wall for the 80.
+
+## Failures met
+1. Seven block runs of one seed drew the same mismatch. Cause: ngspice draws the kit's agauss
+   numbers one at a time in the order of the deck's lines, and the seven block decks put the same
+   count of kit devices, in the same order, before and inside their comparator (clock buffer and
+   driver, six replicas of one size each, the trim drivers; the extractions share one device
+   order): on the expanded decks of sample 1 at fast (`listing e`, 05:50 UTC), every one of the 49
+   comparator MOS read off the listing drew the same normalised number in cmp_m150's block run as
+   in cmp_p150's (47 the same threshold shift, the pair's two, of other sizes, scaled). A die would
+   have been one comparator's mismatch seven times over, and its worst transition that of seven
+   correlated comparators. A block deck takes 4414 draws (its comparator 1326 of them): a probe
+   resistor's draw after the deck, looked up in a stream of 6000 single draws. Fix:
+   `argelsim.draw_skip`, ground-to-ground resistors of value 1 + 0 x (a sum of agauss terms) before
+   the deck's first device: block run k takes draws 16384 k to 16384 k + 4413, as seven
+   comparators of one netlist would; with it no comparator MOS shares its draw with another's (0 of
+   55). Not used: a second `.option seed` after the header's (ngspice keeps the first), and agauss
+   in a `.param` (it takes no number). flash, and every bench in CI, pass no skip: their decks are
+   unchanged.
