@@ -9,8 +9,9 @@ by meas.trim. Prints, for each comparator: its worst trimmed error over the dies
 seed, the codes the search used, the least margin left to either end of the code range and its
 die, the untrimmed errors' range and the dies within +-limit; then the worst die (seed) with its
 worst transition, and the largest correlation of the untrimmed errors between two comparators
-(near 0 for comparators drawn independently, near 1 where they share a draw). Exits 1 on a
-missing or garbled record, on fewer or more dies than --dies, or on a die outside +-limit.
+(for independent draws each pair's spreads by about 1/sqrt(dies - 1) about 0; near 1 where the
+comparators share a draw). Exits 1 on a missing or garbled record, on fewer or more dies than
+--dies, or on a die outside +-limit.
 """
 import argparse
 import sys

@@ -146,8 +146,9 @@ def summarize(dies, limit_mv):
     die, the codes used, the least code margin and its die, the untrimmed errors' range, the dies
     within +-limit_mv), the worst die as (seed, cell, error mV), and the largest correlation of
     the untrimmed errors between two comparators as (r, cell, cell) (None for fewer than three
-    dies): dies drawn independently show it small (about 0.3 for 40 dies at most), dies whose
-    comparators share their draw show it near 1. Ties keep the lower seed."""
+    dies): for comparators drawn independently each pair's r spreads by about 1/sqrt(dies - 1)
+    about 0 (the largest of the 21 pairs of 40 dies is then typically 0.25 to 0.45); comparators
+    that share their draw give nearly 1. Ties keep the lower seed."""
     dies = list(dies)
     limit = real(limit_mv, "limit_mv")
     if not dies:

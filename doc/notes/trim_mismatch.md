@@ -26,8 +26,9 @@ threshold fails to fall (R1). The summary (`benches/trim_summary.py OUT --corner
 printed by `make trim-mismatch` after the runs) gives, for each comparator, its worst trimmed
 error and that die, the codes used, the least margin to an end of the range and its die, the
 untrimmed range; then the worst die with its worst transition, and the largest correlation of the
-untrimmed errors between two comparators over the dies (near 0 for independent draws, near 1 if
-the seven shared one). It fails on a sample folder without a record, a garbled record, a count of
+untrimmed errors between two comparators over the dies (for independent draws each pair's spreads
+by about 1/sqrt(dies - 1) about 0, the largest of 21 pairs of 40 dies typically 0.25 to 0.45; near 1
+if the seven shared one). It fails on a sample folder without a record, a garbled record, a count of
 dies other than `--dies`, or a trim outside the limit.
 
 ## Reading
@@ -83,3 +84,23 @@ cores J = 8, W = 1 is the fastest, about 45 minutes of wall for the 80.
    55). Not used: a second `.option seed` after the header's (ngspice keeps the first), and agauss
    in a `.param` (it takes no number). flash, and every bench in CI, pass no skip: their decks are
    unchanged.
+
+## Trial on today's comparators (5 dies a corner)
+`make trim-mismatch TRIM_SAMPLES=5` on commit 882c260 (today's comparators), 06:22 to
+06:43 UTC, one die at a time with two workers: exit 0, 2200 s user and 20 s system for the 10
+dies (3.7 CPU-minutes a die, under a lighter load than the rows of the cost table). Every trim
+within +-12.5 mV; no curve fails to fall. From the summary (errors within +-0.5 mV of reading):
+
+| | slow (ss 1.08 V -40 C) | fast (ff 1.32 V 105 C) |
+|---|---|---|
+| worst trimmed error, its comparator and die | +4.125 mV, cmp_z0, seed 2 | +6.375 mV, cmp_m100, seed 3 |
+| codes used, cmp_m150 .. cmp_p150 | +1..+4, +1..+3, -1..+1, -3..0, -2..0, -3..-1, -4 | -7..-5, -6..-4, -4..-3, 0..+2, +2..+4, +3..+4, +4..+5 |
+| least code margin | 3 (cmp_m150, seed 2) | 1 (cmp_m150, seed 5: code -7) |
+| untrimmed errors | -32.1 (cmp_p150) .. +24.6 mV (cmp_m150) | -72.4 (cmp_m150) .. +56.9 mV (cmp_p150) |
+
+The search's code is the nearest on the curve in 68 of the 70 trims; at fast, cmp_m100 of seed 3
+took -6 (+6.375 mV) where -5 lies at -6.0 mV, and of seed 5 -5 (+6.0) where -4 lies at -5.875:
+both within the search's rule (half the local step, 12.4 and 11.9 mV, plus half a staircase step),
+near-ties that the staircase's 1.5625 mV reading cannot split. At fast the
+outer comparators use the range's ends most: cmp_m150 reached code -7 once in five dies. The
+correlation figure means nothing at five dies (each pair's r spreads by 0.5 there).
