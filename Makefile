@@ -63,10 +63,16 @@ bench: extracted
 check: venv
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs up to -j benches, corners and samples at once; flash and drift start up to a quarter
+# of the cores' ngspice workers each (benches/argelsim.py, corner_workers), so that with its three
+# corners and drift beside it the run holds no more ngspice processes than cores (design review F6):
+# -j = cores - 4 x (workers - 1), at least 1 (8 cores: 2 workers, 4 jobs; 2 cores: 1 worker, 2 jobs)
+NPROC        := $(shell nproc 2>/dev/null || echo 1)
+SIGNOFF_JOBS ?= $(shell n=$(NPROC); w=$$((n / 4)); [ $$w -ge 1 ] || w=1; j=$$((n - 4 * (w - 1))); [ $$j -ge 1 ] || j=1; echo $$j)
 signoff:
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done
 
 pending:
 	@echo "== signoff/pending (open items: unmet rows, parts not built yet)"; cat signoff/pending
