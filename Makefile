@@ -92,8 +92,10 @@ layout:
 	@for c in $(COMPARATORS); do $(PYTHON_EXE) layout/comparator.py $$c build/gds/$$c.gds || exit 1; done
 
 # The comparators' extractions as the benches simulate them: signoff's (Magic) in
-# build/extracted/, then each with its parallel fingers merged into build/merged/ (the
-# configurations' `extracted`; layout/merge_fingers.py)
+# build/extracted/, then each with its parallel fingers merged and its wiring capacitors on the
+# capacitance corner into build/merged/ (the configurations' `extracted`; layout/merge_fingers.py);
+# then the matched lines' wiring (meas/wiring.py), which fails when O1 and O2 differ by more than
+# 0.05 fF in total or in their coupling to CLK
 .PHONY: extracted
 extracted: layout
 	@mkdir -p build/merged
@@ -101,6 +103,7 @@ extracted: layout
 	  || { cat build/merged/extract.log; exit 1; }
 	@for c in $(COMPARATORS); do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; done
+	@$(PYTHON) -m meas.wiring $(COMPARATORS:%=build/extracted/%.spice)
 
 # One comparator's trim curve as the model holds it (a block run of cmp_p100, a partial model): the
 # own test of the planted fault tests/faults/cmp_p100_bank_weight.patch; exits non-zero when a

@@ -161,7 +161,14 @@ def check_log(text, where):
 
 
 def run_parallel(jobs, workers=7):
-    """jobs: list of (deck, folder, name); one ngspice process (one thread) per worker."""
+    """jobs: list of (deck, folder, name); one ngspice process (one thread) per worker. On a
+    machine shared with other work, ARGEL_WORKERS (a count) caps the workers of every bench; the
+    figures do not depend on it."""
+    cap = os.environ.get("ARGEL_WORKERS", "")
+    if cap:
+        if not cap.isdigit() or int(cap) < 1:
+            raise BenchError(f"ARGEL_WORKERS={cap!r}: a count of at least 1")
+        workers = min(workers, int(cap))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda j: run(*j), jobs))
 
@@ -262,10 +269,10 @@ def kickback_replica(k):
     return lines
 
 
-# The drawn comparators' node capacitances from cmp_p150's extraction (doc/notes/layout.md; the
-# seven share the floorplan and lie within 0.6 fF of it on these nodes); their netlists carry
-# none, their extractions bring them.
-DRAWN_WIRE_FF = {"X1": 6.4, "X2": 6.4, "S1": 16.0, "S2": 16.0, "TAIL": 11.5}
+# The drawn comparators' node capacitances, the seven extractions' mean on each node
+# (doc/notes/layout.md, "Wiring in the extraction"; each within 0.8 fF of it); their netlists
+# carry none, their extractions bring them.
+DRAWN_WIRE_FF = {"X1": 6.4, "X2": 6.4, "S1": 16.4, "S2": 16.4, "TAIL": 11.4}
 REPLICA_NODES = ("X1", "X2", "S1", "S2", "TAIL")
 
 

@@ -48,6 +48,10 @@ XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0
 * so X1 and X2 carry nearly equal drain areas; without it the wide device's own drain load
 * cancels its extra current (notes, failure 1): 2.46 um without a dummy read 41 mV nearer zero
 XMD X2 VSS S2 VSS sg13_lv_nmos w=0.6u l=0.45u ng=4 as=0.153p ad=0.102p ps=2.34u pd=1.36u
+* end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
+* every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
+* ones do (LVS drops them, a shorted device; they load no node)
+XME VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=2 as=0.102p ad=0.102p ps=1.66u pd=1.66u
 * cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
 * 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
 * and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay

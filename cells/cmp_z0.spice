@@ -37,12 +37,18 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 * clocked tail, wide and short: TAIL falls within about 50 ps of CLK and drops little while the
 * pair integrates (its headroom at ss -40 C)
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
-* pair of equal widths, L = 0.45 um for matching (0.9 um^2 a device: 4.1 mV sigma), drawn
-* as the others are: INP on the axis (2 x 1.0 um), INN in two blocks (4 x 0.5 um), so X1 and
-* X2 carry equal drain areas; the kit's narrow-width dependence of the two finger widths sets
-* its small built-in offset, re-centred on the extraction (notes, failure 18).
-XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=2.38u l=0.45u ng=4 as=0.6069p ad=0.4046p ps=3.23u pd=1.36u
+* two identical devices, L = 0.45 um for matching (0.99 um^2 each: 3.9 mV sigma), each four
+* fingers of 0.55 um drawn as two blocks of two about a common centroid (row INN | INP |
+* INP | INN): equal drain and source areas, no built-in offset of the pair; 2.2 um each
+* keeps the branch current of the 2 + 2.38 um pair that the bank was scaled to. (The pair
+* it replaces, INP 2 x 1.0 um against INN 4 x 0.595 um, set its threshold by the model's
+* narrow-width term: design review F5.)
+XM1 X1 INP S1 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
+* end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
+* every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
+* ones do (LVS drops them, a shorted device; they load no node)
+XME VSS VSS VSS VSS sg13_lv_nmos w=1.1u l=0.45u ng=2 as=0.374p ad=0.374p ps=2.46u pd=2.46u
 * cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
 * 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
 * and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay

@@ -57,19 +57,20 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 # merges parallel fingers). Nets of a PCell's Metal1 stripes are listed in the PCell's order,
 # from the row's end toward the axis (the right half's PCells are mirrored).
 # The seven differ only in their input pair and bank base (cells/CELL.spice):
-#   narrow input device (on the axis, 2 fingers), its W; the wide device's W (two blocks of 2
+#   narrow input device's W (on the axis, 2 fingers); the wide device's W (two blocks of 2
 #   fingers, one a side); the dummy's W (off, on the narrow side's nodes: two blocks of 2
 #   fingers, outermost; 0 for none), wide - narrow, so that X1 and X2 carry equal drain
-#   areas (cmp_m50: 0.6 um for 0.58, its fingers at the kit's least 0.15 um; cmp_z0, whose INN
-#   device is drawn in four 0.595 um fingers against INP's two of 1.0 um, none); the base MOS's W
+#   areas (cmp_m50: 0.6 um for 0.58, its fingers at the kit's least 0.15 um); the base MOS's W
 #   (XBP, XBN) and its rppd's length (XRP, XRN). The wide widths re-centre each comparator on its
-#   extraction (doc/notes/comparator.md, failure 18).
+#   extraction (doc/notes/comparator.md, failure 18). A pair of equal widths (cmp_z0) is two
+#   identical devices, each in two blocks of 2 fingers about a common centroid (INP inner, INN
+#   outer: row INN | INP | INP | INN), with no dummy.
 #   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
 CELLS = {
     "cmp_m150": ("INN", 2, 4.8, 2.8, 1.1, 2.84),
     "cmp_m100": ("INN", 2, 3.56, 1.56, 0.98, 3.22),
     "cmp_m50": ("INN", 2, 2.58, 0.6, 0.92, 3.42),
-    "cmp_z0": ("INP", 2, 2.38, 0, 0.87, 3.64),
+    "cmp_z0": ("INP", 2.2, 2.2, 0, 0.87, 3.64),
     "cmp_p50": ("INP", 2, 2.92, 0.92, 0.92, 3.42),
     "cmp_p100": ("INP", 2, 4.04, 2.04, 0.98, 3.22),
     "cmp_p150": ("INP", 2, 5.52, 3.52, 1.1, 2.84),
@@ -84,14 +85,23 @@ UNIT = (0.15, 0.52)            # XUP*, XUN*: one finger each (the PCell's dogbon
                                # the contacts, 0.15 um under the gate)
 PAIR_L = 0.45
 _n, _w = ("1", "2") if NARROW == "INP" else ("2", "1")
-PAIR_AXIS = (W_NARROW, 2, [f"S{_n}", f"X{_n}", f"S{_n}"], NARROW)   # the narrow device
+_wide_gate = "INN" if NARROW == "INP" else "INP"
+EQUAL = W_NARROW == W_WIDE
+# the narrow device as one block on the axis (none for an equal pair)
+PAIR_AXIS = None if EQUAL else (W_NARROW, 2, [f"S{_n}", f"X{_n}", f"S{_n}"], NARROW)
 PAIR = [  # (W of the block left, right; fingers; stripe nets; gate), from the row's end to the
-          # axis: the dummy's two blocks (if any), then the wide device's
+          # axis: the dummy's two blocks (if any), then the wide device's; for an equal pair the
+          # INN device's blocks, then the INP device's
     ((W_DUMMY / 2, W_DUMMY / 2), 2, [f"S{_n}", f"X{_n}", f"S{_n}"], "VSS"),
-    ((W_WIDE / 2, W_WIDE / 2), 2, [f"S{_w}", f"X{_w}", f"S{_w}"], "INN" if NARROW == "INP" else "INP"),
-][0 if W_DUMMY else 1:]
+    ((W_WIDE / 2, W_WIDE / 2), 2, [f"S{_w}", f"X{_w}", f"S{_w}"], _wide_gate),
+][0 if W_DUMMY else 1:] + ([((W_NARROW / 2, W_NARROW / 2), 2, [f"S{_n}", f"X{_n}", f"S{_n}"], NARROW)]
+                            if EQUAL else [])
+# A dummy finger at each end of the row (XME): off, every terminal on VSS, as wide as the
+# outermost block's fingers, so that the row's end fingers see a gate beside them as the inner
+# ones do; LVS drops it (a shorted device), the netlist writes it all the same
+PAIR_END = (PAIR[0][0][0] / PAIR[0][1], 1, ["VSS", "VSS"], "VSS")
 # The X net whose blocks have the shortest fingers takes the lower strap over the pair row
-X_LOW = f"X{_w}" if W_WIDE / 4 < min(W_NARROW / 2, W_DUMMY / 4 or W_NARROW) else f"X{_n}"
+X_LOW = f"X{_w}" if W_WIDE / 4 < min(W_NARROW / (4 if EQUAL else 2), W_DUMMY / 4 or W_NARROW) else f"X{_n}"
 # Latch block columns, left half from the axis outward: NMOS (W, L, fingers, stripe nets) or
 # None, PMOS likewise, gate net. The right half is the mirror image with MIRROR's nets.
 COLUMNS = [
@@ -145,10 +155,13 @@ Y_INP, Y_INN, Y_VSSB = YP + 2.2, YP + 2.7, YP + 3.2
 Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
 YNT = Y_XJ + 0.3 + 0.75        # latch NMOS: Activ top (the tallest NMOS finger is 0.75)
 Y_G = YNT + 0.35               # gate contacts in the gap
-# gap lines: O2B (right half only), O1, O2, O1B (left half only): O1 and O2 lie next to each
-# other and to nothing else over their lengths; the X precharge drains step to Metal3 at their
-# own height beyond the O lines' ends
-Y_O2B, Y_O1, Y_O2, Y_O1B = Y_G + 0.5, Y_G + 1.0, Y_G + 1.5, Y_G + 2.0
+# gap lines: the buffers' nodes (O1B left, O2B right: mirror images on one track), then the
+# latch's outputs on a low and a high track that swap nets at the axis (O1 low on the left and
+# high on the right, O2 the reverse), so that O1 and O2 have the same neighbours and the same
+# clearance to the precharge PMOS and CLK over their lengths (the high track took 0.1 fF more
+# from CLK: doc/notes/layout.md, failure 7); the X precharge drains step to Metal3 at their own
+# height beyond the O lines' ends
+Y_OB, Y_OL, Y_OH = Y_G + 0.5, Y_G + 1.0, Y_G + 1.5
 Y_PJ = Y_G + 2.5               # X precharge drains to Metal3
 YPB = Y_G + 3.0                # latch PMOS: Activ bottom
 # wings (beyond the latch rows): decoupling rows 0 and 1 (Activ bottoms), each with its gates on a
@@ -329,10 +342,13 @@ for k, net in enumerate(TRIM_TRACKS):
 for key, y in (("VDDB", Y_VDDB), ("CLKB", Y_CLKB), ("TAIL", Y_TAIL), ("SHIELD", Y_SHIELD),
                ("SA-1", Y_SA), ("SA1", Y_SA), ("SB-1", Y_SB), ("SB1", Y_SB), ("SC-1", Y_SC),
                ("SC1", Y_SC), ("SHIELD2", Y_SHIELD2), ("X1S", Y_X1S), ("X2S", Y_X2S),
-               ("INP", Y_INP), ("INN", Y_INN), ("VSSB", Y_VSSB), ("O1", Y_O1), ("O2", Y_O2),
-               ("O1B", Y_O1B), ("O2B", Y_O2B), ("SHIELD3", Y_SHIELD3), ("CLKU", Y_CLKU)):
+               ("INP", Y_INP), ("INN", Y_INN), ("VSSB", Y_VSSB), ("OL-1", Y_OL), ("OH-1", Y_OH),
+               ("OL1", Y_OL), ("OH1", Y_OH), ("O1B", Y_OB), ("O2B", Y_OB), ("SHIELD3", Y_SHIELD3),
+               ("CLKU", Y_CLKU)):
     T.add(key, y)
-GAP_LINES = ("O1", "O2", "O1B", "O2B")
+# The gap lines by half (-1 left, 1 right): O1 and O2 swap tracks at the axis (see Y_OL)
+GAP_LINE = {(-1, "O1"): "OL-1", (-1, "O2"): "OH-1", (1, "O2"): "OL1", (1, "O1"): "OH1",
+            (-1, "O1B"): "O1B", (1, "O2B"): "O2B"}
 Y_PAD_B = YB - 0.32            # gate contacts under the bank row (Metal1 0.19 below the stripes)
 # Channel A, by half (-1 left, 1 right). The banks' drains come up to SA (low) and SB (high),
 # which swap nets at the axis, so that S1 and S2 each run half the row low and half high; the
@@ -433,19 +449,24 @@ for side in (-1, 1):
     T.via(S_LINE[side, "S2" if side > 0 else "S1"], xl)
 
 # ---------------------------------------------------------------------------------------------
-# Pair row: one block on the axis, then outward an INN block and a dummy block each side
+# Pair row: one block on the axis (the narrow device), then outward a wide block and a dummy
+# block each side (for an equal pair an INP block and an INN block), and an end dummy finger
 blocks = []
-w_axis = activ(pcell("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1])).width()
-blocks.append((Dev("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1], -w_axis / 2, YP), *PAIR_AXIS[2:]))
+w_axis = activ(pcell("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1])).width() if PAIR_AXIS else -GAP_DEV
+if PAIR_AXIS:
+    blocks.append((Dev("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1], -w_axis / 2, YP), *PAIR_AXIS[2:]))
 for side in (-1, 1):
     x = w_axis / 2 + GAP_DEV
-    for ws, ngp, nets, gate in reversed(PAIR):
+    for k, (ws, ngp, nets, gate) in enumerate(list(reversed(PAIR)) + [((PAIR_END[0],) * 2, *PAIR_END[1:])]):
+        if k == len(PAIR):
+            X_ACTIVE = x - GAP_DEV     # the pair's own blocks end here, the end dummies beyond
         w = ws[side > 0]
         wd = activ(pcell("nmos", w, PAIR_L, ngp)).width()
         blocks.append((Dev("nmos", w, PAIR_L, ngp, x if side > 0 else -x - wd, YP, mirror=side > 0), nets, gate))
         x += wd + GAP_DEV
-# the pair row's span: its blocks, or the latch's X links (its first two columns) where the row
-# is narrower (cmp_z0), so that the X straps reach them and the ties beyond stay clear
+# the pair row's span: its blocks and end dummies, or the latch's X links (its first two
+# columns) where the row is narrower, so that the X straps reach them and the ties beyond stay
+# clear
 X_XLINKS = GAP_COL / 2 + sum(column_width(n, p) + GAP_COL for n, p, _ in COLUMNS[:2]) - GAP_COL
 X_PAIR = max(x - GAP_DEV, X_XLINKS)
 for dev, nets, gate in blocks:
@@ -453,6 +474,8 @@ for dev, nets, gate in blocks:
         if net in ("S1", "S2"):
             half = -1 if xc(dev.stripes[i]) < 0 else 1
             stripe_to(dev, i, T.y[S_PAIR[half, net]], S_PAIR[half, net])
+        elif net == "VSS":                          # an end dummy's: down to the VSS line
+            stripe_to(dev, i, Y_SHIELD2, "SHIELD2")
         else:
             strap_via(dev, i, net + "S")
     line = {"INP": "INP", "INN": "INN", "VSS": "VSSB"}[gate]
@@ -466,7 +489,8 @@ for side in (-1, 1):            # each half's SC joined to its SA beyond the pai
     T.via(f"SA{side}", side * X_SLINK, 2)
     T.via(f"SC{side}", side * X_SLINK, 2)
     vwire("M3", side * X_SLINK, Y_SA, Y_SC, 0.2)
-    T.span[f"SC{side}"] = sorted((side * 0.5, side * (X_SLINK + 0.145)))
+    inner = min([0.5] + [abs(x) - 0.145 for x in T.xs[f"SC{side}"]])  # cmp_z0's INP stripes
+    T.span[f"SC{side}"] = sorted((side * inner, side * (X_SLINK + 0.145)))
     T.via("SHIELD2", side * X_VSSLINK, 2)
     T.via("SHIELD3", side * X_VSSLINK, 2)
 T.span["SHIELD2"] = T.span["SHIELD3"] = (-X_VSSLINK - 0.145, X_VSSLINK + 0.145)
@@ -506,7 +530,11 @@ for side in (-1, 1):
     edge = GAP_COL / 2
     for nmos, pmos, gate in todo:
         wcol = column_width(nmos, pmos)
-        x = edge if m else -edge - wcol
+        # the column's first device by its Activ's inner edge, at `edge` from the axis on both
+        # halves, so that the right half is the left's mirror image (the left half once stood
+        # 0.06 um further out: doc/notes/layout.md, failure 7)
+        first = ("nmos", nmos) if nmos else ("pmos", pmos)
+        x = edge if m else -edge - activ(pcell(first[0], *first[1][:3])).width()
         n = Dev("nmos", *nmos[:3], x, YNT, mirror=m, align_top=True) if nmos else None
         xp = n.fingers[0].left - first_finger_offset(pcell("pmos", *pmos[:3]), m) if n else x
         p = Dev("pmos", *pmos[:3], xp, YPB, mirror=m)
@@ -545,8 +573,8 @@ for side, n, p, nnets, pnets, gate in columns:
         x = gate_at(n or p, 0, Y_G, dx=out * (f0.width() / 2 + 0.08))
         if len(p.fingers) > 1:
             box("POLY", min(f.left for f in p.fingers), Y_G - 0.15, max(f.right for f in p.fingers), Y_G + 0.15)
-        vwire("M1", x, Y_G, T.y[gate], 0.16)
-        T.via(gate, x)
+        vwire("M1", x, Y_G, T.y[GAP_LINE[side, gate]], 0.16)
+        T.via(GAP_LINE[side, gate], x)
     # drain: one Metal1 line from each NMOS drain stripe to the PMOS drain stripe above it (a
     # column of 4 fingers has two), or a PMOS's drain down
     ds = [i for i, net in enumerate(pnets) if net != "VDD"]
@@ -557,19 +585,38 @@ for side, n, p, nnets, pnets, gate in columns:
             sn, sp = n.stripes[d], p.stripes[d]
             box("M1", min(sn.left, sp.left), sn.top, max(sn.right, sp.right), sp.bottom)
             x = (max(sn.left, sp.left) + min(sn.right, sp.right)) / 2
-            if net in GAP_LINES and d != ds[-1]:
-                T.via(net, x)
+            if (side, net) in GAP_LINE and d != ds[-1]:
+                T.via(GAP_LINE[side, net], x)
     else:
         x = xc(sp)
-        box("M1", sp.left, Y_PJ if net in ("X1", "X2") else T.y[net], sp.right, sp.bottom)
-    if net in GAP_LINES:
-        T.via(net, x)
+        box("M1", sp.left, Y_PJ if net in ("X1", "X2") else T.y[GAP_LINE[side, net]], sp.right, sp.bottom)
+    if (side, net) in GAP_LINE:
+        T.via(GAP_LINE[side, net], x)
     elif net in ("X1", "X2"):                       # X precharge: to Metal3, down to the strap
         jump(x, x, Y_PJ)
         vwire("M3", x, T.y[net + "S"], Y_PJ, 0.2)
         T.via(net + "S", x, 2)
     else:                                           # DP, DN: the ports
         label("M1", net, x, (YNT + YPB) / 2)
+
+# The O lines' crossing beside the axis (doc/notes/layout.md, failure 7): O1 steps up on Metal2
+# at XJ; O2 leaves its high track at XL and passes under O1 through Metal1 on the low track to
+# XR, just right of CLK's Metal3, which then crosses O1's high track and O2's low track once each.
+# A Metal1 piece on O1's step (joined at its high end) weighs as O2's Metal1 does: their wiring
+# stays within 0.05 fF, in total and to CLK (meas/wiring.py). XL keeps 0.18 um of Metal1 from
+# the latch's inner drain line.
+XJ, XL, XR = -0.35, -0.85, 0.105
+box("M2", XJ - 0.1, Y_OL - 0.1, XJ + 0.1, Y_OH + 0.1)
+via1(XJ, Y_OH)
+box("M1", XJ - 0.105, Y_OL + 0.26, XJ + 0.105, Y_OH + 0.2)
+T.via("OH-1", XL)
+T.via("OL1", XR)
+box("M1", XL - 0.08, Y_OL - 0.08, XL + 0.08, Y_OH)
+box("M1", XL - 0.08, Y_OL - 0.08, XR, Y_OL + 0.08)
+T.span["OL-1"] = (min(T.xs["OL-1"]) - 0.145, XJ + 0.1)
+T.span["OH1"] = (XJ - 0.1, max(T.xs["OH1"]) + 0.145)
+T.span["OH-1"] = (min(T.xs["OH-1"]) - 0.145, XL + 0.145)
+T.span["OL1"] = (XR - 0.145, max(T.xs["OL1"]) + 0.145)
 
 # CLK: one Metal3 on the axis from the tail's gate line to the precharge gates' line
 T.via("CLKB", 0.0, 2)
@@ -682,7 +729,7 @@ for side in (-1, 1):
     jump(x, x, Y_VDD + 0.4)
 
 # the X straps reach every via on them (the latch's X links lie beyond a narrow pair row, cmp_z0)
-X_STRAP = max([X_PAIR] + [abs(x) + 0.145 for k in ("X1S", "X2S") for x in T.xs[k]])
+X_STRAP = max([X_ACTIVE] + [abs(x) + 0.145 for k in ("X1S", "X2S") for x in T.xs[k]])
 T.span["X1S"] = T.span["X2S"] = (-X_STRAP, X_STRAP)       # equal straps
 T.draw()
 

@@ -1,4 +1,5 @@
-"""A drawn comparator's extraction with its parallel fingers merged, for the benches.
+"""A drawn comparator's extraction with its parallel fingers merged and its wiring on the
+capacitance corner, for the benches.
 
     python3 layout/merge_fingers.py build/extracted/CELL.spice build/merged/CELL.spice
 
@@ -9,15 +10,26 @@ took about 1.5 times the CPU of the schematic (doc/notes/layout.md, failure 5). 
 drain, gate, source and body, model, width and length are written here as one device of m
 copies (the kit's multiplier, mult in its PSP call), with the fingers' mean junction areas and
 perimeters (a finger written source-first is turned round, its as/ad and ps/pd swapped), the
-first finger's name; every other line (resistors, every wiring capacitor, the ports) stays as
-Magic wrote it. The junction charge is linear in area and perimeter, and m scales the device's
-current and every charge, so the circuit is the same: checked on a 4-finger device against its
-four fingers (gate and drain capacitance and drain current equal to four digits), and on the
-drawn cmp_p150 (threshold and decision time, failure 5). Not ng: PSP with nf fingers of one
-device gave 10 % less gate and 20 % less drain capacitance than the same fingers apart. The
+first finger's name. The junction charge is linear in area and perimeter, and m scales the
+device's current and every charge, so the circuit is the same: checked on a 4-finger device
+against its four fingers (gate and drain capacitance and drain current equal to four digits), and
+on the drawn cmp_p150 (threshold and decision time, failure 5). Not ng: PSP with nf fingers of
+one device gave 10 % less gate and 20 % less drain capacitance than the same fingers apart. The
 kit's mismatch draws one threshold and mobility offset for the m copies with its sigma scaled
 by 1/sqrt(m W L), the distribution of the fingers' mean; only the 4 nm width and 2 nm length
-draws are not averaged. signoff holds the result to the schematic and to Magic's capacitance
+draws are not averaged. A MOS with all four terminals on one net (the pair row's end dummies)
+carries no current and holds no charge between nets: it is left out.
+
+Magic writes its wiring capacitors as plain values (`C... a b farads`), which stay nominal at
+every corner; the kit's own parasitic capacitor (cparasitic) is its value times cap_cpara, the
+capacitance corner's factor (1.1 at wcs, 0.9 at bcs, from the kit's cornerCAP.lib, which every
+deck loads). Each capacitor line is written here as `C... a b farads m={cap_cpara}`, ngspice's
+multiplier on the capacitor, so the drawn wiring follows the corner as the schematic blocks' wire
+loads do (design review F2; checked: an RC of 1 kohm and 1 pF so written gave 1.100 and 0.900 ns
+at wcs and bcs). signoff reads Magic's value and holds it to Magic's capacitance; it refuses the
+forms `c={farads*cap_cpara}`, `{farads*cap_cpara}` ("cannot read the value") and a kit cparasitic
+instance ("no kit device, resistor or capacitor") (doc/notes/layout.md, failure 8). Every other
+line (resistors, the ports) stays as Magic wrote it. signoff holds the result to the schematic
 (`extracted` in the configurations).
 """
 import re
@@ -58,8 +70,25 @@ def _mos(tokens):
     return tokens[0], *tokens[1:6], params
 
 
+CORNER_FACTOR = "cap_cpara"   # the kit's capacitance corner factor (cornerCAP.lib)
+
+
+SCALE = f"m={{{CORNER_FACTOR}}}"
+
+
+def scaled_capacitor(tokens):
+    """`C... a b farads` as `C... a b farads m={cap_cpara}`; MergeError on any other form."""
+    if len(tokens) != 4:
+        raise MergeError(f"{tokens[0]}: a capacitor line needs two nets and a value, and no more")
+    farads = value(tokens[3])
+    if not 0.0 <= farads < 1e-9:
+        raise MergeError(f"{tokens[0]}: {tokens[3]} is not a wiring capacitance")
+    return f"{' '.join(tokens)} {SCALE}"
+
+
 def merge(text):
-    """The netlist `text` with parallel MOS fingers merged (see the module's text)."""
+    """The netlist `text` with parallel MOS fingers merged and every capacitor on the
+    capacitance corner (see the module's text)."""
     lines = text.splitlines()
     if not any(ln.lower().startswith(".subckt") for ln in lines):
         raise MergeError("no .subckt line")
@@ -67,11 +96,17 @@ def merge(text):
     for ln in lines:
         if ln.startswith("+"):
             raise MergeError("continuation lines are not read")
-        dev = _mos(ln.split())
+        tokens = ln.split()
+        if tokens and tokens[0][0] in "Cc":
+            out.append(scaled_capacitor(tokens))
+            continue
+        dev = _mos(tokens)
         if dev is None:
             out.append(ln)
             continue
         name, d, g, s, b, model, p = dev
+        if d == g == s == b:
+            continue                  # every terminal on one net: no current, no charge
         fixed = tuple(sorted((k, v) for k, v in p.items() if k not in _SUMMED))
         turned = (s, d) < (d, s)
         key = (model, tuple(sorted((d, s))), g, b, fixed)
@@ -87,7 +122,8 @@ def merge(text):
         grp["m"] += 1
     if not groups:
         raise MergeError("no MOS device read")
-    text_out = ["* parallel MOS fingers merged into devices of m copies by layout/merge_fingers.py"]
+    text_out = ["* parallel MOS fingers merged into devices of m copies, and the wiring capacitors times "
+                f"{CORNER_FACTOR}, by layout/merge_fingers.py"]
     for item in out:
         if isinstance(item, str):
             text_out.append(item)
