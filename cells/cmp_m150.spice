@@ -42,15 +42,15 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * extraction so that code 0 sits midway between its -40 and 105 C thresholds at ss 1.08 V at
 * ideal - 4 mV (notes, failure 18). Written with the fingers it is drawn with (narrow 2 x 1.0 um,
 * wide 4 x 1.2 um).
-XM1 X1 INP S1 VSS sg13_lv_nmos w=4.8u l=0.45u ng=4 as=1.224p ad=0.816p ps=4.44u pd=1.36u
+XM1 X1 INP S1 VSS sg13_lv_nmos w=5.1u l=0.45u ng=4 as=1.3005p ad=0.867p ps=4.59u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
-XMD X2 VSS S2 VSS sg13_lv_nmos w=2.8u l=0.45u ng=4 as=0.714p ad=0.476p ps=3.44u pd=1.36u
+XMD X2 VSS S2 VSS sg13_lv_nmos w=3.1u l=0.45u ng=4 as=0.7905p ad=0.527p ps=3.59u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
-XME VSS VSS VSS VSS sg13_lv_nmos w=1.4u l=0.45u ng=2 as=0.476p ad=0.476p ps=2.76u pd=2.76u
+XME VSS VSS VSS VSS sg13_lv_nmos w=1.55u l=0.45u ng=2 as=0.527p ad=0.527p ps=2.91u pd=2.91u
 * cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
 * 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
 * and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay

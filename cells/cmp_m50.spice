@@ -42,16 +42,16 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * extraction so that code 0 sits midway between its -40 and 105 C thresholds at ss 1.08 V at
 * ideal - 4 mV (notes, failure 18). Written with the fingers it is drawn with (narrow 2 x 1.0 um,
 * wide 4 x 0.645 um).
-XM1 X1 INP S1 VSS sg13_lv_nmos w=2.58u l=0.45u ng=4 as=0.6579p ad=0.4386p ps=3.33u pd=1.36u
+XM1 X1 INP S1 VSS sg13_lv_nmos w=2.74u l=0.45u ng=4 as=0.6987p ad=0.4658p ps=3.41u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 * dummy, off, on the narrow side: about wide - narrow (its fingers at the kit's 0.15 um least),
 * so X1 and X2 carry nearly equal drain areas; without it the wide device's own drain load
 * cancels its extra current (notes, failure 1): 2.46 um without a dummy read 41 mV nearer zero
-XMD X2 VSS S2 VSS sg13_lv_nmos w=0.6u l=0.45u ng=4 as=0.153p ad=0.102p ps=2.34u pd=1.36u
+XMD X2 VSS S2 VSS sg13_lv_nmos w=0.76u l=0.45u ng=4 as=0.1938p ad=0.1292p ps=2.42u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
-XME VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=2 as=0.102p ad=0.102p ps=1.66u pd=1.66u
+XME VSS VSS VSS VSS sg13_lv_nmos w=0.38u l=0.45u ng=2 as=0.1292p ad=0.1292p ps=1.74u pd=1.74u
 * cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
 * 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
 * and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay

@@ -43,14 +43,14 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 1.38 um): the kit's narrow-width
 * dependence moves the threshold by about 17 mV between fingered and single devices.
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=5.52u l=0.45u ng=4 as=1.408p ad=0.9384p ps=4.8u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=5.06u l=0.45u ng=4 as=1.2903p ad=0.8602p ps=4.57u pd=1.36u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
-XMD X1 VSS S1 VSS sg13_lv_nmos w=3.52u l=0.45u ng=4 as=0.8976p ad=0.5984p ps=3.8u pd=1.36u
+XMD X1 VSS S1 VSS sg13_lv_nmos w=3.06u l=0.45u ng=4 as=0.7803p ad=0.5202p ps=3.57u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
-XME VSS VSS VSS VSS sg13_lv_nmos w=1.76u l=0.45u ng=2 as=0.5984p ad=0.5984p ps=3.12u pd=3.12u
+XME VSS VSS VSS VSS sg13_lv_nmos w=1.53u l=0.45u ng=2 as=0.5202p ad=0.5202p ps=2.89u pd=2.89u
 * cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
 * 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
 * and 105 C; now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more decision time

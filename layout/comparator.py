@@ -67,13 +67,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 #   outer: row INN | INP | INP | INN), with no dummy.
 #   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
 CELLS = {
-    "cmp_m150": ("INN", 2, 4.8, 2.8, 1.1, 2.84),
-    "cmp_m100": ("INN", 2, 3.56, 1.56, 0.98, 3.22),
-    "cmp_m50": ("INN", 2, 2.58, 0.6, 0.92, 3.42),
+    "cmp_m150": ("INN", 2, 5.1, 3.1, 1.1, 2.84),
+    "cmp_m100": ("INN", 2, 3.76, 1.76, 0.98, 3.22),
+    "cmp_m50": ("INN", 2, 2.74, 0.76, 0.92, 3.42),
     "cmp_z0": ("INP", 2.2, 2.2, 0, 0.87, 3.64),
-    "cmp_p50": ("INP", 2, 2.92, 0.92, 0.92, 3.42),
-    "cmp_p100": ("INP", 2, 4.04, 2.04, 0.98, 3.22),
-    "cmp_p150": ("INP", 2, 5.52, 3.52, 1.1, 2.84),
+    "cmp_p50": ("INP", 2, 2.7, 0.68, 0.92, 3.42),
+    "cmp_p100": ("INP", 2, 3.72, 1.72, 0.98, 3.22),
+    "cmp_p150": ("INP", 2, 5.06, 3.06, 1.1, 2.84),
 }
 CELL = next((a for a in sys.argv[1:] if a in CELLS), "cmp_p150")
 NARROW, W_NARROW, W_WIDE, W_DUMMY, W_BASE, L_RES = CELLS[CELL]
@@ -84,6 +84,7 @@ RES = (0.5, L_RES)             # XRP (left), XRN (right): rppd, upright beyond t
 UNIT = (0.15, 0.52)            # XUP*, XUN*: one finger each (the PCell's dogbone: 0.3 um at
                                # the contacts, 0.15 um under the gate)
 PAIR_L = 0.45
+AXIS_GAP_EQUAL = 2.2           # between an equal pair's inner blocks (the X straps' crossing)
 _n, _w = ("1", "2") if NARROW == "INP" else ("2", "1")
 _wide_gate = "INN" if NARROW == "INP" else "INP"
 EQUAL = W_NARROW == W_WIDE
@@ -150,6 +151,18 @@ Y_SHIELD2 = YB + 2.9           # VSS line between channel A and the X straps
 YP = Y_SHIELD2 + 0.4           # pair row: Activ bottom
 Y_XLO, Y_XHI = YP + 0.2, YP + 0.65               # the X straps over the pair (X_LOW low)
 Y_X1S, Y_X2S = (Y_XLO, Y_XHI) if X_LOW == "X1" else (Y_XHI, Y_XLO)
+# The X straps by half: one strap a net over the whole row; for an equal pair (cmp_z0) the two
+# swap tracks at the axis as the O lines do (X1 low on the left and high on the right), so that
+# each has half its length on each track (the low strap took 0.06 fF more from CLK: failure 9)
+X_STRAPS = ({(-1, "X1"): "X1S-1", (1, "X1"): "X1S1", (-1, "X2"): "X2S-1", (1, "X2"): "X2S1"}
+            if EQUAL else {(h, n): n + "S" for h in (-1, 1) for n in ("X1", "X2")})
+
+
+def x_strap(net, x):
+    """The key of net's X strap at x."""
+    return X_STRAPS[-1 if x < 0 else 1, net]
+
+
 Y_SHIELD3 = YP + 1.25          # VSS line over the pair: each strap has a VSS line 0.4 um away
 Y_INP, Y_INN, Y_VSSB = YP + 2.2, YP + 2.7, YP + 3.2
 Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
@@ -341,11 +354,14 @@ for k, net in enumerate(TRIM_TRACKS):
     T.add(net, Y_TRIM0 + PITCH * k)
 for key, y in (("VDDB", Y_VDDB), ("CLKB", Y_CLKB), ("TAIL", Y_TAIL), ("SHIELD", Y_SHIELD),
                ("SA-1", Y_SA), ("SA1", Y_SA), ("SB-1", Y_SB), ("SB1", Y_SB), ("SC-1", Y_SC),
-               ("SC1", Y_SC), ("SHIELD2", Y_SHIELD2), ("X1S", Y_X1S), ("X2S", Y_X2S),
+               ("SC1", Y_SC), ("SHIELD2", Y_SHIELD2),
                ("INP", Y_INP), ("INN", Y_INN), ("VSSB", Y_VSSB), ("OL-1", Y_OL), ("OH-1", Y_OH),
                ("OL1", Y_OL), ("OH1", Y_OH), ("O1B", Y_OB), ("O2B", Y_OB), ("SHIELD3", Y_SHIELD3),
                ("CLKU", Y_CLKU)):
     T.add(key, y)
+for (half, net), key in X_STRAPS.items():
+    T.add(key, (Y_X1S if net == "X1" else Y_X2S) if not EQUAL or half < 0 else
+          (Y_X2S if net == "X1" else Y_X1S))
 # The gap lines by half (-1 left, 1 right): O1 and O2 swap tracks at the axis (see Y_OL)
 GAP_LINE = {(-1, "O1"): "OL-1", (-1, "O2"): "OH-1", (1, "O2"): "OL1", (1, "O1"): "OH1",
             (-1, "O1B"): "O1B", (1, "O2B"): "O2B"}
@@ -452,7 +468,8 @@ for side in (-1, 1):
 # Pair row: one block on the axis (the narrow device), then outward a wide block and a dummy
 # block each side (for an equal pair an INP block and an INN block), and an end dummy finger
 blocks = []
-w_axis = activ(pcell("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1])).width() if PAIR_AXIS else -GAP_DEV
+# an equal pair leaves room at the axis for its X straps' crossing (below)
+w_axis = activ(pcell("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1])).width() if PAIR_AXIS else AXIS_GAP_EQUAL
 if PAIR_AXIS:
     blocks.append((Dev("nmos", PAIR_AXIS[0], PAIR_L, PAIR_AXIS[1], -w_axis / 2, YP), *PAIR_AXIS[2:]))
 for side in (-1, 1):
@@ -477,7 +494,7 @@ for dev, nets, gate in blocks:
         elif net == "VSS":                          # an end dummy's: down to the VSS line
             stripe_to(dev, i, Y_SHIELD2, "SHIELD2")
         else:
-            strap_via(dev, i, net + "S")
+            strap_via(dev, i, x_strap(net, xc(dev.stripes[i])))
     line = {"INP": "INP", "INN": "INN", "VSS": "VSSB"}[gate]
     for i in range(len(dev.fingers)):
         x = gate_at(dev, i, dev.act.top + 0.32)
@@ -559,8 +576,8 @@ for side, n, p, nnets, pnets, gate in columns:
             stripe_to(n, i, Y_XJ)
             x = xc(n.stripes[i])
             jump(x, x, Y_XJ)
-            vwire("M3", x, T.y[net + "S"], Y_XJ, 0.2)
-            T.via(net + "S", x, 2)
+            vwire("M3", x, T.y[x_strap(net, x)], Y_XJ, 0.2)
+            T.via(x_strap(net, x), x, 2)
     # gate: in the gap beside the outer finger (its source side), or for a precharge PMOS above
     # it beside its drain side
     f0 = (n or p).fingers[0]
@@ -594,8 +611,8 @@ for side, n, p, nnets, pnets, gate in columns:
         T.via(GAP_LINE[side, net], x)
     elif net in ("X1", "X2"):                       # X precharge: to Metal3, down to the strap
         jump(x, x, Y_PJ)
-        vwire("M3", x, T.y[net + "S"], Y_PJ, 0.2)
-        T.via(net + "S", x, 2)
+        vwire("M3", x, T.y[x_strap(net, x)], Y_PJ, 0.2)
+        T.via(x_strap(net, x), x, 2)
     else:                                           # DP, DN: the ports
         label("M1", net, x, (YNT + YPB) / 2)
 
@@ -729,8 +746,20 @@ for side in (-1, 1):
     jump(x, x, Y_VDD + 0.4)
 
 # the X straps reach every via on them (the latch's X links lie beyond a narrow pair row, cmp_z0)
-X_STRAP = max([X_ACTIVE] + [abs(x) + 0.145 for k in ("X1S", "X2S") for x in T.xs[k]])
-T.span["X1S"] = T.span["X2S"] = (-X_STRAP, X_STRAP)       # equal straps
+X_STRAP = max([X_ACTIVE] + [abs(x) + 0.145 for k in set(X_STRAPS.values()) for x in T.xs[k]])
+if EQUAL:   # the straps' crossing at the axis, as the O lines' (XJ, XL, XR above)
+    assert X_LOW == "X1"
+    box("M2", XJ - 0.1, Y_X1S - 0.1, XJ + 0.1, Y_X2S + 0.1)
+    via1(XJ, Y_X2S)
+    box("M1", XJ - 0.105, Y_X1S + 0.26, XJ + 0.105, Y_X2S + 0.25)
+    T.via("X2S-1", XL)
+    T.via("X2S1", XR)
+    box("M1", XL - 0.08, Y_X1S - 0.08, XL + 0.08, Y_X2S)
+    box("M1", XL - 0.08, Y_X1S - 0.08, XR, Y_X1S + 0.08)
+    T.span["X1S-1"], T.span["X1S1"] = (-X_STRAP, XJ + 0.1), (XJ - 0.1, X_STRAP)
+    T.span["X2S-1"], T.span["X2S1"] = (-X_STRAP, XL + 0.145), (XR - 0.145, X_STRAP)
+else:
+    T.span["X1S"] = T.span["X2S"] = (-X_STRAP, X_STRAP)   # equal straps
 T.draw()
 
 # Ports, on metal in the top cell
