@@ -39,9 +39,11 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma); the width ratio
 * sets the threshold (the wide device on INP: a negative threshold). Wide device re-centred on the
-* extraction so that code 0 sits midway between its -40 and 105 C thresholds at ss 1.08 V at
-* ideal - 4 mV (notes, failure 18). Written with the fingers it is drawn with (narrow 2 x 1.0 um,
-* wide 4 x 0.89 um).
+* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -3.9 mV from
+* ideal, the untrimmed window's centre (ideal - 4 mV; make centre; notes, failures 18 and 20). It
+* was 3.56 um before the drawn lines were made symmetric and the wiring put on the capacitance
+* corner, which together moved its midpoint by +8.4 mV at the same width (layout notes, failures 7
+* to 9). Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.94 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=3.76u l=0.45u ng=4 as=0.9588p ad=0.6392p ps=3.92u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the

@@ -39,9 +39,12 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma); the width ratio
 * sets the threshold (the wide device on INP: a negative threshold). Wide device re-centred on the
-* extraction so that code 0 sits midway between its -40 and 105 C thresholds at ss 1.08 V at
-* ideal - 4 mV (notes, failure 18). Written with the fingers it is drawn with (narrow 2 x 1.0 um,
-* wide 4 x 1.2 um).
+* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at +0.1 mV from
+* ideal, the outer comparators' point toward ideal where their trim reach at fast is tight (make
+* centre; notes, failures 18 and 20). It was 4.80 um before the drawn lines were made symmetric and
+* the wiring put on the capacitance corner, which together moved its midpoint by +8.3 mV at the
+* same width (layout notes, failures 7 to 9). Written with the fingers it is drawn with (narrow 2 x
+* 1.0 um, wide 4 x 1.275 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=5.1u l=0.45u ng=4 as=1.3005p ad=0.867p ps=4.59u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the

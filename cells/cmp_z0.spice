@@ -37,12 +37,13 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 * clocked tail, wide and short: TAIL falls within about 50 ps of CLK and drops little while the
 * pair integrates (its headroom at ss -40 C)
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
-* two identical devices, L = 0.45 um for matching (0.99 um^2 each: 3.9 mV sigma), each four
-* fingers of 0.55 um drawn as two blocks of two about a common centroid (row INN | INP |
-* INP | INN): equal drain and source areas, no built-in offset of the pair; 2.2 um each
-* keeps the branch current of the 2 + 2.38 um pair that the bank was scaled to. (The pair
-* it replaces, INP 2 x 1.0 um against INN 4 x 0.595 um, set its threshold by the model's
-* narrow-width term: design review F5.)
+* two identical devices, L = 0.45 um for matching (0.99 um^2 each: 3.9 mV sigma), each four fingers
+* of 0.55 um drawn as two blocks of two about a common centroid (row INN | INP | INP | INN, the X
+* straps swapping tracks at the axis): equal drain and source areas and no built-in offset, so code
+* 0 sits at -delta/2 (at tt -3.69 mV on its own bench, -3.62 mV in flash's block run; notes,
+* failure 20); 2.2 um each keeps the branch current of the 2 + 2.38 um pair that the bank was
+* scaled to. (The pair it replaces, INP 2 x 1.0 um against INN 4 x 0.595 um, set its threshold by
+* the model's narrow-width term: design review F5.)
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,

@@ -7,7 +7,8 @@ one set of matching rules; each draws its own device table (its pair, dummy and 
 latch, drivers, decoupling and bank units are the same in all seven).
 
 Floorplan, bottom to top; the cell is a mirror image about x = 0 (side 1: INP, S1, X1, O1 on the
-left), but for the unequal pair, the two smallest trim weights and the bases:
+left), but for the unequal pair (and its X straps' heights), the two smallest trim weights, the
+bases, the wings and the crossings of the lines that swap nets at the axis:
   VSS rail on a row of substrate ties
   trim channel: the banks' eight gate lines (Metal2), VDD for the bank bases, CLK for the tail
   bank row: 2 x 15 units interleaved weight by weight in one common-centroid row with an end
@@ -16,13 +17,17 @@ left), but for the unequal pair, the two smallest trim weights and the bases:
             over the row, a VSS shield line above it (TAIL falls hard at each edge)
   channel A: SA, SB (the banks' drains come up; the two lines swap S1 and S2 at the axis), SC
             (the pair's sources come down; S1 left, S2 right), a VSS shield under the pair
-  pair row: dummy | wide | narrow | wide | dummy (cmp_p150: dummy | INN | INP | INN | dummy), each
-            a 2-finger block with its drain in the middle; X1 and X2 on Metal2 straps over the
-            row, of equal length (the net with the shortest fingers on the lower one)
+  pair row: end dummy | dummy | wide | narrow | wide | dummy | end dummy (cmp_p150: INN wide,
+            INP narrow; cmp_z0, two equal devices: end dummy | INN | INP | axis | INP | INN |
+            end dummy), each a 2-finger block with its drain in the middle, an end dummy one
+            finger on VSS; X1 and X2 on Metal2 straps over the row, of equal length (the net
+            with the shortest fingers on the lower one; cmp_z0's swap tracks at the axis)
   channel B: INP, INN, VSS (the pair's gates)
-  latch rows: NMOS, a gap with the O1/O2 cross wiring and the buffers' wiring, PMOS (in NWell);
-            per half from the axis outward: latch, X precharge, O precharge, first buffer,
-            second buffer; the precharge gates' CLK line runs above the PMOS
+  latch rows: NMOS, a gap with the buffers' nodes (O1B left, O2B right, on one track) and the
+            O lines (a low and a high track; O1 and O2 swap tracks beside the axis), PMOS (in
+            NWell); per half from the axis outward, each column at the same distance on both
+            halves: latch, X precharge, O precharge, first buffer, second buffer; the
+            precharge gates' CLK line runs above the PMOS
   wings, beside the latch rows over the banks' outer parts: two rows of line decoupling, then
             the trim line drivers (an NMOS under a PMOS a column); left the first inverters
             (Tb -> TbB) and the TbB lines' decoupling, right the second inverters (TbB -> TbI)
@@ -30,9 +35,9 @@ left), but for the unequal pair, the two smallest trim weights and the bases:
   VDD rail on a row of well ties
 Each row keeps its sources and drains on one side and its gates on the other, so that its Metal1
 lines never meet; Metal3 verticals join the channels (the X links, CLK on the axis, the drivers'
-lines, supplies at the ends). CLK couples into O1, O2, X1 and X2 only in mirror images: an
+lines, supplies at the ends). CLK couples into O1 and O2 (and cmp_z0's X1 and X2) alike: an
 imbalance of 1 fF between the CLK couplings of O1 and O2 moved the threshold by about 50 mV
-(doc/notes/layout.md).
+(doc/notes/layout.md); `make extracted` prints each matched pair's wiring (meas/wiring.py).
 Units are um. The device tables and the rows' order below are the parts that follow the netlist.
 """
 import atexit

@@ -252,10 +252,10 @@ Fix:
   offset of about -7 mV common to all seven (the mirror pairs' midpoints lay 12 to 15 mV apart at
   equal sizes), from the latch's and the output lines' asymmetries in the extraction (CLK couples
   0.27 fF into O2 and 0.17 fF into O1; O1B and O2B load DP and DN unequally by 0.24 fF), which the
-  re-centring absorbs and a layout change has not removed (doc/notes/layout.md). cmp_z0's INN
-  device is drawn as four 0.595 um fingers against INP's two of 1.0 um, and the kit's narrow-width
-  dependence of the two finger widths is its built-in offset (-29.6 mV at equal widths): INN is
-  2.38 um. cmp_m50's dummy is 0.6 um (its fingers at the kit's least, 0.15 um) where wide - narrow
+  re-centring absorbed and a layout change had not then removed (doc/notes/layout.md; removed
+  since: failure 20). cmp_z0's INN device is drawn as four 0.595 um fingers against INP's two of
+  1.0 um, and the kit's narrow-width dependence of the two finger widths is its built-in offset
+  (-29.6 mV at equal widths): INN is 2.38 um. cmp_m50's dummy is 0.6 um (its fingers at the kit's least, 0.15 um) where wide - narrow
   is 0.58; without a dummy, 2.46 um read 41 mV nearer zero (failure 1 again).
 - At fast the outer comparators' thresholds lie farthest out, and with the centre at -4 mV the
   least trim reach was 21.9 mV (cmp_m150, reach at fast, 00:08 UTC; the row asks 25). Their code 0
@@ -284,14 +284,54 @@ of the README (01:07 UTC) had taken 55.8 CPU-minutes when it stopped on failure 
 note, before the comparators' own configurations (about 6 more), over CI's 60. The README gives
 model_agreement at each corner.
 
+## Failure 20: re-centred again once the drawn lines were symmetric (design review F5)
+
+Cause: the layout's O lines, buffer nodes and latch halves were made mirror images, cmp_z0's pair
+two identical devices with its X straps swapped at the axis, every pair row given end dummies
+(doc/notes/layout.md, failures 7 and 9), and the merged extractions' wiring put on the
+capacitance corner (failure 8 there). At the old widths (commit 6d61e05's layout, `make centre`,
+06:15 UTC) every midpoint moved: cmp_m150 +8.25 mV from ideal (target 0), cmp_m100 +4.50,
+cmp_m50 +5.62, cmp_z0 -2.25, cmp_p50 +8.25, cmp_p100 +8.62 (targets -4), cmp_p150 +5.50
+(target -6): 8 to 13 mV from the targets for the unequal pairs, the offset the drawn lines had
+carried (row centred, at most 2 mV: 12.625 mV).
+Fix: the wide devices re-sized, the slope of each midpoint read off the first round (27 mV/um for
+cmp_m150, 25 for cmp_p150, 56 to 60 for cmp_p50 and cmp_m50):
+
+| comparator | wide device before, um | round 1 (06:18 UTC) | round 2 (06:19 UTC) | kept, um (fingers) | midpoint (06:23 UTC) |
+|---|---|---|---|---|---|
+| cmp_m150 | 4.80 | 5.00: +2.88 mV | 5.10: +0.12 mV | 5.10 (4 x 1.275) | +0.12 mV (target 0) |
+| cmp_m100 | 3.56 | 3.76: -3.88 mV | | 3.76 (4 x 0.94) | -3.88 mV |
+| cmp_m50 | 2.58, dummy 0.60 | 2.78, 0.80: -6.38 mV | 2.74, 0.76: -4.12 mV | 2.74 (4 x 0.685), dummy 0.76 | -4.12 mV |
+| cmp_z0 | INP 2.0, INN 2.38 | two of 2.2: -2.00 mV | | 2.2 each (4 x 0.55) | -2.38 mV (X straps swapped) |
+| cmp_p50 | 2.92, dummy 0.92 | 2.68, 0.68: -5.25 mV | 2.70, 0.68: -4.12 mV | 2.70 (4 x 0.675), dummy 0.68 | -4.12 mV |
+| cmp_p100 | 4.04 | 3.72: -3.38 mV | | 3.72 (4 x 0.93) | -3.38 mV |
+| cmp_p150 | 5.52 | 5.18: -3.00 mV | 5.06: -6.50 mV | 5.06 (4 x 1.265) | -6.50 mV (target -6) |
+
+The mirror pairs now stand 0.04 um apart (cmp_m150 5.10 against cmp_p150 5.06 um, cmp_m100 3.76
+against cmp_p100 3.72, cmp_m50 2.74 against cmp_p50 2.70), where they stood 0.34 to 0.72 um apart
+with the old lines. The row centred then reads 1.625 mV (cmp_z0; `make centre`, 06:22 to 06:23 UTC, the working tree
+of commit c7b24ae). cmp_z0 cannot be moved by its pair: its two devices are equal, and its code 0
+sits at -delta/2 by the bank (at tt -3.69 mV on its own bench, 06:22 UTC, within 5 mV of 0 as
+design review F5 asks; -3.62 mV in flash's block run, 06:26 UTC); before its X straps swapped its
+midpoint read -2.00 mV (06:18 UTC) and its code 0 at tt -3.31 mV (06:14 UTC). A dummy whose fingers fall under 0.3 um
+keeps to 10 nm (cmp_m50 0.76 um for 0.74, cmp_p50 0.68 for 0.70). The outer comparators keep
+their points toward ideal (0 and -6 mV): their reach at fast is 29.9 mV (cmp_m150) and 29.4 mV
+(cmp_p150) on `make reach CORNER=fast` (06:23 UTC), 26.4 mV before.
+At these sizes (commit c7b24ae's circuit; runs of 06:26 to 06:57 UTC) every row of flash at tt,
+slow and fast, mismatch, resolve and undecided at slow, drift and power at tt, reach at fast and
+each comparator's own configuration is met; the README's figures are the lead's to update from
+those runs. What the wiring's corner moved (cmp_m150's own bench, failure 8 of the layout note):
+0.75 mV and 0.017 ns at slow, 1.25 mV and 0.009 ns at fast.
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
 
 | device | size | why |
 |---|---|---|
-| input pair | narrow 2/0.45 um (2 fingers), wide 2.58 to 5.52/0.45 um (4 fingers; cmp_z0 INP 2 um in 2, INN 2.38 um in 4) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failure 18) |
-| dummy | wide - 2 um (cmp_m50 0.6 um; cmp_z0 none), 0.45 um, off, 4 fingers | equal integration-node capacitance |
+| input pair | narrow 2/0.45 um (2 fingers), wide 2.70 to 5.10/0.45 um (4 fingers); cmp_z0 two identical devices of 2.2/0.45 um (4 fingers each) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failures 18 and 20) |
+| dummy | wide - 2 um (cmp_m50 0.76 um, cmp_p50 0.68 um; cmp_z0 none), 0.45 um, off, 4 fingers | equal integration-node capacitance |
+| end dummies | one finger at each end of the pair row, as wide as the outermost block's, every terminal on VSS | the row's end fingers have a gate beside them as the inner ones do (design review F5) |
 | tail | 4/0.13 um, 4 fingers | TAIL falls in about 50 ps; little drop during integration |
 | latch | NMOS and PMOS 3/0.3 um, 4 fingers | matching (4.1 and 2.3 mV sigma a device): offset sigma within 8 mV extracted (failure 18); 1.5/0.2 um was the largest share (failure 13) |
 | precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |

@@ -8,11 +8,12 @@ decoupling and bank units are the same in all). `make layout` writes `build/gds/
 `$PYTHON_EXE layout/comparator.py CELL --png doc/plots/CELL_layout.png` draws a picture. Each cell
 is 44.46 x 21.05 um (936 um2) with the 4-finger latch of doc/notes/comparator.md, failure 18 (the
 cmp_p150 of the first cut was 41.34 x 21.05 um). Each is drawn from its netlist in `cells/` as it
-stands (56 devices: 16 driver MOS, 8 decoupling MOS, 20 in the core, 2 bank bases, 2 rppd, 8 bank
-devices of 1 to 8 fingers; cmp_z0 55, with no dummy).
+stands (57 devices: 16 driver MOS, 8 decoupling MOS, 21 in the core with the pair row's end
+dummies, 2 bank bases, 2 rppd, 8 bank devices of 1 to 8 fingers; cmp_z0 56, with no dummy).
 
-The outer comparator, cmp_p150, and an inner one, cmp_m50 (its wide device on INP, 2.58 um, and a
-dummy of 0.6 um on the INN side's nodes):
+The outer comparator, cmp_p150, and an inner one, cmp_m50 (its wide device on INP, 2.74 um, and a
+dummy of 0.76 um on the INN side's nodes), as drawn at commit c7b24ae and after (pictures of
+06:36 UTC):
 
 ![cmp_p150](../plots/cmp_p150_layout.png)
 ![cmp_m50](../plots/cmp_m50_layout.png)
@@ -20,7 +21,9 @@ dummy of 0.6 um on the INN side's nodes):
 ## Floorplan
 
 From bottom to top. The cell is a mirror image about x = 0: side 1 (INP, S1, X1, O1) is on the left.
-Only the unequal pair, the two smallest trim weights and the bases break the symmetry.
+Only the unequal pair (and with it the X straps' heights), the two smallest trim weights, the bases,
+the wings (first inverters left, second inverters right) and the crossings of the lines that swap
+at the axis (S, O; cmp_z0's X) break the symmetry.
 
 | band | what | why |
 |---|---|---|
@@ -28,9 +31,9 @@ Only the unequal pair, the two smallest trim weights and the bases break the sym
 | trim channel | 8 Metal2 gate lines (T3I, T3B, T2I, T2B, T1I, T1B, T0I, T0B), VDD for the bases, CLK for the tail | every unit's gate drops straight down to its line |
 | bank row | per half from the axis: tail (2 x 1 um), base (one 1.1 um finger: XBP left, XBN right), 16 unit fingers of 0.15 um (15 units and one end dummy) on one diffusion; the base's rppd upright beyond the row's end | TAIL on one Metal2 strap along the row; a VSS line above it shields the S lines from TAIL's edge |
 | channel A | SA, SB (bank drains, full row), SC (pair sources, one short line a half), a VSS shield | see "S lines" |
-| pair row | dummy, wide, narrow, wide, dummy (cmp_p150: dummy, INN, INP, INN, dummy): 2-finger blocks, each with its drain between its fingers | X1 and X2 on two equal Metal2 straps over the row (the net with the shortest fingers on the lower one), each with a VSS line 0.4 um away; where the row is narrower than the latch's X links (cmp_z0), the straps reach the links |
+| pair row | end dummy, dummy, wide, narrow, wide, dummy, end dummy (cmp_p150: INN wide, INP narrow); cmp_z0: end dummy, INN, INP, (axis), INP, INN, end dummy: 2-finger blocks, each with its drain between its fingers; an end dummy is one finger, off, every terminal on VSS | X1 and X2 on two equal Metal2 straps over the row (the net with the shortest fingers on the lower one), each with a VSS line 0.4 um away; in cmp_z0 the two swap tracks at the axis (failure 9); the straps reach the latch's X links where the row is narrower |
 | channel B | INP, INN, VSS (the dummy's gates, the buffers' sources) | |
-| latch rows | NMOS, a gap, PMOS in NWell. Per half from the axis: latch (4 x 0.75 um at L 0.3 um), X precharge, O precharge, first buffer, second buffer | each column has its NMOS and PMOS on the same poly lines; each drain stripe runs straight through the gap |
+| latch rows | NMOS, a gap, PMOS in NWell. Per half from the axis: latch (4 x 0.75 um at L 0.3 um), X precharge, O precharge, first buffer, second buffer; each column stands at the same distance from the axis on both halves (failure 7) | each column has its NMOS and PMOS on the same poly lines; each drain stripe runs straight through the gap; in the gap, from the NMOS up: the buffers' nodes (O1B left, O2B right, one track), O low, O high (O1 and O2 swap tracks beside the axis, failure 7) |
 | wings (beside the latch rows, over the banks' outer parts; moved outward by as much as the latch block is wider than 8.6 um a half, with the bases' resistors beyond them) | two rows of line decoupling (L = 2 um), then one driver column a bit (NMOS under PMOS) | left: the first inverters (Tb to TbB, ports T0 to T3 on Metal2 at their gates) and the TbB lines' decoupling; right: the second inverters (TbB to TbI) and the TbI lines' decoupling, in mirror image |
 | CLK line | Metal2 above the latch PMOS; the precharge gates are contacted above their PMOS | keeps CLK out of the gap where O1 and O2 run |
 | VDD rail | Metal1 on a row of well ties | |
@@ -58,10 +61,13 @@ meet. Metal3 verticals join the channels:
   share a centroid.
 - The pair is one row about a common centroid: the narrow device's block (2 x 1.0 um) on the
   axis, a block of the wide device (2 fingers, a quarter of its width each) and a dummy block
-  (likewise) either side; the finger widths lie on the kit's 5 nm grid. In cmp_p150 the totals are
-  the netlist's 5.52 um (XM2, 4 x 1.38 um) and 3.52 um (XMD, 4 x 0.88 um), and X1's drain (INP
-  and dummy) equals X2's at 0.38 um x 2.76 um. A dummy is wide - narrow (cmp_m50's 0.6 um for
-  0.58, its fingers at the kit's least); cmp_z0 has none, its INN device in 4 x 0.595 um.
+  (likewise) either side, and an end dummy finger at each end, as wide as the dummy's fingers;
+  the finger widths lie on the kit's 5 nm grid (under 0.3 um, on 10 nm: a PCell finger off it has
+  no contacts). In cmp_p150 the totals are the netlist's 5.06 um (XM2, 4 x 1.265 um) and 3.06 um
+  (XMD, 4 x 0.765 um), and X1's drain (INP and dummy) equals X2's. A dummy is wide - narrow
+  (cmp_m50's 0.76 um for 0.74, cmp_p50's 0.68 for 0.70). cmp_z0 is two identical devices of four
+  0.55 um fingers, each in two blocks (INN | INP | axis | INP | INN), with 2.2 um free at the axis
+  for the X straps' crossing and no dummy.
 
 **S lines.** The banks' drains come up and the pair's sources come down, so no line from below
 meets one from above. The two long bank lines swap nets at the axis: S1 is low on the left and
@@ -88,21 +94,43 @@ T0B, in every comparator the script draws; LVS of cmp_p150 must fail).
 | command | result |
 |---|---|
 | `time make layout` | seven GDS, 2.9 s user CPU |
-| `make extracted` (signoff extract on signoff/common/comparators_magic.toml, then layout/merge_fingers.py) | build/extracted/ (Magic, 116 devices a cell, 112 for cmp_z0) and build/merged/ (55 devices; 54), 10 s CPU |
+| `make extracted` (signoff extract on signoff/common/comparators_magic.toml, then layout/merge_fingers.py, then meas/wiring.py) | build/extracted/ (Magic, 116 MOS fingers and 2 rppd a cell, 114 MOS for cmp_z0, 200 wiring capacitors) and build/merged/ (55 MOS; 54 for cmp_z0; the end dummies left out, every capacitor times cap_cpara), the wiring balance (table below), about 10 s CPU |
 | `signoff run signoff/cmp_<cell>.toml`, each of the seven (00:24 to 00:31 UTC) | SIGNOFF PASS: DRC 0, LVS match; cmp_m100 44 s user CPU, cmp_p150 46 s with its second bench and the fault (caught by LVS) |
 | the same in run M3 of the README (`.ci/run` from a fresh clone of a4c8fa2, 02:36 UTC) | SIGNOFF PASS on all seven; decide 0.69 to 0.73 / 1.14 to 1.20 / 0.56 to 0.60 ns at tt / slow / fast; cmp_p150's trim_line_dip 13.5 / 11.2 / 15.1 mV; the layout fault caught by LVS |
+| the same at the symmetric lines and re-centred sizes (working tree of commit c7b24ae with its comments and fault patches re-made, 06:47 to 06:49 UTC) | SIGNOFF PASS on all seven (DRC 0, LVS match, pex); decide 0.68 to 0.72 / 1.18 to 1.24 / 0.55 to 0.58 ns at tt / slow / fast; cmp_p150's trim_line_dip 13.6 / 11.4 / 15.0 mV; the layout fault caught by LVS (faults 1 of 1); 29 to 53 s user CPU a configuration |
+| the planted faults on drawn comparators, their patches re-made on these files (06:58 to 07:01 UTC) | layout_unit_gate_via: caught by LVS of cmp_p150 (`signoff run signoff/cmp_p150.toml --only faults`); cmp_m150_bank_gate: `make reach CORNER=fast` on a patched copy misses reach_margin at -0.125 mV (29.375 mV clean, 06:23 UTC); cmp_p100_bank_weight: `make model-step` on a patched copy, steps 2.85 to 20.9 mV (rows at least 3, at most 16) against 9.6 to 12.6 mV clean (06:49 UTC) |
 
-Wiring in the extraction (each net's wiring capacitance to everything, fF; `signoff extract`,
-00:40 UTC). The seven carry the same wiring but for the pair's straps:
+Wiring in the extraction (each net's wiring capacitance to everything, fF; Magic's values, which
+the benches take times the capacitance corner's factor, failure 8; `make extracted` at commit
+c7b24ae's sizes, 06:23 UTC). The seven carry the same wiring but for the pair's straps:
 
 | nets | cmp_m150 | cmp_z0 | cmp_p150 |
 |---|---|---|---|
-| X1, X2 (X1 to X2) | 6.27, 6.45 (2.25) | 5.75, 5.96 (2.08) | 6.43, 6.41 (2.26) |
-| O1, O2 | 6.49, 6.62 | 6.49, 6.62 | 6.49, 6.62 |
-| S1, S2 | 15.65, 16.02 | 14.83, 15.22 | 16.02, 15.90 |
-| TAIL | 11.45 | 11.38 | 11.45 |
-| trim lines TbB / TbI, bits 0 to 3 | 13.2 / 10.6, 13.5 / 7.9, 15.0 / 14.0, 23.7 / 19.9 | the same | the same |
-| all wiring | 151.2 | 150.1 | 151.8 |
+| X1, X2 (X1 to X2) | 6.37, 6.47 (2.26) | 6.60, 6.58 (2.41) | 6.47, 6.36 (2.26) |
+| O1, O2 (O1 to O2) | 6.93, 6.94 (2.54) | the same | the same |
+| O1B, O2B; DP, DN | 1.64, 1.64; 0.71, 0.71 | the same | the same |
+| S1, S2 | 16.32, 16.81 | 15.91, 16.14 | 16.66, 16.44 |
+| TAIL | 11.43 | 11.36 | 11.43 |
+| trim lines TbB / TbI, bits 0 to 3 | 13.2 / 10.5, 13.5 / 7.9, 15.0 / 14.0, 23.7 / 19.9 | the same | the same |
+| all wiring | 152.8 | 155.5 | 153.1 |
+
+The matched lines' balance as `make extracted` prints it (meas/wiring.py; fF, difference a - b;
+the same run). O1 and O2 are held within 0.05 fF in total and in their coupling to CLK (the
+command fails otherwise); the rest is printed:
+
+| cell | O1, O2 | CLK to O1, O2 | X1, X2 | CLK to X1, X2 | S1, S2 | O1B, O2B |
+|---|---|---|---|---|---|---|
+| cmp_m150 | 6.931, 6.940 (-0.009) | 0.233, 0.205 (+0.028) | 6.369, 6.475 (-0.105) | 0.512, 0.579 (-0.067) | 16.32, 16.81 (-0.48) | 1.637, 1.637 (0.000) |
+| cmp_m100 | 6.931, 6.940 (-0.009) | 0.233, 0.205 (+0.028) | 6.243, 6.417 (-0.174) | 0.512, 0.579 (-0.067) | 16.17, 16.65 (-0.48) | the same |
+| cmp_m50 | 6.931, 6.939 (-0.009) | 0.233, 0.205 (+0.028) | 6.274, 6.490 (-0.216) | 0.512, 0.579 (-0.067) | 16.11, 16.66 (-0.55) | the same |
+| cmp_z0 | 6.932, 6.941 (-0.010) | 0.233, 0.205 (+0.028) | 6.597, 6.577 (+0.020) | 0.573, 0.569 (+0.004) | 15.91, 16.14 (-0.23) | the same |
+| cmp_p50 | 6.932, 6.941 (-0.009) | 0.233, 0.205 (+0.028) | 6.491, 6.271 (+0.220) | 0.579, 0.512 (+0.067) | 16.53, 16.22 (+0.31) | the same |
+| cmp_p100 | 6.932, 6.941 (-0.009) | 0.233, 0.205 (+0.028) | 6.418, 6.240 (+0.178) | 0.579, 0.512 (+0.067) | 16.51, 16.29 (+0.22) | the same |
+| cmp_p150 | 6.932, 6.941 (-0.009) | 0.233, 0.205 (+0.028) | 6.473, 6.364 (+0.109) | 0.579, 0.512 (+0.067) | 16.67, 16.44 (+0.22) | the same |
+| before (run M3's layout, 05:49 UTC) | 6.487, 6.618 (-0.131) | 0.170, 0.267 (-0.096) | cmp_p150 6.430, 6.412 | cmp_m150 0.446, 0.579 | | 1.865, 1.631 (+0.233) |
+
+In the six unequal pairs X1 and X2 differ by the devices on them, and the lower strap takes
+0.067 fF more from CLK (failure 9): the re-centring absorbs both.
 
 ## The first cut's bench (benches/cmp_p150_tb.sp before the seven were drawn)
 
@@ -275,6 +303,68 @@ signoff counted the fault as not caught.
 Fix: layout/comparator.py gives each run a temporary folder of its own before it imports the
 library (and removes it at exit).
 
+## Failure 7: O1 and O2 unequal, from their tracks and a latch half out of place (design review F5)
+
+Cause: the gap's lines ran O2B (right half only), O1, O2, O1B (left half only) from the NMOS up.
+O2 on the higher track took 0.096 fF more from CLK than O1 (0.267 against 0.170 fF) and was
+0.13 fF heavier; O1B on the top track loaded DP's buffer 0.23 fF more than O2B did DN's (1.865
+against 1.631 fF): about -7 mV of offset common to the seven (doc/notes/comparator.md, failure
+18), absorbed by the unequal pairs. Swapping only the two tracks' heights (an experiment on cmp_p150's
+extraction) moved the CLK coupling with them (O1 0.267, O2 0.170 fF): it follows the track. A check of
+the layout against its mirror image (KLayout, each layer XOR its mirror about x = 0) found the
+latch block's left half 0.06 um further from the axis than the right (each left column was
+placed by its width with the right half's 0.06 um margin on its inner side), besides the
+crossings. Magic itself is symmetric: the mirrored GDS extracted to the same figures.
+Fix: O1 and O2 swap tracks beside the axis (O1 low on the left, high on the right), O1B and O2B
+lie on one track as mirror images, and each column's inner edge stands at the same distance from
+the axis on both halves. The crossing: O1 steps up on Metal2 at x = -0.35 um, O2 leaves its high
+track at -0.85 um and passes under O1 in Metal1 on the low track to +0.105 um, just right of CLK's
+Metal3, which crosses each net's Metal2 once; a Metal1 piece on O1's step (joined at its top) weighs
+as O2's Metal1 does. Tried first on cmp_p150's extraction: the crossing at the axis as the S lines'
+(O1 6.713, O2 6.759 fF; CLK 0.231, 0.202 fF), the same with the step 0.44 um left of the axis
+(-0.047 and +0.023 fF), each with and without the Metal1 piece (with it at the axis: -0.008 and
++0.034 fF); the one kept gives -0.009
+and +0.028 fF in all seven (table above). Its first placement, the piece's via 0.165 um from O2's
+via pad, failed DRC (M2.b).
+
+## Failure 8 (bench, signoff): the wiring's capacitance corner in a form that signoff reads
+
+Cause: design review F2: the merged extractions kept Magic's plain values, so the drawn wiring
+stayed nominal at wcs and bcs. Written as `Cw0 CLK INN c={1.534e-17*cap_cpara}` (the kit's own
+form inside cparasitic), `signoff run signoff/cmp_p50.toml` (06:11 UTC) failed pex and spec:
+"cannot read the value in 'Cw0 CLK INN c={1.534e-17*cap_cpara}'"; as `{1.534e-17*cap_cpara}` the
+same; as a kit cparasitic instance (`XCw0 CLK INN cparasitic c=1.534e-17`): "is not an extraction
+of this cell: XCw0 is no kit device, resistor or capacitor".
+Fix: `Cw0 CLK INN 1.534e-17 m={cap_cpara}`, ngspice's multiplier on a capacitor. signoff reads
+the value (pex: 153.3 fF of wiring for cmp_p50, Magic's) and passes pex, LVS and the bench; the
+factor reaches the simulation: an RC of 1 kohm and 1 pF so written, in a subcircuit under the
+kit's cornerCAP.lib, gave 1.000, 1.100 and 0.900 ns at cap_typ, cap_wcs and cap_bcs (ngspice,
+06:12 UTC); cmp_m150's own bench at commit 6d61e05's layout with the plain values and with the
+factor (06:15 UTC): at slow -119.94 -> -120.69 mV and 1.168 -> 1.185 ns, at fast -194.31 ->
+-193.06 mV and 0.562 -> 0.553 ns, at tt the same -155.19 mV (the design review's check on the
+earlier layout: -128.56 -> -129.94 and -205.31 -> -203.56 mV). signoff's own capacitance figure
+stays Magic's nominal value (its rule: at least half of it).
+
+## Failure 9: the X straps' heights
+
+Cause: the lower X strap took 0.06 fF more from CLK than the upper one in every comparator; it
+follows the strap (cmp_z0 with X2 on the lower strap, 06:21 UTC: X2 0.573, X1 0.512 fF). In the
+unequal pairs it adds to the difference the devices make (X_n on the narrow device and the dummy,
+X_w on the wide device), which the re-centring absorbs; in cmp_z0 it was the rest of its offset
+(code 0 at -40 and 105 C midway at -2.0 mV from ideal where -delta/2 is about -4 mV: make centre,
+06:19 UTC).
+Fix (cmp_z0): its X straps swap tracks at the axis as the O lines do (the same crossing), which
+its row leaves free (its devices start 1.4 um from the axis): X1 6.597, X2 6.577 fF, CLK 0.573
+and 0.569 fF. Not done for the unequal pairs: the narrow device's drain stripe on the axis rises
+to its strap where the crossing would be (Not done yet).
+
+## Failure 10: cmp_z0's inner sources off their line
+
+Cause: with no block on the axis, cmp_z0's inner INP blocks put an S1 source stripe 0.3 um from
+the axis, inside the end of the left half's short SC line (drawn from 0.5 um outward): the stripe's
+via pad stood alone (DRC M2.d and M2.b at (-0.3, 9)) and LVS found S1 in two pieces.
+Fix: each SC line reaches the innermost via on it.
+
 ## Not done yet
 
 - Design review E5 asked this list to be mended. Done since the first cut: every comparator is
@@ -282,15 +372,14 @@ library (and removes it at exit).
   the seven extractions (layout keys in signoff/argel.toml); the mismatch bench runs on the
   extraction of cmp_p150 (rows untrimmed_outer_mismatch, outer_offset_sigma and
   outer_window_3sigma); the trim curves of all seven extractions come from flash at every corner.
-- A systematic offset of about -7 mV common to the seven drawn cells, which the re-centring
-  absorbs (mirror pairs of equal sizes read 12 to 15 mV apart, failure 18 of the comparator
-  note): the extraction shows CLK coupling 0.27 fF into O2 and 0.17 fF into O1, O2 0.13 fF heavier
-  than O1, and DN's second buffer 0.24 fF lighter on O2B than DP's on O1B. Swapping the O lines at
-  the axis, as the S lines do, and equal CLK clearances would cancel most of it; not tried.
-- X1 and X2 differ by 0.18 to 0.21 fF in cmp_m150 and cmp_z0 (the pair's straps: the mirrored
-  pairs are not mirror images of the cell's other halves); absorbed by the re-centring.
+- The systematic offsets of the drawn lines (failures 7 and 9): what remains is printed by `make
+  extracted` (table above): O1 takes 0.028 fF more from CLK than O2 (the crossing; within the
+  0.05 fF kept); in the six unequal pairs the X straps sit at two heights (the lower takes
+  0.067 fF more from CLK) and X1, X2 and S1, S2 differ by 0.1 to 0.55 fF with the devices on
+  them, which their sizing absorbs. Swapping the X straps at the axis there would need the narrow
+  device off the axis (its drain stripe rises there) or a crossing between blocks (0.3 um apart).
 - The trim lines' wiring (7.9 to 23.7 fF) is not in proportion to their weights: it adds about
   30 % to the weight-0 lines' decoupling and 8 % to weight 3's; the carry step stays within 9 % of
   its neighbours (row trim_carry).
 - No LEF. Antenna and density rules not run. The other blocks (SR latch, clock driver, encoder)
-  are not drawn (the issue after the auxiliary SAR).
+  are not drawn (the macro's layout, after the auxiliary SAR).
