@@ -342,8 +342,13 @@ kit's cornerCAP.lib, gave 1.000, 1.100 and 0.900 ns at cap_typ, cap_wcs and cap_
 06:12 UTC); cmp_m150's own bench at commit 6d61e05's layout with the plain values and with the
 factor (06:15 UTC): at slow -119.94 -> -120.69 mV and 1.168 -> 1.185 ns, at fast -194.31 ->
 -193.06 mV and 0.562 -> 0.553 ns, at tt the same -155.19 mV (the design review's check on the
-earlier layout: -128.56 -> -129.94 and -205.31 -> -203.56 mV). signoff's own capacitance figure
-stays Magic's nominal value (its rule: at least half of it).
+earlier layout: -128.56 -> -129.94 and -205.31 -> -203.56 mV). On the seven at commit 0d38ac7
+(`signoff sim signoff/reach/argel_reach.toml reach`, the merged netlists with and without the
+factor, 07:02 to 07:04 UTC) the factor moves the thresholds at codes -8 and +7 away from zero by
+0.25 to 1.25 mV at slow and toward zero by 0.25 to 1.5 mV at fast, cmp_z0's by 0.25 mV at most:
+the least reach (row trim_reach's figure) 32.625 -> 33.125 mV at slow and 27.875 -> 29.375 mV at
+fast. signoff's own capacitance figure stays Magic's nominal value (its rule: at least half of
+it).
 
 ## Failure 9: the X straps' heights
 
