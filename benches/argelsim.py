@@ -281,10 +281,10 @@ def kickback_replica(k):
     return lines
 
 
-# The drawn comparators' node capacitances from cmp_p150's extraction (doc/notes/layout.md; the
-# seven share the floorplan and lie within 0.6 fF of it on these nodes); their netlists carry
-# none, their extractions bring them.
-DRAWN_WIRE_FF = {"X1": 6.4, "X2": 6.4, "S1": 16.0, "S2": 16.0, "TAIL": 11.5}
+# The drawn comparators' node capacitances, the seven extractions' mean on each node
+# (doc/notes/layout.md, "Wiring in the extraction"; each within 0.8 fF of it); their netlists
+# carry none, their extractions bring them.
+DRAWN_WIRE_FF = {"X1": 6.4, "X2": 6.4, "S1": 16.4, "S2": 16.4, "TAIL": 11.4}
 REPLICA_NODES = ("X1", "X2", "S1", "S2", "TAIL")
 
 
