@@ -30,8 +30,10 @@ let h = 0.5*v(vdd)[0]
 * A failed measure leaves its vector as it was, so each is preset to 1 s (or 1 kV): a failure then
 * shows as an absurd figure rather than a stale one.
 * Delays, input 50 % to Q 50 %: sets in slots 2, 4, 6; resets in slots 1, 3, 5, 9 (slot 0 starts
-* from no state). Flip of the core, input 50 % to the far NAND's output 50 % (QBI after SB, QI after
-* RB): it must end well inside the input's low pulse, or the latch falls back when the input rises.
+* from no state). Flip: input 50 % to the last node of the path that holds Q once the input
+* returns high (after SB: the core, QH, then QB falling, which turns XPO2 on; after RB: the core,
+* then QH falling, which turns XPD2 on): it must end well inside the input's low pulse, or the
+* latch falls back when the input rises.
 compose tset values 10.5n 20.5n 30.5n
 compose trst values 5.5n 15.5n 25.5n 45.5n
 let sd = 0
@@ -44,7 +46,7 @@ while i < length(tset)
   meas tran t trig v(sb) val=$&h td=$&s fall=1 targ v(q) val=$&h td=$&s rise=1 > /dev/null
   let sd = sd + (t - sd)*(t gt sd)
   let t = 1
-  meas tran t trig v(sb) val=$&h td=$&s fall=1 targ v(xdut.qbi) val=$&h td=$&s fall=1 > /dev/null
+  meas tran t trig v(sb) val=$&h td=$&s fall=1 targ v(xdut.qb) val=$&h td=$&s fall=1 > /dev/null
   let fl = fl + (t - fl)*(t gt fl)
   let i = i + 1
 end
@@ -55,7 +57,7 @@ while i < length(trst)
   meas tran t trig v(rb) val=$&h td=$&s fall=1 targ v(q) val=$&h td=$&s fall=1 > /dev/null
   let rd = rd + (t - rd)*(t gt rd)
   let t = 1
-  meas tran t trig v(rb) val=$&h td=$&s fall=1 targ v(xdut.qi) val=$&h td=$&s fall=1 > /dev/null
+  meas tran t trig v(rb) val=$&h td=$&s fall=1 targ v(xdut.qh) val=$&h td=$&s fall=1 > /dev/null
   let fl = fl + (t - fl)*(t gt fl)
   let i = i + 1
 end

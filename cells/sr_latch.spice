@@ -2,57 +2,86 @@
 * Inputs active low: SB = DP, RB = DN, both high while CKI is low (precharge).
 * SB falling sets Q = 1, RB falling sets Q = 0, both high holds.
 *
-* Core: cross-coupled NAND2 pair, QI = not(SB and QBI), QBI = not(RB and QI).
-* Output: a copy of NAND A, Q = not(SB and QBI), which has QI's function but drives the load, so
-* SB pulls Q up in one stage and RB pulls it down in two (RB -> QBI -> Q). A plain inverter on
-* QBI makes the set path three stages; its best sizing measured 195 ps at slow, over the 150 ps
-* budget (see the design note on sr_latch and clkdrv). A mirror copy of NAND B (output QBX,
-* unloaded) puts the same gates on RB, so SB and RB each see two NAND inputs of the same sizes:
-* equal loads on the comparator's outputs, and in either stored state the same as the other's.
-* Each stack has its input (SB or RB) at the bottom and the feedback on top: the feedback
-* arrives last, when the stack's inner node is already low.
+* Three parts, so that the node that regenerates carries nothing but itself (design review F1: a
+* decision that the precharge cuts short hands this latch a runt; the old core, 0.3 um feedback
+* devices against Q's output gate, took 0.77 ns per factor e to resolve one, here about 0.11 ns;
+* doc/notes/power-and-latch.md, F1):
+* - Q's drivers, on the timed paths: Q = not(SB and QB) as one NAND, so SB pulls Q up in one
+*   stage; QB = not(RB and QH), a second NAND, so RB raises QB and QB pulls Q down: two stages.
+*   Neither path passes through the core. In hold (SB = RB = high) the two NANDs are two
+*   inverters, QH -> QB -> Q, and Q follows the core.
+* - The core, a NOR pair: QC = not(RI or QCB), QCB = not(SI or QC), SI = not SB, RI = not RB. In
+*   hold it is two inverters with a series PMOS switch each, 4 um devices with only each other's
+*   gates and one small buffer on its nodes: at ss -40 C a bare pair of inverters regenerates no
+*   faster than about 0.09 ns per factor e, and this one does in 0.11 ns (4 fF of wire a node).
+* - QH = not QCB, a small inverter: the core's state to QB's hold devices.
+* Set: SB falls -> Q rises (XPO1); SI rises -> QCB falls -> QC rises, QH rises -> QB falls, and
+* XPO2 holds Q high once SB returns. Reset: RB falls -> QB rises (XPD1) -> Q falls (XNO1, XNO2);
+* RI rises -> QC falls -> QCB rises, QH falls, and XPD2 holds QB high once RB returns. While an
+* input is low, the other side's series device (XNO2 on SB, XND2 on RB) cuts the hold path that
+* would fight it. No path conducts in any state, both inputs low included (Q and QB are then both
+* high, QC and QCB both low; the input that returns last decides).
+* SB and RB each see one inverter input and one NAND input of the same sizes: equal loads.
 .subckt sr_latch SB RB Q VDD VSS
-* NAND A. Input PMOS 3u: by symmetry it is NAND B's RB PMOS, which raises QBI (the first stage
-* of the reset path) into about 8 fF, half of it XNO1's gate.
-XPA1 QI SB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-* Feedback PMOS and NMOS stack 0.3u: they only hold QI and finish the flip (0.3 ns at slow,
-* well inside the 2 ns input pulse), off the timed paths; small keeps QBI and QI light.
-XPA2 QI QBI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNA1 QI QBI NA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNA2 NA SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* NAND B, the mirror image of NAND A, device for device.
-XPB1 QBI RB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-XPB2 QBI QI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNB1 QBI QI NB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNB2 NB RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* Output NAND, drives Q's 35 fF (THERM pin inverter + 10 fF, a full adder's XOR2 and NAND2
-* inputs, 10 fF of wire). PMOS 2.5u on SB is the whole set path; 3u gained 11 ps on set but
-* lost 4 ps on reset (more load on SB, and by symmetry on RB) for no net margin.
-XPO1 Q SB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-* PMOS 0.3u on QBI only holds Q high once SB returns high.
-XPO2 Q QBI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* NMOS stack, second stage of the reset path: top 2.5u (gate QBI, kept small: it is QBI's main
-* load), bottom 3u (gate SB, on all through a reset); 4u + 4u was no faster and cost 25 % more energy.
-XNO1 Q QBI NO VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XNO2 NO SB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-* Mirror of the output NAND on the RB side, QBX = not(RB and QI), output unloaded: balances
-* the load on RB against SB's. Same sizes as XPO1, XPO2, XNO1, XNO2.
-XPD1 QBX RB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XPD2 QBX QI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND1 QBX QI ND VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XND2 ND RB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+* Input inverters: 0.3/0.6 um, off the timed paths; each drives its core NOR's 1 um pull-down
+* and 6 um series PMOS. Small, so that SB and RB carry little more than the NANDs' 5 um and 4 um.
+XISN SI SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XISP SI SB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XIRN RI RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIRP RI RB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* Core NOR on QC. Pull-down on RI 1 um: it flips the core while the NOR's series PMOS is off, with
+* no fight, and small keeps its drain off QC. Feedback 4/4 um: a bare pair of inverters at ss
+* -40 C resolves in 0.116 and 0.099 ns per factor e at 1 and 2 um, 0.088 ns at 6 um with 3 fF a
+* node; this core at 4 um in about 0.11 ns, at 6 um in 0.096 ns for 20 % more energy a flip.
+* Series PMOS 6 um (on in hold): a series device as wide as the feedback one cost a bare pair 3 %
+* (0.099 against 0.102 ns).
+XNAR QC RI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNAF QC QCB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPAR PA RI VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XPAF QC QCB PA VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Core NOR on QCB, the mirror image on SI
+XNBS QCB SI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNBF QCB QC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPBS PB SI VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XPBF QCB QC PB VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* QH = not QCB, 0.6/1.2 um: about 2 fF on the core against its 15 fF; it drives QB's hold
+* devices (2 um). At 0.3/0.6 um with 1 um hold devices, Q reached its level 0.35 ns after the
+* core resolved, here 0.22 to 0.26 ns.
+XHN QH QCB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XHP QH QCB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* Q = not(SB and QB), driving Q's 35 fF (THERM pin inverter + 10 fF, a full adder's inputs,
+* 10 fF of wire). XPO1 5 um on SB is the whole set path (96 ps at slow). XPO2 2.5 um on QB
+* brings Q up when the core resolves late (at 1 um, with the smaller QH and hold devices, Q lagged
+* the core by 0.55 ns and the rate of design review F1 was missed by a factor 2); more loads QB,
+* the reset path's inner node. Pull-down stack 4/4 um: XNO1 on QB is the reset path's second
+* stage, XNO2 on SB cuts it while SB sets.
+XPO1 Q SB VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XPO2 Q QB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
+XNO1 Q QB NO VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XNO2 NO SB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* QB = not(RB and QH). XPD1 5 um on RB, the reset path's first stage, raises QB (XNO1's and
+* XPO2's gates, about 9 fF): 4 um gave 140 ps of reset at slow, 5 um 137 ps, for 1.6 fF more on
+* SB and RB. Hold devices XPD2, XND1 2 um on QH; XND2 4 um on RB, the mirror of XNO2 (equal loads
+* on SB and RB).
+XPD1 QB RB VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XPD2 QB QH VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XND1 QB QH ND VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XND2 ND RB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * Estimated wire loads (kit cparasitic, follows the cap corner), until the latch is drawn; the
-* basis is the drawn cmp_p150's extraction (signoff extract signoff/cmp_p150.toml, design review E3).
-* QI and QBI each join three drains and four gates across the cell, as the comparator's latch nodes
-* O1 and O2 do (4.3 to 6.5 fF extracted): 4 fF each. QBX joins three drains (ng=2 output NAND),
-* as the comparator's buffer outputs O1B and O2B (1.6 and 1.9 fF): 1.5 fF. NA and NB are shared
-* diffusion between two one-finger devices, like the extraction's unnamed short inner nets
-* (0.46 fF): 0.2 fF each. NO and ND join two-finger stacks through a short Metal1 strap: 0.5 fF.
-XWQI QI VSS cparasitic c=4f
-XWQBI QBI VSS cparasitic c=4f
-XWQBX QBX VSS cparasitic c=1.5f
-XWNA NA VSS cparasitic c=0.2f
-XWNB NB VSS cparasitic c=0.2f
+* basis is the drawn cmp_p150's extraction (design review E3). QC and QCB each join three drains
+* and three or four gates across the core, as the comparator's latch nodes O1 and O2 do (4.3 to
+* 6.5 fF extracted): 4 fF each (2 fF gave 0.102 ns instead of 0.110). QB joins three drains and
+* two gates, as the comparator's buffer outputs O1B and O2B (1.6 and 1.9 fF): 1.5 fF. SI and RI
+* run from their inverter to the core's two devices: 1 fF. QH, NO, ND: short Metal1 straps, 0.5 fF.
+* PA and PB: shared diffusion of a series pair, 0.3 fF.
+XWQC QC VSS cparasitic c=4f
+XWQCB QCB VSS cparasitic c=4f
+XWQB QB VSS cparasitic c=1.5f
+XWSI SI VSS cparasitic c=1f
+XWRI RI VSS cparasitic c=1f
+XWQH QH VSS cparasitic c=0.5f
 XWNO NO VSS cparasitic c=0.5f
 XWND ND VSS cparasitic c=0.5f
+XWPA PA VSS cparasitic c=0.3f
+XWPB PB VSS cparasitic c=0.3f
 .ends sr_latch

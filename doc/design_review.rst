@@ -280,8 +280,10 @@ built yet.
        an estimate on the regeneration time constant); the latch was not changed (its reset
        path keeps 1.5 ps of its 150 ps budget at slow).
      - Run ``undecided`` (slow; row ``latch_undecided``, undecided outputs at the next edge,
-       0 in run M3); doc/notes/power-and-latch.md; datasheet, "Resolve time against
-       overdrive".
+       0 in run M3), which could not fail (fourth review, F1); replaced by the bench
+       ``unfinished`` and its rows ``unfinished_rate``, ``unfinished_dp_dn`` and
+       ``unfinished_codes``, with a new SR latch; doc/notes/power-and-latch.md, F1; datasheet,
+       "An unfinished decision".
    * - E5
      - Documents behind the design: the layout note's "not done yet" list, the comparator note's
        opening (a generator that was removed), R6 and R7 given as met.

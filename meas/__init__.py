@@ -5,6 +5,8 @@ The ngspice decks print raw probe data; these modules turn it into figures:
   curve   - the 16-code trim curve of one comparator
   ramp    - the whole circuit's 256-conversion ramp
   timing  - crossing times, the resolve time, and output timing at the macro's pins
+  metastable - regeneration time constants from (distance, time) points, flip times, and the
+            rate of a THERM bit short of a full level at the capture edge
 
 A check that cannot run never gives a number: every function raises MeasError on a missing,
 empty or garbled input.

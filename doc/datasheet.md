@@ -213,41 +213,68 @@ The outer comparator (extracted, code 0, its block run), at slow (ss, 1.08 V, -4
 resolve bench's method (threshold found in the same run, here to 0.0625 mV from below and from
 above; a conversion 50 mV on the other side before each timed one; both directions), CLK pin 50 %
 to the SR latch output (THERM) at 90 % or 10 % of VDD. Run: `make resolve-od` (`signoff sim
-signoff/resolve_od/argel_resolve_od.toml resolve_od --corner slow`), 2026-12-23 02:51 UTC, 67
-CPU-seconds; reltol 1e-4 and a 20 ps largest step. The 3/0.3 um latch of design review E2
-regenerates more slowly than the first cut's 1.5/0.2 um one (1.304 ns at 2 mV then, run of
-2026-12-22 20:19 UTC).
+signoff/resolve_od/argel_resolve_od.toml resolve_od --corner slow`) with the SR latch of design
+review F1 (below), 2026-12-23 07:39:51 UTC on the working tree of branch wt-latch, 66
+CPU-seconds; reltol 1e-4 and a 20 ps largest step. With the latch before it (run of 02:51 UTC)
+each rising time was 57 to 58 ps longer and each falling one 16 to 17 ps (1.619 ns at 0.5 mV,
+1.448 ns at 2 mV); its set and reset delays at slow were 36 and 11 ps longer (sr_latch bench).
 
 | overdrive | 0.5 mV | 1 mV | 2 mV | 5 mV | 10 mV | 20 mV |
 |---|---|---|---|---|---|---|
-| rising (THERM 0 to 1) | 1.619 ns | 1.534 ns | 1.448 ns | 1.336 ns | 1.252 ns | 1.170 ns |
-| falling (THERM 1 to 0) | 1.575 ns | 1.490 ns | 1.404 ns | 1.291 ns | 1.206 ns | 1.123 ns |
-| slower (limit 2.0 ns at 2 mV) | 1.619 ns | 1.534 ns | 1.448 ns | 1.336 ns | 1.252 ns | 1.170 ns |
+| rising (THERM 0 to 1) | 1.561 ns | 1.476 ns | 1.391 ns | 1.279 ns | 1.195 ns | 1.113 ns |
+| falling (THERM 1 to 0) | 1.558 ns | 1.473 ns | 1.388 ns | 1.275 ns | 1.190 ns | 1.107 ns |
+| slower (limit 2.0 ns at 2 mV) | 1.561 ns | 1.476 ns | 1.391 ns | 1.279 ns | 1.195 ns | 1.113 ns |
 
 ![resolve time against overdrive, slow](plots/resolve_od_slow.png)
 
 (`doc/plots/resolve_od.py`, from that run's post.log, as `make resolve-od` ends.)
 
 The time grows by the regeneration time constant per e-fold of overdrive: tau = 122 ps (least
-squares on the slower direction). At 2 mV the row's bench reads 1.443 ns (run M3), 0.56 ns inside
+squares on the slower direction). At 2 mV the row's bench reads 1.394 ns with this latch (`signoff
+sim signoff/argel.toml resolve --corner slow`, 07:38:56 UTC; 1.443 ns in run M3), 0.61 ns inside
 the limit. Extrapolated on tau (not simulated below 0.5 mV), the slower output reaches 2.0 ns at
-about 21 uV of overdrive, and the end of the clock's high phase (2.5 ns after the edge, when the
-precharge would cut an unfinished decision) at about 0.35 uV: for an input spread evenly over the
-full scale, a decision later than 2.0 ns about once in 1,300 conversions at slow (7 thresholds x
-2 x 21 uV / 0.4 V), one cut unfinished about once in 80,000 (7 x 2 x 0.35 uV / 0.4 V). The
-extrapolation is pessimistic near a tie: the bench `undecided` (below) decided 0.1 uV past the
-threshold in 2.02 and 2.20 ns, where tau alone gives about 2.65 ns.
+about 13 uV of overdrive, and the end of the clock's high phase (2.5 ns after the edge) at about
+0.2 uV: for an input spread evenly over the full scale, a decision later than 2.0 ns about once in
+2,100 conversions at slow (7 thresholds x 2 x 13 uV / 0.4 V), one still unfinished when the
+precharge starts about once in 130,000 (7 x 2 x 0.2 uV / 0.4 V).
 
-What THERM does after such a decision (design review E4; doc/notes/power-and-latch.md). The
-bench `undecided` (row latch_undecided, slow) puts the input at the outer comparator's threshold
-+-0.1 uV, each after a conversion of the other sign: in every run the comparator finished its
-decision, at worst during the precharge's first 0.3 ns, and its SR latch stood at a full level at
-the next edge; closer to a true tie the simulator's numerics, not the input, decide, so a tie at
-the latch is not reached from the input. In a deck of the latch alone (kit inverters, slow), both latch
-inputs low force THERM to 1 while they are low (the NAND latch), and the precharge's release
-then leaves it 0 or 1 by which input rises first: within about 8 ps of the balance point (near
-55 ps of release skew) THERM was still between levels at the next capture edge. So a decision cut
-unfinished gives a THERM bit of either value, not the conversion before's, and, for a small share
-of those (at most about 1 in 80,000 conversions at slow), one short of a full level at the capture edge, which the
-consumer's capture flip-flop resolves as its own metastability. The latch was not changed to set
-or reset only when DP and DN differ: its reset path keeps 1.5 ps of its 150 ps budget at slow.
+## An unfinished decision (design review F1)
+
+What THERM does when the precharge cuts a decision short: bench `unfinished`
+(benches/unfinished.sp; doc/notes/power-and-latch.md, F1). cmp_p50 extracted at code 0 with its
+SR latch, the encoder (its other inputs held at cmp_p50's transition, so CODE is 4 or 5) and every
+pin's load. With the normal clock, its decision times at 1, 3 and 10 mV give the comparator's
+regeneration time constant; with the clock's high phase cut short (a bench stimulus), the input is
+bisected to the boundary where THERM4 flips, each probe after a conversion at the threshold less
+50 mV, and stepped 3 to 100 uV above it: THERM4's flip times against the logarithm of the distance
+give the latch's. From both, the rate of a THERM bit short of a full level at the capture edge in
+normal operation, for seven comparators and an input spread evenly over the 0.4 V full scale (the
+comparator regenerates from the cut to the normal precharge with its own time constant, and the
+latch loses that time with its own). Runs of 2026-12-23 07:31:59 UTC (this latch) and 07:35:52 UTC
+(the latch before it), working tree of branch wt-latch:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| comparator's time constant | 53.5 ps | 127.1 ps | 42.7 ps |
+| latch's time constant (flip times 3 to 100 uV from the boundary) | 26 ps | 111 ps | 8 ps |
+| latest THERM flip, clock cut short (0.5 uV from the boundary) | 1.41 ns | 2.81 ns | 0.98 ns |
+| THERM short of a full level at the capture edge, a conversion (rule: at most 1e-12) | 1e-48.7 | **1e-12.9** | 1e-133.6 |
+| CODE still moving at the capture edge (deadline less the encoder's 0.64 / 1.04 / 0.45 ns) | 1e-38.0 | 1e-8.8 | 1e-109.7 |
+| the latch before it: latch's time constant, latest flip, THERM rate | 136 ps, 2.57 ns, 1e-21.3 | 293 ps, 3.89 ns, **1e-8.5** | 62 ps, 1.74 ns, 1e-33.6 |
+
+![THERM4's flip time against the distance to the boundary, slow](plots/unfinished_slow.png)
+
+(`doc/plots/unfinished.py`, from the two slow runs' post.log.)
+
+At slow a THERM bit is short of a full level at the capture edge about once in 7e12 conversions
+(once in 3e8 with the latch before it). The consumer reads CODE, though: a THERM bit that reaches
+its level in the last 1.04 ns before the capture edge at slow still leaves CODE moving there, and
+while the adders' carries move, CODE can pass through codes other than the two either side of the
+transition; with that deadline the same estimate is about once in 6e8 conversions at slow (a
+stretch row, unfinished_code_rate, missed). At tt and fast both are far below 1e-12 (the latch's
+fitted slope there lies below its core's own constant, 30 and 17 ps; with those the rates are still
+about 1e-45 and 1e-77). In every run, with either clock, THERM stood at a full level and CODE at 4 or 5 at
+every capture edge. With the normal clock DP and DN are both low for 0.1 to 0.3 ns while the
+comparator decides inputs within about 0.2 to 0.4 mV of its threshold at tt and fast (never at
+slow): the latch holds Q at 1 while both are low and then follows the finished decision, so THERM
+may glitch and settles long before the capture edge (row unfinished_dp_dn, on the pending list).

@@ -1,6 +1,7 @@
 # Power at worst activity, wire loads, and the SR latch after an unfinished decision
 
-Design review, third table: E1, E3 and E4. Runs of 2026-12-22/23 (UTC) in build/h1/, by
+Design review, third table: E1, E3 and E4; fourth review: F1 (the last section, with a new SR
+latch). Runs of 2026-12-22/23 (UTC) in build/h1/, by
 `signoff sim signoff/argel.toml BENCH --corner C --out build/h1/...` unless said otherwise. The
 comparators were being resized and redrawn at the same time, so the figures of runs before and
 after 00:11 UTC are on different comparators; each figure names its run.
@@ -77,6 +78,9 @@ slow. A plan budget now tight, not a row.
 
 ## E4: the SR latch after a decision cut short
 
+(The bench `undecided` and its row latch_undecided, described here, are replaced by the bench
+`unfinished` of F1 below: they could not fail.)
+
 `undecided` (benches/undecided.sp, row latch_undecided, slow): the outer comparator's threshold
 by a 20-probe closed-loop search (0.24 uV bracket, reltol 1e-5, 5 ps), then the input at the
 threshold + 0.1 uV after a conversion at -50 mV, and - 0.1 uV after one at +50 mV.
@@ -125,3 +129,227 @@ Bench failure met writing undecided.sp: `compose dv values -50 1e-4 50 -1e-4` ma
 case ran at +50 mV; and the last `resume` ran nothing, since the last `stop when time ge` stayed
 armed, so the second case's measures fell outside the transient. Fix: the offsets as an
 expression of the index, and `delete all` before the last resume.
+
+## F1: a decision cut short, and a latch that regenerates fast
+
+Fourth review, F1: the row latch_undecided could not fail, and the latch alone took about 0.77 ns
+per factor e to resolve a runt at slow (0.3 um feedback devices against QBI, which carried the
+output NAND's 2.5 um gate), against 2.4 ns from the precharge to the capture edge. The plan's
+rules (architecture, "Beyond the specification", fourth review): a THERM bit short of a full
+level at the capture edge at most once in 1e12 conversions at every corner, estimated from the
+comparator's and the latch's regeneration time constants; DP and DN never both asserted.
+
+### The bench `unfinished` (benches/unfinished.sp, benches/unfinished_post.py, meas/metastable.py)
+
+cmp_p50 extracted at code 0 with its SR latch (THERM4); the encoder ones7 with its other inputs
+held by kit inverters at the levels of cmp_p50's transition (THERM0..3 high, THERM5, 6 low), so
+that CODE is 4 or 5 (its adders see 1 and 0 beside THERM4: a mid-level THERM4 can make pc2 and pc3
+read alike, and CODE 2, 3, 6 or 7); each THERM and CODE pin a kit inverter and 10 fF, with the
+macro's routes; the real clock driver behind a kit buffer; the input through 100 ohm a side with
+the macro's decoupling and route and the six siblings' front ends (benches/siblings_p50.inc,
+generated as siblings_p150.inc is). One deck, two transients (a new `tran` after the first; the
+vectors made before it belong to the first plot, so the values it carries go in `set` variables):
+
+1. The normal clock, reltol 1e-4 and 20 ps (resolve_od.sp's numerics): the threshold from below in
+   10 probes (ideal +50 mV +-64 mV, 0.125 mV), then a conversion at threshold - 50 mV and timed
+   ones at threshold +1, -1, +3, -3, +10, -10 mV, each after one of the other sign. The post
+   times them (meas.timing.resolve: CLK pin 50 % to THERM4 at 90 % / 10 %) and fits
+   t = a - tau ln(od), one intercept a direction (the threshold's error of up to 62.5 uV moves
+   the two directions oppositely): tau_comp.
+2. The CLK pin's high phase cut (a stimulus; `alter @vck[pulse]` between the transients) so that
+   the precharge (CKI falling) comes when the +10 mV decision has just reached THERM4 (1.10 ns
+   high at slow, 0.70 at tt, 0.57 at fast), reltol 1e-5 and a 20 ps largest step: the boundary
+   where THERM4 flips from 0, over threshold -0.2 .. +8 mV in 13 probes (1.0 uV), each probe
+   after a conversion at threshold - 50 mV, THERM4 read at the probe's next edge; then the
+   input 3, 10, 30 and 100 uV above the boundary, each after such a conversion. Every flip
+   time (CLK pin 50 % to THERM4's last entry into its full level) of a probe or step on the side
+   where THERM4 flips, 3 to 100 uV from the boundary, goes into the same fit: tau_latch and a.
+   Below about 2 uV the points flatten (the numerics' floor: with a 5 ps step the boundary lay
+   4 uV from where the 20 ps step put it, and flip times 2 to 5 uV from it differed by 0.14 ns;
+   from 10 uV on they agreed within 0.02 ns; old latch, slow, 06:24 UTC); beyond about 200 uV the
+   comparator's decision is nearly done at the cut and the flip time falls to the set delay.
+
+The rate (meas.metastable.unfinished_rate; its module text has the algebra). With the cut clock,
+THERM is short of a full level at the capture edge t_cap (the next CLK pin edge, 5 ns) for inputs
+within d_cut = exp((a - t_cap) / tau_latch) of the boundary. In normal operation the precharge
+comes later, at t_pre (CKI falling, from transient 1) instead of t_cut: the comparator regenerates
+t_pre - t_cut longer (its imbalance grows by exp((t_pre - t_cut) / tau_comp)) and the latch has
+that much less time (its gain falls by exp((t_pre - t_cut) / tau_latch)), so
+d_n = d_cut exp((t_pre - t_cut)(1/tau_latch - 1/tau_comp)). With the input spread evenly over the
+0.4 V full scale, each of the 7 comparators lands within d_n of its boundary, either side, with
+probability 2 d_n / 0.4 V a conversion: rate = 35 d_n per volt. The estimate takes cmp_p50's
+latch and comparator for all seven (their decision delays lie within 60 ps of each other, run M3)
+and the flip side's window for both sides (on the other side THERM4 came back from its runt
+glitch at a fixed time, 1.80 ns at slow with the new latch, the printed return_latest_ns: no hang
+there). It is printed as log10 (signoff holds it to at most -12, row unfinished_rate).
+
+Also printed: latest_flip_ns (the latest flip of a probe or step), therm_unsettled_cut (capture
+edges with THERM4 at no full level, cut clock), dp_dn_both_low (conversions of either transient
+with DP and DN both below half VDD at once; row unfinished_dp_dn), code_wrong (capture edges with
+CODE neither 4 nor 5; row unfinished_codes), code_unsettled, and the encoder's delay from THERM4
+(encoder_lag_ns: the latest, in transient 1's timed conversions, from THERM4 at its full level to
+the last CODE pin at its own) with the same estimate at the capture edge less that delay
+(code_rate_log10; below).
+
+### Today's latch and the new one (bench `unfinished`, every corner)
+
+Runs: `signoff sim signoff/argel.toml unfinished --corner C --out build/o4_unf_C` with today's
+latch (cells/sr_latch.spice of commit 6390161 in the working tree), started 07:35:52 UTC, and
+`... --out build/n4_unf_C` with the new one, 07:31:59 UTC; both on the working tree of branch
+wt-latch (the bench as committed), three corners side by side.
+
+| corner | latch | latest flip | tau latch (fit rms) | tau comparator | rate (log10 a conversion) | CODE deadline rate | DP, DN both low |
+|---|---|---|---|---|---|---|---|
+| tt | today's | 2.571 ns | 135.5 ps (13.4) | 53.6 ps | -21.3 | -19.3 | 2 conversions |
+| tt | new | 1.408 ns | 26.2 ps (2.7) | 53.5 ps | -48.7 | -38.0 | 2 |
+| slow | today's | 3.890 ns | 292.8 ps (50.7) | 127.0 ps | **-8.51** (missed) | -6.99 | 0 |
+| slow | new | 2.809 ns | 111.4 ps (6.6) | 127.1 ps | **-12.86** | -8.81 | 0 |
+| fast | today's | 1.737 ns | 62.4 ps (4.7) | 41.9 ps | -33.6 | -30.5 | 4 |
+| fast | new | 0.984 ns | 8.2 ps (1.8) | 42.7 ps | -133.6 | -109.7 | 3 |
+
+Precharge with the normal clock 2.619 / 2.577 / 2.553 ns after the CLK pin's edge (slow / tt /
+fast), with the cut one 1.22 / 0.77 / 0.62 ns (new latch). No THERM4 stood at a mid level at a
+capture edge in either transient, and CODE was 4 or 5 at every capture edge (code_wrong 0,
+code_unsettled 0), in every run. CPU (signoff sim, /usr/bin/time, three corners side by side):
+153, 169 and 153 s (tt, slow, fast; new latch), 142, 152 and 138 s (today's).
+
+![THERM4's flip time against the distance to the boundary, slow](../plots/unfinished_slow.png)
+
+(doc/plots/unfinished.py from the two slow runs' post.log.)
+
+Reading:
+- At slow the new latch meets the rule by a factor 7; today's misses it by more than three
+  decades (about one THERM short of a full level in 3e8 conversions, some 0.6 a second at
+  200 MS/s). Today's latch's flip times bend and scatter: 0.33 ns per factor e from 10 to
+  100 uV from the boundary, and points 2.5 and 3 uV from it 0.3 ns apart (the floor); its fit's
+  rms is 51 ps.
+- The fitted tau depends on where the fit range lies against the latch's regime. With the cut at
+  the +3 mV decision time instead (precharge 1.375 ns at slow; run of 07:11:46 UTC, the same
+  latch) the points from 30 to 100 uV lay on the bend towards complete decisions (0.17 ns per
+  factor e there, 0.09 ns at 2 to 10 uV) and the fit read 149 ps and -11.48. The latch alone
+  (a runt on SB from a kit inverter, its width bisected; decks outside the benches, build/x)
+  resolves in 0.106 to 0.110 ns per factor e at slow: the bench's 111 ps is not below it.
+- At tt and fast the fitted slope (26 and 8 ps) lies below the core's own time constant (the
+  latch alone: about 30 ps at tt, 17 ps at fast, from the core's two nodes): THERM reaches its
+  full level while the core still resolves, the output stage amplifying its lean. The rate there
+  rests on that slope. Taken instead with the core's constant through the latest flip (0.5 uV,
+  1.41 and 0.98 ns), it is about 1e-45 at tt and 1e-77 at fast: far inside the rule either way.
+- The CODE deadline. A THERM bit that reaches its full level just before the capture edge still
+  leaves CODE moving there: from THERM4 the encoder takes up to 1.04 ns at slow (0.64 at tt, 0.45
+  at fast) to settle all three pins, and while its carries move, CODE passes codes other than 4
+  and 5. The plan's rule counts THERM at the capture edge; with the deadline at the capture edge
+  less the encoder's delay, the same estimate gives 1e-8.8 a conversion at slow with the new
+  latch (1e-7.0 with today's): about one conversion in 6e8 with CODE possibly outside the two
+  right answers. This latch cannot reach 1e-12 against that deadline: with the same intercept it
+  would need about 70 ps per factor e, below what a bare inverter pair reaches at ss -40 C
+  (0.088 ns at 6 um); capturing THERM
+  (not CODE) at the macro's edge, or the encoder's inputs from registers, would remove it. Not a
+  row of the plan: printed, and a stretch row (unfinished_code_rate).
+
+### DP and DN both asserted (unmet at tt and fast; the comparator's outputs)
+
+dp_dn_both_low is 2 at tt and 3 at fast with the new latch, 2 and 4 with today's, 0 at slow with
+either. Every event with the normal clock lies within 62.5 uV (tt) or 190 uV (fast) of the
+threshold (transient 1's last search probes): DP and DN both below half VDD for 0.1 to 0.3 ns
+while the comparator decides, down to 0.48 V at tt and 0.23 V at fast (the new latch's runs;
+0.46 and 0.09 V with today's lighter SB and RB; today's latch also had two with the cut clock,
+23 ps each). The O nodes fall together below the first
+output inverter's switching point before they split, so both buffered outputs fall for a
+moment. With the normal clock, about one conversion in 100 at tt and fast does this (7
+comparators, 0.2 to 0.4 mV about each threshold: at fast 190 uV above it did and 440 uV did not,
+over 0.4 V). It is the comparator's output
+stage, which another piece of work is redrawing; not changed here. The latch rides through: both
+low force Q high (XPO1 on, XNO2 off) and both core nodes low (SI and RI high); the comparator's
+finished decision then holds one input low for more than 1 ns and sets the core; THERM glitches
+to 1 for the moment and is settled long before the capture edge (code_wrong 0). Row
+unfinished_dp_dn (at most 0) fails at tt and fast and stands on signoff/pending.
+
+### The new latch (cells/sr_latch.spice)
+
+Topology: Q's drivers on the timed paths as before (Q = not(SB and QB): SB sets Q in one stage;
+QB = not(RB and QH): RB resets it in two), but QB is now a NAND of its own, fed from the core
+through a small inverter (QH), so the node that regenerates carries no output gate. The core is a
+NOR pair (QC = not(RI or QCB), QCB = not(SI or QC)) behind two small input inverters (SI = not
+SB, RI = not RB): in hold it is two inverters with a series PMOS switch each, and its inputs pull
+down with no fight, so the feedback devices can be 4 um and the set/reset devices 1 um. 22
+devices (16 before; the plan's budget was about 10).
+
+Sizing attempts (the latch alone, slow, with a runt on SB from a kit inverter and its width
+bisected to the critical one: tau per factor e of width; decks outside the benches in build/x,
+05:55 to 07:05 UTC; then the bench's first version, whose cut was the +2 mV decision time less
+0.35 ns, precharge 1.20 ns at slow):
+
+| attempt | change | tau (latch alone) | set / reset at slow | bench (slow) |
+|---|---|---|---|---|
+| today's | NAND core, 0.3 um feedback, output NAND on QBI | 0.75 to 1.04 ns | 132.3 / 148.5 ps | 1e-8.51 (final bench) |
+| 1 | the output NAND on the mirror copy QBX instead of QBI (core unloaded) | | 130.6 / **164.1 ps** (missed) | |
+| 1b | and 2 um core feedback | 0.15 ns | 126.4 / **154.1 ps** (missed) | |
+| 2 | NAND core 2 um, input PMOS 0.5 um, an inverter from the core to the slave | 0.133 ns (2 fF a node), 0.155 ns (4 fF) | 112.0 / **152.1 ps** (missed) | |
+| 3 | NOR core 4 um behind 0.3/0.6 um input inverters, output devices 4 um | 0.102 ns (2 fF), 0.110 ns (4 fF) | 102.7 / 128.7 ps | **1e-11.73** (missed): Q 0.54 ns behind the core |
+| 4 | QH 0.6/1.2 um, QB's hold devices 2 um, XPO2 2 and 3 um | 0.106 to 0.114 ns | 103.2 / 136.9, 103.8 / 141.6 ps | 1e-12.62, 1e-12.76 |
+| final | XPO1, XPD1 5 um, XPO2 2.5 um, no dummy on QC | 0.106 to 0.110 ns | 96.7 / 137.4 ps | **1e-12.86** (final bench) |
+
+Design failures, each with its cause and fix:
+1. Attempt 1: reset 164 ps. Cause: the mirror NAND's 2.5 um RB PMOS now raised the output's
+   2.5 um gate alone, as the core's 3 um one had. Fix: a core that needs no input PMOS on the
+   timed path (attempt 3) and 5 um on RB for QB.
+2. Attempt 2: tau 0.13 to 0.16 ns. Cause: the NAND core's pull-down runs through its input
+   device and its input PMOS hangs on the node; at ss -40 C a bare pair of inverters regenerates
+   in 0.116 and 0.099 ns per factor e at 1 and 2 um, 0.088 ns at 6 um with 3 fF a node (decks
+   outside the benches), so the node's every fF counts. Fix: the NOR core, whose input devices are 1 um pull-downs with no
+   fight and whose series PMOS sits away from the node.
+3. Attempt 3 missed the rate by a factor 2 with tau 0.11 ns. Cause: after the core resolved, Q
+   took 0.54 ns more (QH 0.3/0.6 um, 1 um hold devices, XPO2 1 um into Q's 35 fF), and each
+   0.11 ns there costs a factor e. Fix: QH 0.6/1.2 um, 2 um hold devices, XPO2 2.5 um (0.22 to
+   0.26 ns behind the core); XPO2 loads QB, the reset path's inner node, so XPD1 went to 5 um
+   (and XPO1, its mirror on SB, with it).
+4. Energy and leakage rose: 121 fJ a flip at tt (59 before), 138 nA at fast (62 before); power
+   at tt 0.5175 mW (0.4216, run of 00:18; limit 1.1). Accepted.
+
+The sr_latch bench (`signoff sim signoff/argel.toml sr_latch_tb --corner C`, the new latch,
+06:59 UTC; slow again 07:38:56 UTC with the same figures; flip_ps now runs to the last node of the
+path that holds Q once the input returns, QB after a set and QH after a reset):
+
+| figure | tt | slow | fast | today's latch, slow (05:52 UTC) |
+|---|---|---|---|---|
+| set_delay_ps | 60.5 | 96.7 | 42.9 | 132.3 |
+| reset_delay_ps | 84.7 | 137.4 | 61.7 | 148.5 |
+| flip_ps | 336.7 | 536.0 | 243.7 | 388.2 (to the far core node) |
+| energy_fj (Q flips every conversion) | 120.9 | 97.0 | 154.7 | 48.2 |
+| energy_repeat_fj | 16.9 | 12.7 | 23.9 | 0.02 |
+| hold_errors (row latch_hold) | 0 | 0 | 0 | 0 |
+| cin_sb_ff / cin_rb_ff | 16.90 / 17.06 | 16.27 / 16.23 | 17.96 / 18.14 | 14.05 / 14.23 |
+| leak_na | 2.4 | 0.87 | 138 | 0.82 |
+
+The reset path keeps 12.6 ps of its 150 ps at slow (1.5 ps before). A repeated decision now costs
+13 fJ: the input inverters and the core's series PMOS gates switch with every decision.
+
+With the new latch (working tree; `signoff sim signoff/argel.toml BENCH --corner C`): resolve
+(row resolve_time, slow, 07:38:56 UTC) 1.394 ns (1.443 in run M3); power (tt, 07:38:56 UTC)
+0.5175 mW with all ten pins toggling, idle 0.70 / 0.23 uA (clock stopped low / high); `make
+resolve-od` at slow (07:39:51 UTC) 1.561 ns at 0.5 mV, tau 121.7 ps; flash at slow (07:41:04 UTC,
+alone, 858 CPU-s, 319 s wall): every row met, THERM and CODE settled 2.706 ns after the edge
+(2.788 in run M3: 2.29 ns before the capture edge), hold 1.126 ns, decision delay at most
+1.091 ns, aperture +89.5 to +104.5 ps, trimmed transitions 3.906 mV, model_agreement 2.619 mV,
+ENOB 3.007 bits, trim_reach 32.5 mV, block_agreement 1.875 mV (limit 2.5; 1.13 in run M3, the
+cause not looked into).
+
+### Bench failures met writing `unfinished`
+
+1. `option reltol` between a stop and the resume changed nothing (a transient's steps were the same
+   for 1e-3 and 1e-6 after the resume): the two numerics need two transients.
+2. Vectors made by `let` before the second `tran` were gone after it ("no such vector"): they
+   belong to the first transient's plot. Fix: carried in `set` variables (six significant
+   digits: the threshold to about 0.1 uV, a fixed centre for transient 2) and made again once
+   the second transient has stopped the first time.
+3. `compose tsg values -1 1 -1 ...` (the timed conversions' signs) gave zeros: ngspice reads the
+   list as expressions. Fix: signs as 0/2 less 1.
+4. The first cut rule (the +2 or +3 mV decision time less 0.3 ns) put the precharge before any
+   decision within 15 mV at tt and fast (0.62 ns, no flip at all). Fix: the precharge at the
+   +10 mV decision time, from the measured decision time and CKI's fall delay.
+5. A coarse bisection of the boundary without the reset conversion read 1 at every probe: with the
+   clock cut short an input between the threshold and the boundary neither sets nor resets the
+   latch, so THERM kept the previous probe's 1. Fix: every probe follows a conversion at
+   threshold - 50 mV.
+6. A 6 um core (attempt 3's variant) put the boundary past +3 mV with the first cut rule, outside
+   that window. Fix: the window to +8 mV, and the 10 mV cut rule keeps the boundary below it.

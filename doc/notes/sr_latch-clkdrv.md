@@ -7,47 +7,75 @@ slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 105 C). Nothing is extracted yet.
 
 ## sr_latch
 
-Topology (16 devices): a cross-coupled NAND2 pair (QI = not(SB.QBI), QBI = not(RB.QI)). Q is
-driven by a copy of NAND A, Q = not(SB.QBI). That is QI's function, but the copy drives the load,
-so SB pulls Q up in one stage and RB pulls it down in two (RB -> QBI -> Q). A mirror copy of NAND B
-(QBX = not(RB.QI), unloaded) gives RB the same gates that SB sees. Each stack has its input at the
-bottom and the feedback on top.
+The latch now in cells/sr_latch.spice is the fourth review's (F1; doc/notes/power-and-latch.md,
+section F1, with its bench `unfinished`, the sizing attempts and the failures met). The first
+latch (16 devices, described under "The first latch" below) regenerated a runt in about 0.77 ns
+per factor e at slow, and a THERM bit was short of a full level at the capture edge about once in
+3e8 conversions there.
+
+Topology (22 devices). Q's drivers stay on the timed paths and off the core: Q = not(SB and QB), so
+SB pulls Q up in one stage, and QB = not(RB and QH), a NAND of its own, so RB raises QB and QB
+pulls Q down (two stages). In hold both NANDs are inverters, QH -> QB -> Q. The core, which only
+remembers and regenerates, is a NOR pair, QC = not(RI or QCB) and QCB = not(SI or QC), behind two
+small input inverters (SI = not SB, RI = not RB), with a small inverter QH = not QCB to QB's hold
+devices. In hold the NOR pair is two inverters with a series PMOS switch each; its inputs pull down
+through 1 um devices with no fight (the series PMOS of the same NOR is off), so the feedback
+devices can be wide while the nodes carry only each other's gates and QH.
 
 | devices | size | why |
 |---|---|---|
-| NAND A/B input PMOS (gate SB / RB) | 3u | NAND B's is the first stage of the reset path: it raises QBI into about 8 fF |
-| NAND A/B feedback PMOS and both stack NMOS | 0.3u | these only hold the state and finish the flip; they are not on a timed path |
-| output PMOS (gate SB) | 2.5u | the whole set path into Q's 35 fF; 3u gained 11 ps on set and lost 4 ps on reset, since SB and RB carry more load |
-| output hold PMOS (gate QBI) | 0.3u | holds Q high once SB returns high |
-| output stack NMOS, top (QBI) / bottom (SB) | 2.5u / 3u | second stage of the reset path; the top one is QBI's main load, so it is kept small |
-| mirror of the output NAND on RB | same | equal loads on SB and RB |
+| input inverters (SB -> SI, RB -> RI) | 0.3/0.6u | off the timed paths; each drives its NOR's 1 um pull-down and 6 um series PMOS |
+| core feedback N and P (each NOR) | 4u / 4u | regeneration: 0.11 ns per factor e at slow with 4 fF a node (6u: 0.096 ns, 20 % more energy); a bare inverter pair reaches 0.099 ns at 2 um, 0.088 ns at 6 um |
+| core set/reset pull-down (gate SI or RI) | 1u | flips the core with no fight; small keeps its drain off the node |
+| core series PMOS (gate SI or RI) | 6u | on in hold; a series device as wide as the feedback one cost a bare pair 3 % |
+| QH inverter (from QCB) | 0.6/1.2u | about 2 fF on the core; at 0.3/0.6u with 1 um hold devices Q lagged the resolved core by 0.5 ns |
+| Q's NAND: XPO1 (SB) | 5u | the whole set path, 96.7 ps at slow |
+| Q's NAND: XPO2 (QB) | 2.5u | brings Q up when the core resolves late; more loads QB, the reset path's inner node |
+| Q's NAND: NMOS stack, QB on top / SB below | 4u / 4u | the reset path's second stage; the SB device cuts it while SB sets |
+| QB's NAND: XPD1 (RB) | 5u | the reset path's first stage into XNO1's and XPO2's gates (4u: 140 ps of reset at slow, 1.6 fF less on SB and RB) |
+| QB's NAND: hold devices (QH) / RB stack device | 2u / 4u | QB follows the core; the RB device mirrors XNO2, for equal loads on SB and RB |
 
-Q's load in the bench is the THERM pin (a kit inv_1 plus 10 fF), a full adder's input (an xor2_1
-input plus a nand2_1 input) and 10 fF of wire, about 35 fF in all.
+SB and RB each see one input inverter and one NAND input of the same sizes. Wire loads as before
+(kit cparasitic, estimates from the drawn cmp_p150's extraction): 4 fF on QC and QCB, 1.5 fF on QB,
+1 fF on SI and RI, 0.5 fF on QH and the stack nodes, 0.3 fF on the series pairs' shared diffusion.
 
-Figures (bench sr_latch_tb; delays are the worst of 3 sets and 4 resets; energy is per
-conversion with Q flipping in every one, from the latch's own supply):
+Figures (bench sr_latch_tb, 2026-12-23 06:59 UTC, working tree of branch wt-latch; slow again at
+07:38:56 UTC, the same figures; flip_ps now runs from the input to the last node of the path that
+holds Q once the input returns: QB after a set, QH after a reset):
 
 | figure | tt | slow | fast | budget |
 |---|---|---|---|---|
-| set_delay_ps (SB 50 % to Q 50 %) | 84.1 | 132.6 | 59.8 | <= 150 at slow |
-| reset_delay_ps (RB 50 % to Q 50 %) | 79.6 | 132.3 | 56.2 | <= 150 at slow |
-| flip_ps (input to the far core node, QBI or QI) | 178 | 290 | 138 | well inside the 2 ns input pulse |
-| energy_fj, Q flips every conversion | 51.0 | 41.5 | 62.9 | 7 latches: 357 fJ at tt, of the 0.4 pJ for latches and buffers |
-| energy_repeat_fj, same decision again | 0.19 | 0.02 | 0.90 | |
-| hold_errors (windows where Q leaves its rail by > 10 % VDD) | 0 | 0 | 0 | 0 |
-| q_disturb_mv (worst departure from the rail while holding) | 31 | 27 | 33 | |
-| cin_sb_ff / cin_rb_ff (charge of a whole input edge / VDD) | 14.69 / 14.93 | 13.83 / 14.10 | 15.62 / 15.78 | equal |
-| leak_na (worst of Q = 1 and Q = 0) | 1.5 | 0.82 | 61 | |
+| set_delay_ps (SB 50 % to Q 50 %) | 60.5 | 96.7 | 42.9 | <= 150 at slow |
+| reset_delay_ps (RB 50 % to Q 50 %) | 84.7 | 137.4 | 61.7 | <= 150 at slow |
+| flip_ps | 336.7 | 536.0 | 243.7 | well inside the input pulse (1.4 ns at slow) |
+| energy_fj, Q flips every conversion | 120.9 | 97.0 | 154.7 | |
+| energy_repeat_fj, same decision again | 16.9 | 12.7 | 23.9 | |
+| hold_errors | 0 | 0 | 0 | 0 |
+| q_disturb_mv | 24.7 | 21.5 | 24.8 | |
+| cin_sb_ff / cin_rb_ff | 16.90 / 17.06 | 16.27 / 16.23 | 17.96 / 18.14 | equal |
+| leak_na (worst of Q = 1 and Q = 0) | 2.4 | 0.87 | 138 | |
 
-Input balance: across a whole edge SB and RB differ by 0.24 to 0.27 fF (under 2 %), because Q
-carries 35 fF and the mirror's QBX carries none, so the output PMOS's drain moves at a different
-rate on each side. Over the first half of the input swing, before the latch moves (the comparator's
-deciding time), a side run of the same tt deck gave 10.96 fF on SB and 10.91 fF on RB. That side run
-is not a project bench.
+A repeated decision costs 13 to 24 fJ (the input inverters and the core's series PMOS gates
+switch with every decision); seven latches at worst activity added about 94 uW at tt (power
+0.5175 mW, 07:38:56 UTC). SB and RB carry about 2 fF more than before, on the comparator's output
+buffers.
 
-The SB and RB loads, about 15 fF each, sit on the comparator's outputs. The comparator's sizing has
-to allow for them.
+### The first latch (replaced)
+
+A cross-coupled NAND2 pair (QI = not(SB.QBI), QBI = not(RB.QI)), Q from a copy of NAND A, Q =
+not(SB.QBI), and a mirror copy of NAND B (QBX, unloaded) for equal loads: 16 devices, input PMOS
+3u, feedback devices 0.3u, output PMOS 2.5u, output stack 2.5u/3u. Its figures (sr_latch_tb):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| set_delay_ps | 84.1 | 132.6 | 59.8 |
+| reset_delay_ps | 79.6 | 132.3 | 56.2 |
+| flip_ps (input to the far core node) | 178 | 290 | 138 |
+| energy_fj | 51.0 | 41.5 | 62.9 |
+
+and with the wire loads of design review E3 (doc/notes/power-and-latch.md) set 132.3 and reset
+148.5 ps at slow (05:52 UTC today: the same). Input balance: across a whole edge SB and RB differed
+by 0.24 to 0.27 fF (under 2 %).
 
 ## clkdrv
 
@@ -106,7 +134,17 @@ Treat them as upper bounds.
    Fix: each result is preset to 1 s (or 1 kV) before its `meas`, so a failure shows up as an absurd
    figure.
 
+5. **sr_latch too slow to resolve a decision cut short (fourth review, F1).** The first latch's
+   core (0.3 um feedback devices, QBI carrying the output NAND's 2.5 um gate) regenerated in
+   about 0.3 to 0.8 ns per factor e at slow; a THERM bit short of a full level at the capture
+   edge about once in 3e8 conversions there (bench `unfinished`). Fix: the present topology, a
+   4 um NOR core that carries no output gate; 1e-12.9 at slow. Its attempts and failures are in
+   doc/notes/power-and-latch.md, F1.
+
 ## Not done
 
-No layout or extraction. No mismatch runs. No run with the real comparator or the real clkdrv ahead
-of the latch. No minimum-pulse-width sweep; flip_ps is the only measure of that margin. No plots.
+No layout or extraction (the core's 4 fF a node is an estimate; at 2 fF it regenerated in
+0.102 ns, so the drawn core should stay within it). No mismatch runs. The bench `unfinished` runs
+the latch behind the real comparator and clock driver; the block bench still drives it from kit
+inverters. No minimum-pulse-width sweep; flip_ps is the only measure of that margin. No bench of
+the latch alone released from both inputs low with a skew sweep (design review E4's proposal).
