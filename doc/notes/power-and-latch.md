@@ -211,7 +211,8 @@ Precharge with the normal clock 2.619 / 2.577 / 2.553 ns after the CLK pin's edg
 fast), with the cut one 1.22 / 0.77 / 0.62 ns (new latch). No THERM4 stood at a mid level at a
 capture edge in either transient, and CODE was 4 or 5 at every capture edge (code_wrong 0,
 code_unsettled 0), in every run. CPU (signoff sim, /usr/bin/time, three corners side by side):
-153, 169 and 153 s (tt, slow, fast; new latch), 142, 152 and 138 s (today's).
+153, 169 and 153 s (tt, slow, fast; new latch), 142, 152 and 138 s (today's). Run again on
+commit 48e100d (07:52:09 UTC, `--out build/c_unf_C`): the same figures, 140, 152 and 136 s.
 
 ![THERM4's flip time against the distance to the boundary, slow](../plots/unfinished_slow.png)
 
