@@ -9,7 +9,7 @@ the midpoint of its code-0 thresholds at -40 and 105 C sits there (design plan, 
 specification": each comparator re-centred on its own extraction). The two outer comparators
 sit off that centre, toward their ideal at fast, where their thresholds lie farthest out (the
 pair's overdrive is highest): by the least that leaves each 26 to 27 mV of trim reach at fast
-(row trim_reach, at least 25 mV, bench reach), cmp_p150 at -6 mV and cmp_m150 at 0 mV, where its
+(row trim_reach, at least 26 mV, bench reach), cmp_p150 at -6 mV and cmp_m150 at 0 mV, where its
 reach at fast and at the crossing ss 1.08 V -40 C with fast passives (make crossings) are equal;
 cmp_p150's untrimmed window at slow keeps more than 16 mV to each edge (rows
 untrimmed_outer_mismatch and outer_window_3sigma). Fourteen block runs (the flash bench's, code 0

@@ -5,7 +5,8 @@ Each comparator's untrimmed threshold moves with the corner (its built-in thresh
 pair's overdrive: the outer ones sit about 50 mV from ideal at code 0 at fast) and with the die's
 mismatch. Each must still bring a die whose mismatch moves it 3 sigma further to its ideal
 transition: the ideal must lie at least 3 sigma inside the span of its trim curve, t(7) + 3 sigma
-<= ideal <= t(-8) - 3 sigma (25 mV; the outer comparator's sigma is at most 8 mV, row
+<= ideal <= t(-8) - 3 sigma (26 mV: the largest sigma measured over the seven comparators is
+8.63 mV, cmp_m50 at fast in make trim-mismatch; the outer comparator's is held at 8 mV by the row
 outer_offset_sigma). In CI the row trim_reach reads this margin off flash's 16-code block runs;
 this bench (signoff/reach/argel_reach.toml, row reach_margin) gives it from fourteen block runs
 (benches/argelsim.py, one code each, searched over the ideal +-256 mV in eleven probes), seven at
