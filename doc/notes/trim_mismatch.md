@@ -104,3 +104,43 @@ both within the search's rule (half the local step, 12.4 and 11.9 mV, plus half 
 near-ties that the staircase's 1.5625 mV reading cannot split. At fast the
 outer comparators use the range's ends most: cmp_m150 reached code -7 once in five dies. The
 correlation figure means nothing at five dies (each pair's r spreads by 0.5 there).
+
+## The full run: 40 dies at slow and 40 at fast
+`make trim-mismatch TRIM_JOBS=5 TRIM_WORKERS=1` on commit ae6173f (the seven comparators drawn
+symmetric and re-centred, the SR latch of that commit, the one before the NOR-core latch; its
+worktree alone, beside other runs on the machine), 07:06 to 08:02 UTC: exit 0; 15967 s user and
+111 s system (268 CPU-minutes, 3.35 a die), 55 min of wall. Every one of the 560 trims within
++-12.5 mV (rows trimmed_*_mismatch met at both corners); no curve fails to fall
+(trim_monotonic_mismatch 0). The summaries, as `make trim-mismatch` prints them (block-run
+thresholds at the search's codes, less ideal, read to +-0.5 mV; margin = codes left to the nearer
+end of -8 .. +7; the die by its seed):
+
+| corner | cell | worst trimmed (die) | codes used | least margin (die) | untrimmed range | sigma untrimmed / trimmed |
+|---|---|---|---|---|---|---|
+| slow | cmp_m150 | +5.125 mV (32) | +0 .. +5 | 2 (30) | +1.62 .. +36.62 mV | 7.53 / 2.06 mV |
+| slow | cmp_m100 | +5.000 mV (10) | +0 .. +3 | 4 (6) | -3.12 .. +27.12 mV | 6.35 / 2.16 mV |
+| slow | cmp_m50 | +4.000 mV (19) | -1 .. +3 | 4 (8) | -9.38 .. +23.88 mV | 7.88 / 2.11 mV |
+| slow | cmp_z0 | +4.500 mV (19) | -3 .. +3 | 4 (25) | -19.62 .. +19.12 mV | 7.96 / 2.38 mV |
+| slow | cmp_p50 | +5.000 mV (21) | -4 .. +0 | 4 (18) | -24.62 .. +0.38 mV | 6.30 / 2.09 mV |
+| slow | cmp_p100 | +4.375 mV (3) | -4 .. -1 | 4 (2) | -31.88 .. -3.38 mV | 7.19 / 2.02 mV |
+| slow | cmp_p150 | +3.750 mV (14) | -5 .. -1 | 3 (5) | -39.38 .. -9.62 mV | 7.02 / 1.98 mV |
+| fast | cmp_m150 | +6.125 mV (22) | -7 .. -4 | 1 (17) | -77.88 .. -42.62 mV | 7.27 / 3.53 mV |
+| fast | cmp_m100 | +6.750 mV (27) | -6 .. -3 | 2 (21) | -66.62 .. -35.62 mV | 6.95 / 3.74 mV |
+| fast | cmp_m50 | +6.000 mV (40) | -5 .. -2 | 3 (10) | -54.38 .. -16.12 mV | 8.63 / 2.97 mV |
+| fast | cmp_z0 | -5.375 mV (27) | -2 .. +1 | 6 (2) | -21.12 .. +14.62 mV | 7.95 / 3.23 mV |
+| fast | cmp_p50 | +5.875 mV (3) | +1 .. +3 | 4 (1) | +11.38 .. +37.62 mV | 7.14 / 3.05 mV |
+| fast | cmp_p100 | +6.875 mV (26) | +2 .. +5 | 2 (33) | +22.38 .. +51.38 mV | 7.71 / 3.66 mV |
+| fast | cmp_p150 | +6.375 mV (9) | +3 .. +6 | 1 (20) | +37.62 .. +65.62 mV | 7.13 / 3.35 mV |
+
+Worst die: at slow seed 32 (cmp_m150, +5.125 mV), at fast seed 26 (cmp_p100, +6.875 mV). The
+largest correlation of the untrimmed errors between two comparators: -0.20 (cmp_m150, cmp_p100)
+at slow, +0.27 (cmp_z0, cmp_p100) at fast, as independent draws give. The sigmas (sample standard
+deviations over the 40 dies, a script outside the project on the runs' trim_mismatch.json) are
+point estimates on 40 samples (about +-11 % each); the largest, 8.63 mV (cmp_m50 at fast), sets
+the own row trim_reach's bound at three times it (26 mV).
+
+What it shows: the trim yield holds for all seven with the worst die 6.875 mV from ideal after
+trim, but at fast the two outer comparators keep one code of range on their worst die (cmp_m150
+at -7, cmp_p150 at +6): a die about one step further off would use the end code, and one two
+steps further would not trim within the rounding. That is the margin trim_reach (29 mV at fast on
+these comparators) states in millivolts.
