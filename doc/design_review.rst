@@ -334,3 +334,119 @@ cover them are not built yet.
      - Clock-gate ``trim_track`` on ``valid`` and ``sar_logic`` outside its active periods.
      - Not built yet (the background trim): the flow's power report with that activity, printed by the
        flow bench.
+
+Fourth review: the seven comparators drawn (F1 to F7)
+-----------------------------------------------------
+
+F1 to F7 were found in the design with the seven comparators drawn (SIGNOFF PASS on every
+configuration, run M3 of the earlier README); each was checked by the reviewer against the files
+and, where a run could settle it, by a run outside the project. Their fixes are in; the figures
+are from the runs named in each row and in the README's results (run P).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - F1
+     - The row latch_undecided could not fail: the threshold moves with the previous decision by
+       3 to 14 uV, so no decision cut short reached the latch. With the clock's high phase cut
+       short, the SR latch flipped up to 4.33 ns after the clock edge; its core regenerated in
+       about 0.77 ns per factor e at slow (0.3 um feedback devices against the output NAND's
+       2.5 um gate), against 2.4 ns from the precharge to the capture edge: a THERM bit short
+       of a full level at the capture edge of the order of 1e-8 a conversion at slow, and CODE
+       then possibly outside the two right answers (cmp_m100, cmp_p50).
+     - a code error beyond one LSB several times a second at slow (estimate); a row that could
+       not fail
+     - A new SR latch: Q's set and reset paths off the core (SB raises Q in one stage, RB lowers
+       it in two), the core a NOR pair of 4 um devices behind small input inverters, its nodes
+       carrying only each other's gates: 0.11 ns per factor e at slow; set 96.7 ps, reset
+       137.4 ps at slow (budget 150). The bench ``unfinished`` (cmp_p50 extracted with the
+       latch, the encoder held at its transition, the pins' loads) measures the comparator's
+       time constant (normal clock) and the latch's (clock cut short, the input bisected to the
+       boundary and stepped away) and estimates the rate: log10 -12.86 at slow with the new
+       latch, -8.51 with the old one (doc/notes/power-and-latch.md, F1). latch_undecided and its
+       bench are replaced by the new rows. DP and DN were both below half VDD in about one
+       conversion in 100 at tt and fast (the comparator's output stage): see the row below.
+     - Run ``unfinished`` at every corner: rows ``unfinished_rate`` (at most -12),
+       ``unfinished_dp_dn`` (0) and ``unfinished_codes`` (0); stretch row
+       ``unfinished_code_rate`` (CODE at the capture edge less the encoder's delay, missed:
+       -8.81 at slow); ``sr_latch_tb`` (``latch_hold``).
+   * - F1 (DP, DN)
+     - DP and DN both below half VDD for 0.1 to 0.3 ns while the comparator decides inputs
+       within 0.2 to 0.4 mV of its threshold, at tt and fast (found by the bench ``unfinished``;
+       the same with either latch): the O nodes fall together below the first output
+       inverter's switching point before they split.
+     - breaks the plan's rule (never both asserted); the latch rides through it
+     - DPDN_FIX
+     - Run ``unfinished`` (row ``unfinished_dp_dn``) at every corner.
+   * - F2
+     - The extraction's wiring capacitors (Magic's fixed values) stayed nominal at slow (wcs)
+       and fast (bcs), where the kit's cparasitic moves by +-10 %: about +-1.5 mV of threshold
+       and part of the decision time never simulated.
+     - margins thinner than the corner's effect not shown
+     - layout/merge_fingers.py writes every wiring capacitor with ngspice's multiplier
+       ``m={cap_cpara}``, the kit's capacitance corner factor (1.1 at wcs, 0.9 at bcs); the
+       forms ``c={...*cap_cpara}`` and a kit cparasitic instance were refused by signoff's
+       extraction check, this one is read (Magic's nominal 153 fF) and reaches the simulation
+       (an RC of 1 kohm and 1 pF: 1.000, 1.100, 0.900 ns at typ, wcs, bcs). On the seven it
+       moves the codes' -8 and +7 thresholds away from zero by 0.25 to 1.25 mV at slow and
+       toward zero by 0.25 to 1.5 mV at fast: trim_reach 32.6 -> 33.1 mV at slow, 27.9 -> 29.4 mV
+       at fast (doc/notes/layout.md, failure 8).
+     - ``tests/test_merge_fingers.py``; every bench on the extractions (flash, reach, the
+       comparators' own configurations) at slow and fast.
+   * - F3
+     - ``make trim-mismatch`` trimmed only cmp_p150; the trim yield of five comparators was
+       never shown, and cmp_m150 at fast (least reach) left one code of range on 40 dies.
+     - trim yield shown for one comparator of seven
+     - One sample is one die: its seven comparators' block runs take disjoint parts of the
+       seed's mismatch draw (found: without it the seven drew the same numbers, device by
+       device), all seven trimmed by the trim search on the die's partial model; a summary per
+       corner. 80 dies (commit ae6173f): every trim within +-12.5 mV, worst die 5.125 mV (slow)
+       and 6.875 mV (fast) from ideal; least margin to an end of the range one code (cmp_m150
+       and cmp_p150 at fast). The largest sigma measured over the seven, 8.63 mV (cmp_m50,
+       fast), sets trim_reach's bound at 26 mV (was 25).
+     - ``make trim-mismatch`` (outside CI; README and doc/notes/trim_mismatch.md, failures
+       too); ``tests/test_meas_trim.py``; rows ``trim_reach`` and ``reach_margin`` at 26 mV.
+   * - F4
+     - The stretch row drift_105c read 24.875 mV against 25 from block runs whose search
+       brackets 0.25 mV, stated as met by 0.125 mV with the reading and the block-to-whole
+       distance uncounted.
+     - a stretch figure stated with more certainty than it has
+     - ``drift`` prints its figure as a bound (half its 0.25 mV bracket added) and says it is a
+       block-run figure; the README states the source and the block-to-whole distance beside it.
+     - Run ``drift`` (stretch row ``drift_105c``); the README's results row.
+   * - F5
+     - Layout asymmetry cancelled by sizing: the O lines ran O2B, O1, O2, O1B, so O2 lay nearer
+       CLK (0.27 against 0.17 fF) and O1B loaded DP 0.23 fF more than O2B did DN, a -7 mV
+       offset common to the seven; cmp_z0's pair INP 2 x 1.0 um against INN 4 x 0.595 um
+       (about 30 mV of narrow-width term); no end dummies.
+     - systematic offset that silicon will not repeat; spends trim reach
+     - O1 and O2 swap tracks beside the axis, O1B and O2B on one track as mirror images, the
+       latch block's halves exact mirror images (the left stood 0.06 um further out): O1 and O2
+       within 0.01 fF and their CLK coupling within 0.03 fF in all seven. cmp_z0 as two
+       identical 4 x 0.55 um devices about a common centroid, its X straps swapped at the axis:
+       code 0 at -3.7 mV at tt on its own bench before re-centring (its balance at 0, code 0 at -delta/2). An
+       end dummy finger at each end of every pair row. All seven re-centred; the mirror pairs'
+       wide devices now differ by 0.04 um (0.34 to 0.72 um before) (doc/notes/layout.md,
+       failures 7 to 10; doc/notes/comparator.md, failure 20).
+     - ``make extracted`` prints the matched lines' wiring and fails when O1 and O2 differ by
+       more than 0.05 fF (meas/wiring.py, ``tests/test_meas_wiring.py``); ``make centre``.
+   * - F6
+     - CI took 61.9 CPU-minutes from a fresh clone (run R4), over its 60; 16 to 18 ngspice
+       processes on 8 cores while flash's corners ran side by side.
+     - a budget overrun before the SAR is added
+     - Each bench corner runs at most a quarter of the cores' ngspice workers
+       (``argelsim.corner_workers``) and ``make signoff`` runs signoff with ``-j`` = cores - 4 x
+       (workers - 1), so that the run holds no more ngspice processes than cores.
+     - ``.ci/run`` under ``/usr/bin/time -v`` from a fresh clone (README, run time).
+   * - F7
+     - Project files spoke of the work's roles, sessions and issues.
+     - conformance
+     - Rephrased in the project's own terms (a part not built yet is named by what it is).
+     - Reading; ``grep -rIE "lead|helper|session|issue"`` over the documents and
+       configurations finds none of these uses.

@@ -246,28 +246,38 @@ specification's limits; each stands here with its figure and run.
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the
 kit's OSDI models, KLayout's Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3),
 Icarus Verilog (iverilog, vvp: the model and the trim search), Yosys and OpenROAD with
-OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), and `signoff`. `.ci/run` checks
-them, makes a virtual environment in build/venv with the Python packages of requirements.txt
-(numpy, pytest), puts it first on PATH and runs `make test`. By hand:
+OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), `signoff`, and Python 3 with its
+`venv` module. Two commands, from the clone:
 
-    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-    export PATH=$PWD/build/venv/bin:$PATH
-    make ramp     # draws and extracts the comparators, then the whole circuit converts the 256-step ramp at tt
-    make test     # the tests, the extractions, `signoff run` on every configuration in signoff/, the pending list
+    make ramp     # the whole circuit converts the 256-step ramp at tt, and prints the codes
+    make test     # what CI runs: the tests, the extractions, `signoff run` on every configuration
 
-The Makefile takes PDK_ROOT and PYTHON_EXE with the same defaults; a missing kit stops it with one
-line. `make ramp` ends with the codes (and names any row without a value); it fails on anything
-else. `make bench BENCH=resolve CORNER=slow` runs one bench at one corner and prints all its
-figures; `make layout` writes build/gds/cmp_*.gds; `make extracted` the extractions
-(build/extracted/, Magic's) and the benches' netlists (build/merged/); `make logic` the trim
-search's bench on the model and its reset test; `make flow` the trim search through OpenROAD;
-`make model-step` cmp_p100's curve through a partial model (the model fault's own test); `make
-reach CORNER=fast` every comparator's reach from short block runs (the cmp_m150 fault's own
-test); `make benches` rewrites benches/siblings_p150.inc (generated from the comparators'
-netlists by `benches/argelsim.py siblings 6`). Outside CI (not run by it): `make centre` (each
-comparator's code 0 in the untrimmed window), `make trim-mismatch` (80 mismatched dies, about 45
-CPU-minutes), `make crossings`, `make supply-table`, `make noise` and `make resolve-od` (the
-datasheet's noise estimate and resolve time against overdrive).
+Either makes the virtual environment build/venv with the Python packages of requirements.txt
+(numpy, pytest) when it is missing (`make venv`; remove build/venv after changing
+requirements.txt) and puts it first on PATH for everything it starts; then it draws and extracts
+the seven comparators (`make extracted`). `make ramp` says what it runs before `signoff sim`,
+which prints nothing until the bench ends (about 3 minutes of wall on 8 cores), and ends with
+the codes (and names any row without a value); it fails on anything else. `.ci/run` checks the
+tools and runs `make venv` and `make test`. The Makefile takes PDK_ROOT and PYTHON_EXE with the
+same defaults; a missing kit stops it with one line.
+
+Other targets: `make bench BENCH=unfinished CORNER=slow` runs one bench at one corner and prints
+all its figures; `make layout` writes build/gds/cmp_*.gds; `make extracted` the extractions
+(build/extracted/, Magic's), the benches' netlists (build/merged/: parallel fingers merged, wiring
+on the capacitance corner) and the matched lines' wiring balance; `make logic` the trim search's
+bench on the model and its reset test; `make flow` the trim search through OpenROAD; `make
+model-step` cmp_p100's curve through a partial model (the model fault's own test); `make reach
+CORNER=fast` every comparator's reach from short block runs (the cmp_m150 fault's own test);
+`make benches` rewrites benches/siblings_p150.inc and siblings_p50.inc (generated from the
+comparators' netlists by `benches/argelsim.py siblings`). Outside CI (not run by it): `make
+centre` (each comparator's code 0 in the untrimmed window), `make trim-mismatch` (the seven
+comparators on 80 mismatched dies, about 270 CPU-minutes; TRIM_JOBS and TRIM_WORKERS set how
+many ngspice processes run at once), `make crossings`, `make supply-table`, `make noise` and
+`make resolve-od` (the datasheet's noise estimate and resolve time against overdrive).
+
+A bench corner runs at most a quarter of the cores' ngspice processes at once (ARGEL_WORKERS
+overrides it), and `make signoff` runs signoff with `-j` set so that the run holds no more
+ngspice processes than cores (Makefile, SIGNOFF_JOBS).
 
 ## Layout of the repository
 
