@@ -53,11 +53,10 @@ ramp: venv extracted
 	$(PYTHON) benches/show_ramp.py build/signoff/argel.sim.flash/spec/flash/tt/flash.json \
 	  --signoff-log build/signoff/ramp.log --signoff-exit "$$(cat build/signoff/ramp.exit)"
 
-# the plain decks' copies of the sibling replicas, from the comparators' netlists: the outer
-# comparator's (outer_block.inc) and cmp_p50's (unfinished.sp)
+# the plain decks' copy of the sibling replicas, from the comparators' netlists: the outer
+# comparator's (outer_block.inc)
 benches:
 	$(PYTHON) benches/argelsim.py siblings 6 > benches/siblings_p150.inc
-	$(PYTHON) benches/argelsim.py siblings 4 > benches/siblings_p50.inc
 
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -2,10 +2,12 @@ Argel unfinished: cmp_p50, its SR latch and the encoder after a decision the pre
 * Design review F1. cmp_p50 (extracted, trim code 0) with its SR latch (THERM4), the encoder ones7
 * with its other inputs held at the levels of cmp_p50's transition (THERM0..3 high, THERM5, 6 low,
 * each from a kit inverter, as a latch's output stage drives it), so that CODE is 4 or 5; the real
-* clock driver behind a kit buffer (the CLK pin); the input through 100 ohm a side with the macro's
-* input decoupling and route and the six siblings' front ends (siblings_p50.inc); each THERM and
-* CODE pin a kit inverter and 10 fF, with the macro's routes. Two transients in one deck (a
-* reltol set between a stop and its resume does nothing):
+* clock driver behind a kit buffer (the CLK pin), loaded as in the macro; the input through 100 ohm
+* a side with the macro's input decoupling and route; each THERM and CODE pin a kit inverter and
+* 10 fF, with the macro's routes. The six siblings' front ends are not simulated: their kickback
+* on the shared inputs only moves the threshold, which the deck finds itself (doc/notes/
+* power-and-latch.md, F1: the figures with and without them); their gates' load on CKI stays. Two
+* transients in one deck (a reltol set between a stop and its resume does nothing):
 * 1. The normal clock (50 % duty), reltol 1e-4 and a 20 ps largest step, as resolve_od.sp: the
 *    threshold from below by a 10-probe bisection of the ideal +50 mV +-64 mV (0.125 mV), then a
 *    conversion at threshold - 50 mV and timed ones at threshold + 1, - 1, + 3, - 3, + 10 and
@@ -22,7 +24,8 @@ Argel unfinished: cmp_p50, its SR latch and the encoder after a decision the pre
 * half); each printed line follows an empty echo (ngspice's progress note has no newline). Prints
 * 'probe N MV Q', 'timed N SGN OD', 'cut N DUV Q', 'boundary DUV', 'step N D' for the post
 * script, and writes unfinished_normal.txt and unfinished_cut.txt (CLK pin, CKI, THERM4, DP, DN,
-* CODE0..2); bench_errors counts failed stops and searches (the post prints the figures).
+* CODE0..2, and the DUT's latch outputs O1, O2 and first buffer outputs O1B, O2B); bench_errors
+* counts failed stops and searches (the post prints the figures).
 .include cells/ones7.spice
 VDD vdd 0 {vdd}
 * the source: two DC sources (altered by the searches) and 100 ohm a side
@@ -35,14 +38,16 @@ XCIP inp 0 cparasitic c=15f
 XCIN inn 0 cparasitic c=15f
 XDCP inp 0 cap_cmim w=36.5u l=36.5u
 XDCN inn 0 cap_cmim w=36.5u l=36.5u
-* clock: 80 ps edges, 5 ns period, into a kit buffer (the CLK pin), then the real clock driver;
-* the siblings' tails and integration-node precharge gates are in their replicas, their
-* output-node precharge gates (two each) are 18 fF. Transient 2 alters the pulse's width.
+* clock: 80 ps edges, 5 ns period, into a kit buffer (the CLK pin), then the real clock driver,
+* which drives the six siblings' gates too: their tails (4/0.13 um each) and integration-node
+* precharge PMOS (two of 1/0.13 um each) as one MOS gate of each kind, their output-node precharge
+* gates (two each) as 18 fF. Transient 2 alters the pulse's width.
 VCK ckin 0 pulse(0 {vdd} 1n 80p 80p 2.42n 5n)
 XBCK ckp ckin vdd 0 sg13g2_buf_4
 XCD ckp cki vdd 0 clkdrv
+XCKT 0 cki 0 0 sg13_lv_nmos w=24u l=0.13u ng=24 as=4.08p ad=4.08p ps=32.64u pd=32.64u
+XCKP vdd cki vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.04p ad=2.04p ps=16.32u pd=16.32u
 XCKL cki 0 cparasitic c=18f
-.include siblings_p50.inc
 * trim code 0 (T3..T0 = 0000): each pin from a kit inverter and 10 fF of wire
 VDT dt 0 {vdd}
 XD0 t0 dt vdd 0 sg13g2_inv_1
@@ -97,6 +102,7 @@ XCC2 code2 0 cparasitic c=10f
 .control
 set num_threads=1
 save v(ckp) v(cki) v(therm4) v(dp) v(dn) v(code0) v(code1) v(code2) v(vdd)
+save v(xdut.o1) v(xdut.o2) v(xdut.o1b) v(xdut.o2b)
 let bad = 0
 *
 * ===== transient 1: the normal clock ======================================================
@@ -196,7 +202,7 @@ let t10 = tq - tk
 let t10ns = t10*1e9
 let tpn = tp - tk
 let tpnns = tpn*1e9
-wrdata unfinished_normal.txt v(ckp) v(cki) v(therm4) v(dp) v(dn) v(code0) v(code1) v(code2)
+wrdata unfinished_normal.txt v(ckp) v(cki) v(therm4) v(dp) v(dn) v(code0) v(code1) v(code2) v(xdut.o1) v(xdut.o2) v(xdut.o1b) v(xdut.o2b)
 echo
 echo threshold_mv = $&thr
 echo
@@ -345,7 +351,7 @@ end
 * on to 0.6 ns past the last step's next edge
 delete all
 resume
-wrdata unfinished_cut.txt v(ckp) v(cki) v(therm4) v(dp) v(dn) v(code0) v(code1) v(code2)
+wrdata unfinished_cut.txt v(ckp) v(cki) v(therm4) v(dp) v(dn) v(code0) v(code1) v(code2) v(xdut.o1) v(xdut.o2) v(xdut.o1b) v(xdut.o2b)
 let wns = wcut*1e9
 let bwid = (hi - lo)*1e6
 echo

@@ -2,7 +2,8 @@
 """Post script of the `unfinished` deck (benches/unfinished.sp): a decision cut short.
 
 Reads, in $SIGNOFF_DIR, the deck's printed lines (run.log) and its two records (wrdata of the CLK
-pin, CKI, THERM4, DP, DN, CODE0..2): unfinished_normal.txt (transient 1, the normal clock) and
+pin, CKI, THERM4, DP, DN, CODE0..2, O1, O2, O1B, O2B): unfinished_normal.txt (transient 1, the
+normal clock) and
 unfinished_cut.txt (transient 2, the high phase cut short). Conversion n of either transient has
 its clock PWL edge at 1 + 5 n ns; every time below is from that conversion's CLK pin rising 50 %
 crossing, the capture edge is the next one.
@@ -33,6 +34,11 @@ crossing, the capture edge is the next one.
   and for transient 2's probes and steps therm_unsettled_cut (capture edges where THERM4 is at
   no full level), latest_flip_ns (the latest finite THERM4 flip) and
   return_latest_ns (the latest of those whose THERM4 ends low: back after an excursion).
+- The comparator's output stage (design review F1: DP and DN never both asserted): o_balance_v,
+  the latch's metastable level (the least value of the higher of O1 and O2 from each conversion's
+  clock edge to its precharge, over transient 1, whose last probes lie within 0.125 mV of the
+  threshold); ob_both_max_v, the highest level that O1B and O2B reached together, and
+  dp_dn_upper_min_v, the lowest the higher of DP and DN went, over both transients.
 """
 import math
 import os
@@ -50,7 +56,7 @@ from meas.ramp import read_waves  # noqa: E402
 from meas.timing import crossing, resolve  # noqa: E402
 
 T0_NS, PERIOD_NS = 1.0, 5.0      # the deck's clock PWL
-COLUMNS = ("ckp", "cki", "therm4", "dp", "dn", "code0", "code1", "code2")
+COLUMNS = ("ckp", "cki", "therm4", "dp", "dn", "code0", "code1", "code2", "o1", "o2", "o1b", "o2b")
 FIT_MIN_UV = 3.0        # the numerics' floor lies near 1 uV at reltol 1e-5 (toolnotes)
 FIT_MAX_UV = 100.0
 WINDOW_AFTER_NS = 0.3   # a flip is followed this far past the capture edge (the next decision
@@ -181,6 +187,21 @@ def checks(t, w, vdd, first, last):
     return both, wrong, mid
 
 
+def output_stage(t1, w1, t2, w2, vdd, last1):
+    """(o_balance_v, ob_both_max_v, dp_dn_upper_min_v): see the module text."""
+    ck, cki = w1[:, 0], w1[:, 1]
+    o1, o2 = w1[:, 8], w1[:, 9]
+    meta = []
+    for n in range(0, last1 + 1):
+        t_clk = _after(t1, ck, 0.5 * vdd, "rise", edge_s(n) - 0.1e-9)
+        t_pre = _after(t1, cki, 0.5 * vdd, "fall", t_clk)
+        m = (t1 >= t_clk) & (t1 <= t_pre)
+        meta.append(ms.lowest_upper(t1[m], o1[m], o2[m]))
+    ob = max(ms.highest_lower(t, w[:, 10], w[:, 11]) for t, w in ((t1, w1), (t2, w2)))
+    dd = min(ms.lowest_upper(t, w[:, 3], w[:, 4]) for t, w in ((t1, w1), (t2, w2)))
+    return min(meta), ob, dd
+
+
 def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
@@ -214,6 +235,7 @@ def main():
     both1, wrong1, mid1 = checks(t1, w1, vdd, 0, n1)
     both2, wrong2, mid2 = checks(t2, w2, vdd, 0, n2)
     finite = [f for f in flips if f is not None and math.isfinite(f)]
+    o_meta, ob_both, dd_upper = output_stage(t1, w1, t2, w2, vdd, n1)
 
     for n, d, f in pts:
         print(f"# flip: conversion {n}, {d:.3f} uV above the boundary, THERM4 full at "
@@ -239,6 +261,9 @@ def main():
     print(f"dp_dn_both_low = {both1 + both2}")
     print(f"code_wrong = {wrong1 + wrong2}")
     print(f"code_unsettled = {mid1 + mid2}")
+    print(f"o_balance_v = {o_meta:.4f}")
+    print(f"ob_both_max_v = {ob_both:.4f}")
+    print(f"dp_dn_upper_min_v = {dd_upper:.4f}")
 
 
 if __name__ == "__main__":

@@ -39,16 +39,17 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma); the width ratio
 * sets the threshold (the wide device on INN: a positive threshold). Wide device re-centred on the
-* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -3.4 mV from
-* ideal, the untrimmed window's centre (ideal - 4 mV; make centre; notes, failures 18 and 20). It
-* was 4.04 um before the drawn lines were made symmetric and the wiring put on the capacitance
-* corner, which together moved its midpoint by +12.6 mV at the same width (layout notes, failures 7
-* to 9). Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.93 um).
+* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -3.9 mV from
+* ideal, the untrimmed window's centre (ideal - 4 mV; make centre; notes, failures 18, 20 and 21).
+* It was 3.72 um with the old output buffers, whose lighter load on O1 and O2 put the midpoint
+* 2.0 mV lower at that width (notes, failure 21), and 4.04 um before the drawn lines were made
+* symmetric and the wiring put on the capacitance corner (layout notes, failures 7 to 9). Written
+* with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.915 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=3.72u l=0.45u ng=4 as=0.9486p ad=0.6324p ps=3.9u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=3.66u l=0.45u ng=4 as=0.9333p ad=0.6222p ps=3.87u pd=1.36u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
-XMD X1 VSS S1 VSS sg13_lv_nmos w=1.72u l=0.45u ng=4 as=0.4386p ad=0.2924p ps=2.9u pd=1.36u
+XMD X1 VSS S1 VSS sg13_lv_nmos w=1.66u l=0.45u ng=4 as=0.4233p ad=0.2822p ps=2.87u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
@@ -66,16 +67,24 @@ XP2 O2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XP3 X1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP4 X2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * output buffers, two inverters a side: one equal, state-independent load on O1 and O2 (the NAND
-* latch's input capacitance gave hysteresis: notes, failure 2); small first stage, the second
-* drives the SR latch
-XB1N O1B O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* latch's input capacitance gave hysteresis: notes, failure 2). Near balance O1 and O2 fall together
+* to the latch's metastable level (0.50, 0.55, 0.64 V at slow, tt, fast) before they split; a first
+* inverter that switches above that level turns both sides on at once, DP and DN both low (notes,
+* failure 21). First stage NMOS-heavy, and the NMOS long (L 0.3 um switches lower than 0.13 um at
+* ss -40 C): it switches at 0.45, 0.47 and 0.51 V (slow, tt, fast), 54 to 125 mV below that level,
+* so neither side rises before its O node has left it. Its PMOS keeps 0.6/0.13 um, which sets how
+* fast the first stage rises once it does
+XB1N O1B O1 VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=2 as=0.51p ad=0.255p ps=2.86u pd=0.68u
 XB1P O1B O1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB2N O2B O2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XB2N O2B O2 VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=2 as=0.51p ad=0.255p ps=2.86u pd=0.68u
 XB2P O2B O2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB3N DP O1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB3P DP O1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XB4N DN O2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB4P DN O2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second stage, driving the SR latch's 17 fF: NMOS 1 um, PMOS 0.5 um (the input capacitance of the
+* old 0.5/1 um): DP falls sooner on a rising O1B and answers at 0.43 to 0.47 VDD; the PMOS only
+* restores DP in the precharge, which has 2.4 ns
+XB3N DP O1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.17p ps=2.36u pd=0.68u
+XB3P DP O1B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.085p ps=1.86u pd=0.68u
+XB4N DN O2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.17p ps=2.36u pd=0.68u
+XB4P DN O2B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.085p ps=1.86u pd=0.68u
 * bank base, always on: a MOS in triode beside a p+ poly resistor, about 25 unit conductances
 * against the 15 units, so each unit moves the branch resistance by nearly the same amount (steps
 * within 25 % along the curve; the first cut's 9 units gave 1.75 times larger end steps, design

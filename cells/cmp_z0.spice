@@ -40,8 +40,7 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * two identical devices, L = 0.45 um for matching (0.99 um^2 each: 3.9 mV sigma), each four fingers
 * of 0.55 um drawn as two blocks of two about a common centroid (row INN | INP | INP | INN, the X
 * straps swapping tracks at the axis): equal drain and source areas and no built-in offset, so code
-* 0 sits at -delta/2 (at tt -3.69 mV on its own bench, -3.62 mV in flash's block run; notes,
-* failure 20); 2.2 um each keeps the branch current of the 2 + 2.38 um pair that the bank was
+* 0 sits at -delta/2 (at tt -4.06 mV on its own bench; notes, failures 20 and 21); 2.2 um each keeps the branch current of the 2 + 2.38 um pair that the bank was
 * scaled to. (The pair it replaces, INP 2 x 1.0 um against INN 4 x 0.595 um, set its threshold by
 * the model's narrow-width term: design review F5.)
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
@@ -63,16 +62,24 @@ XP2 O2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XP3 X1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP4 X2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * output buffers, two inverters a side: one equal, state-independent load on O1 and O2 (the NAND
-* latch's input capacitance gave hysteresis: notes, failure 2); small first stage, the second
-* drives the SR latch
-XB1N O1B O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* latch's input capacitance gave hysteresis: notes, failure 2). Near balance O1 and O2 fall together
+* to the latch's metastable level (0.50, 0.55, 0.64 V at slow, tt, fast) before they split; a first
+* inverter that switches above that level turns both sides on at once, DP and DN both low (notes,
+* failure 21). First stage NMOS-heavy, and the NMOS long (L 0.3 um switches lower than 0.13 um at
+* ss -40 C): it switches at 0.45, 0.47 and 0.51 V (slow, tt, fast), 54 to 125 mV below that level,
+* so neither side rises before its O node has left it. Its PMOS keeps 0.6/0.13 um, which sets how
+* fast the first stage rises once it does
+XB1N O1B O1 VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=2 as=0.51p ad=0.255p ps=2.86u pd=0.68u
 XB1P O1B O1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB2N O2B O2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XB2N O2B O2 VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=2 as=0.51p ad=0.255p ps=2.86u pd=0.68u
 XB2P O2B O2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XB3N DP O1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB3P DP O1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XB4N DN O2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XB4P DN O2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second stage, driving the SR latch's 17 fF: NMOS 1 um, PMOS 0.5 um (the input capacitance of the
+* old 0.5/1 um): DP falls sooner on a rising O1B and answers at 0.43 to 0.47 VDD; the PMOS only
+* restores DP in the precharge, which has 2.4 ns
+XB3N DP O1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.17p ps=2.36u pd=0.68u
+XB3P DP O1B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.085p ps=1.86u pd=0.68u
+XB4N DN O2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.17p ps=2.36u pd=0.68u
+XB4P DN O2B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=2 as=0.17p ad=0.085p ps=1.86u pd=0.68u
 * bank base, always on: a MOS in triode beside a p+ poly resistor, about 25 unit conductances
 * against the 15 units, so each unit moves the branch resistance by nearly the same amount (steps
 * within 25 % along the curve; the first cut's 9 units gave 1.75 times larger end steps, design

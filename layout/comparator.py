@@ -72,13 +72,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 #   outer: row INN | INP | INP | INN), with no dummy.
 #   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
 CELLS = {
-    "cmp_m150": ("INN", 2, 5.1, 3.1, 1.1, 2.84),
-    "cmp_m100": ("INN", 2, 3.76, 1.76, 0.98, 3.22),
+    "cmp_m150": ("INN", 2, 4.94, 2.94, 1.1, 2.84),
+    "cmp_m100": ("INN", 2, 3.7, 1.7, 0.98, 3.22),
     "cmp_m50": ("INN", 2, 2.74, 0.76, 0.92, 3.42),
     "cmp_z0": ("INP", 2.2, 2.2, 0, 0.87, 3.64),
     "cmp_p50": ("INP", 2, 2.7, 0.68, 0.92, 3.42),
-    "cmp_p100": ("INP", 2, 3.72, 1.72, 0.98, 3.22),
-    "cmp_p150": ("INP", 2, 5.06, 3.06, 1.1, 2.84),
+    "cmp_p100": ("INP", 2, 3.66, 1.66, 0.98, 3.22),
+    "cmp_p150": ("INP", 2, 4.94, 2.94, 1.1, 2.84),
 }
 CELL = next((a for a in sys.argv[1:] if a in CELLS), "cmp_p150")
 NARROW, W_NARROW, W_WIDE, W_DUMMY, W_BASE, L_RES = CELLS[CELL]
@@ -114,9 +114,12 @@ COLUMNS = [
     ((3.0, 0.3, 4, ["X1", "O1", "X1", "O1", "X1"]), (3.0, 0.3, 4, ["VDD", "O1", "VDD", "O1", "VDD"]), "O2"),   # XM3, XM5
     (None, (1.0, 0.13, 1, ["VDD", "X1"]), "CLK"),                                     # XP3
     (None, (1.0, 0.13, 1, ["VDD", "O1"]), "CLK"),                                     # XP1
-    ((0.3, 0.13, 1, ["VSS", "O1B"]), (0.6, 0.13, 1, ["VDD", "O1B"]), "O1"),           # XB1N, XB1P
-    ((0.5, 0.13, 1, ["VSS", "DP"]), (1.0, 0.13, 1, ["VDD", "DP"]), "O1B"),            # XB3N, XB3P
+    ((1.5, 0.3, 2, ["VSS", "O1B", "VSS"]), (0.6, 0.13, 1, ["VDD", "O1B"]), "O1"),     # XB1N, XB1P
+    ((1.0, 0.13, 2, ["VSS", "DP", "VSS"]), (0.5, 0.13, 2, ["VDD", "DP", "VDD"]), "O1B"),   # XB3N, XB3P
 ]
+# The buffers' NMOS and PMOS fingers do not pair up (the first's differ in length and count, the
+# second's in pitch): their fingers meet a poly bar in the gap (same_fingers, below), the PMOS's
+# outer finger aligned with the NMOS's at its outer edge on both halves
 MIRROR = {"X1": "X2", "O1": "O2", "O2": "O1", "O1B": "O2B", "DP": "DN"}
 # Trim line drivers, one column a bit in each wing: bit, NMOS (W, fingers), PMOS (W, fingers),
 # the column's inner edge |x|. Left wing XTbA/XTbB (Tb -> TbB), right wing XTbC/XTbD (TbB -> TbI).
@@ -544,6 +547,21 @@ def first_finger_offset(cell, mirror):
     return (act.right - f0.right) if mirror else (f0.left - act.left)
 
 
+def pmos_x(n, pcell_p, mirror):
+    """The PMOS's Activ left edge that puts its first finger over the NMOS's first finger, outer
+    edges aligned (the left half's left edges, the right half's right edges), so that the halves
+    are mirror images also where the two lengths differ."""
+    act, f0 = activ(pcell_p), shapes_of(pcell_p, (5, 0))[0]
+    return n.fingers[0].right - (act.right - f0.left) if mirror else n.fingers[0].left - (f0.left - act.left)
+
+
+def same_fingers(n, p):
+    """An NMOS and a PMOS (placed) whose fingers pair up one to one, on the same poly lines: as many,
+    as long and at the same pitch (a PCell's pitch grows with a narrow finger's contacts)."""
+    return n is not None and len(n.fingers) == len(p.fingers) and all(
+        abs(fn.left - fp.left) < 1e-4 and abs(fn.right - fp.right) < 1e-4 for fn, fp in zip(n.fingers, p.fingers))
+
+
 columns = []
 for side in (-1, 1):
     m = side > 0
@@ -558,17 +576,26 @@ for side in (-1, 1):
         first = ("nmos", nmos) if nmos else ("pmos", pmos)
         x = edge if m else -edge - activ(pcell(first[0], *first[1][:3])).width()
         n = Dev("nmos", *nmos[:3], x, YNT, mirror=m, align_top=True) if nmos else None
-        xp = n.fingers[0].left - first_finger_offset(pcell("pmos", *pmos[:3]), m) if n else x
+        xp = pmos_x(n, pcell("pmos", *pmos[:3]), m) if n else x
         p = Dev("pmos", *pmos[:3], xp, YPB, mirror=m)
-        columns.append((side, n, p, [ren(v) for v in nmos[3]] if nmos else None, [ren(v) for v in pmos[3]], gate))
+        columns.append((side, n, p, [ren(v) for v in nmos[3]] if nmos else None, [ren(v) for v in pmos[3]],
+                        gate, same_fingers(n, p)))
         edge += wcol + GAP_COL
 
-for side, n, p, nnets, pnets, gate in columns:
+for side, n, p, nnets, pnets, gate, paired in columns:
     m = side > 0
-    # poly: each NMOS finger up to its PMOS finger
-    if n:
+    # poly: each NMOS finger up to its PMOS finger; where the fingers do not pair up, every finger
+    # to a poly bar in the gap (the gate contact's row)
+    if n and paired:
         for fn, fp in zip(n.fingers, p.fingers):
             box("POLY", fp.left, fn.top, fp.right, fp.bottom)
+    elif n:
+        for fn in n.fingers:
+            box("POLY", fn.left, fn.top, fn.right, Y_G + 0.15)
+        for fp in p.fingers:
+            box("POLY", fp.left, Y_G - 0.15, fp.right, fp.bottom)
+        every = n.fingers + p.fingers
+        box("POLY", min(f.left for f in every), Y_G - 0.15, max(f.right for f in every), Y_G + 0.15)
     # sources: PMOS up to the VDD rail; NMOS down to VSS (channel B) or, X1/X2, to Metal3 and
     # down to the pair's straps
     for i, net in enumerate(pnets):

@@ -184,5 +184,23 @@ def both_low(t, a, b, threshold):
     return bool((np.maximum(aa, ba) < lev).any())
 
 
+def lowest_upper(t, a, b):
+    """The least value of the higher of a and b over the record: how low two complementary nodes
+    went together (DP and DN; a latch's outputs, which near balance sit together at its metastable
+    level before they split)."""
+    _, aa = _wave(t, a, "a")
+    _, ba = _wave(t, b, "b")
+    return float(np.maximum(aa, ba).min())
+
+
+def highest_lower(t, a, b):
+    """The greatest value of the lower of a and b over the record: how high two nodes rose together
+    (the first buffers' outputs O1B and O2B, which must not both reach the second's switching
+    point)."""
+    _, aa = _wave(t, a, "a")
+    _, ba = _wave(t, b, "b")
+    return float(np.minimum(aa, ba).max())
+
+
 __all__ = ["Fit", "Rate", "time_constant", "unfinished_rate", "level", "flip_time", "both_low",
-           "FULL_HIGH", "FULL_LOW"]
+           "lowest_upper", "highest_lower", "FULL_HIGH", "FULL_LOW"]

@@ -133,3 +133,16 @@ def test_both_low_and_level():
     assert ms.level(1.1, 1.2) == 1 and ms.level(0.1, 1.2) == 0 and ms.level(0.6, 1.2) is None
     with pytest.raises(MeasError):
         ms.level("x", 1.2)
+
+
+def test_lowest_upper_and_highest_lower():
+    t = np.linspace(0, 1, 6)
+    o1 = np.array([1.2, 0.9, 0.55, 0.50, 0.2, 0.0])   # two latch outputs: down together, then apart
+    o2 = np.array([1.2, 0.9, 0.56, 0.52, 0.9, 1.2])
+    assert ms.lowest_upper(t, o1, o2) == pytest.approx(0.52)
+    assert ms.highest_lower(t, o1, o2) == pytest.approx(1.2)
+    assert ms.highest_lower(t, 1.2 - o1, 1.2 - o2) == pytest.approx(0.68)
+    with pytest.raises(MeasError):
+        ms.lowest_upper(t, o1, o2[:-1])
+    with pytest.raises(MeasError):
+        ms.highest_lower(t, o1, [float("nan")] * 6)

@@ -323,19 +323,97 @@ each comparator's own configuration is met; the README's figures are the lead's 
 those runs. What the wiring's corner moved (cmp_m150's own bench, failure 8 of the layout note):
 0.75 mV and 0.017 ns at slow, 1.25 mV and 0.009 ns at fast.
 
+## Failure 21: DP and DN both asserted near balance (design review F1)
+
+Cause: near balance the latch's outputs O1 and O2 fall together to its metastable level before they
+split, and that level lay below the first output inverter's switching point at every corner, so
+both first inverters rose and both second inverters pulled DP and DN low. The levels (bench
+`unfinished`, cmp_p50 extracted, O1, O2, O1B and O2B saved in a copy of its deck; commit 5987091,
+`signoff sim` of that copy at 08:00:45 UTC for tt and fast, 08:06:04 UTC for slow, build/probe/base_C):
+
+| corner | metastable level (the least of the higher O node, transient 1) | first inverter 0.3/0.6 um switches at (DC) | O1B and O2B together up to | DP and DN together down to | conversions with both low |
+|---|---|---|---|---|---|
+| tt | 0.556 V | 0.620 V | 0.956 V | 0.045 V (393 ps below half VDD) | 2 |
+| slow | 0.502 V | 0.551 V | 0.318 V | 1.030 V | 0 |
+| fast | 0.639 V | 0.686 V | 1.105 V | 0.002 V (674 ps) | 4 |
+
+(switching points: DC sweeps of the inverters alone, decks outside the benches in build/probe/dc,
+08:06 to 08:40 UTC). At slow the first inverters answered too slowly to reach the second's
+switching point in the time the O nodes stayed there; nothing held it. The old stage also read
+fast because of this: it started to answer during the O nodes' common fall, both sides at once.
+
+Fix: a first inverter that switches below the metastable level at every corner, with the PMOS
+that sets its rising speed kept: NMOS 1.5/0.3 um (two fingers; at L 0.3 um the kit's NMOS has a
+lower threshold than at 0.13 um, which gives the slow corner its margin) against PMOS
+0.6/0.13 um. It switches at 0.447, 0.474 and 0.514 V at slow, tt and fast, 54, 79 and 125 mV below
+the level (and 0.443 against 0.523 V at fs, 0.507 against 0.582 V at sf, 0.420 against 0.498 V at
+ff 1.08 V 105 C: the level from the same deck at those corners, 08:48 UTC). The second stage
+turned NMOS-heavy, 1/0.13 um against 0.5/0.13 um (the same input capacitance as the old
+0.5/1 um): it answers sooner on a rising O1B and wins back the first stage's delay. The loads on
+O1 and O2 stay equal and state-independent. Attempts, on the extraction of cmp_p50 with its
+output devices edited (the bench's deck as signoff wrote it; one run each, ngspice alone, decks
+outside the benches in build/probe, 08:10 to 08:52 UTC; first stage N then P, W/L in um):
+
+| attempt | first stage switches (slow, DC) | DP, DN both low (tt / slow / fast) | decide_10mv at slow (old stage 1.251 ns) | unfinished_rate at slow (log10; old -13.29) |
+|---|---|---|---|---|
+| first stage's PMOS source on the other O node (pulls up only when O2 - O1 > the PMOS threshold) | by design | 0 / 0 / 0 | 1.447 ns (tt 0.984 for 0.773) | -11.34 |
+| second stage's NMOS source on the other side's O1B / O2B | by design | 0 / 0 / - | 1.552 ns | -11.73 |
+| 1/0.3, 0.3/0.3 | 0.443 V | - / 0 / - | 1.536 ns | -10.74 |
+| 2/0.3, 0.3/0.5 | 0.410 V | - / 0 / - | 1.775 ns | -7.74 |
+| 1/0.3, 0.3/0.13 | 0.436 V | 0 / 0 / - | 1.424 ns | -11.23 |
+| 2/0.3, 0.6/0.13 | 0.436 V | 0 / 0 / - | 1.366 ns | -11.20 |
+| 2/0.13, 0.6/0.13 | 0.497 V (4 mV below) | 0 / 0 / 0 | 1.315 ns | -11.41 |
+| the same, second stage 1/0.5 | 0.497 V | 0 / 0 / - | 1.217 ns | -11.59 |
+| 1.5/0.3, 0.6/0.13, second stage 1/0.5 (kept) | 0.447 V | 0 / 0 / - | 1.235 ns | -10.81 |
+| 1.5/0.25, 0.45/0.13; 1/0.5 | 0.446 V | - / 0 / - | 1.268 ns | -11.01 |
+| 2/0.2, 0.45/0.13; 1/0.5 | 0.451 V | - / 0 / - | 1.283 ns | -11.84 |
+| kept, drawn: second stage's PMOS 1 um | 0.447 V | - / 0 / - | 1.282 ns | -11.78 |
+| kept, drawn: second stage's NMOS 2 um | 0.447 V | - / 0 / - | 1.243 ns | -10.80 |
+
+The two attempts that make DP and DN exclusive by construction cost 0.2 to 0.3 ns: each waits for
+the O nodes' difference, not for one node's fall. Weak PMOS in a skewed first stage cost as much.
+
+Drawn and extracted at the kept sizes (the bench `unfinished` as now committed, without the
+siblings' front ends; working tree of commit 5987091, `signoff sim signoff/argel.toml unfinished
+--corner C --out build/runs/unf_C`, the three corners side by side from 09:02:55 UTC):
+
+| corner | metastable level | O1B and O2B together up to | the higher of DP and DN down to | both low | decide_10mv | tau_comp | tau_latch (fit rms) | unfinished_rate | code_rate |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.551 V | 0.052 V | 1.121 V | 0 | 0.851 ns | 96.4 ps | 26.8 ps (4.9) | -40.8 | -30.3 |
+| slow | 0.501 V | 0.021 V | 1.011 V | 0 | 1.261 ns | 157.0 ps | 126.1 ps (10.4) | **-11.17 (missed)** | -7.58 |
+| fast | 0.639 V | 0.081 V | 1.237 V | 0 | 0.740 ns | 85.0 ps | 12.9 ps (1.7) | -82.5 | -67.1 |
+
+The rate at slow, the plan's rule (at most 1e-12), is missed with the new stage. The old stage's
+-13.29 rested on a latch fit of 97 ps, below the SR latch's own regeneration time constant (0.106
+to 0.110 ns at slow, the latch alone: doc/notes/power-and-latch.md, F1) while the old stage's early
+answer on both sides fed the latch. With DP and DN exclusive the fitted slope lies at 110 to 145
+ps over attempts that differ by a device (the table above: -10.8 to -11.8 for stages of the same
+switching point), near the latch's own constant and the fit's spread; none reached -12. What
+would reach it is a latch core faster at ss -40 C (the CODE deadline rate, -7.6, is the stretch
+row's and missed before as well). Also re-centred: the heavier first stage on O1 and O2 moved
+the code-0 midpoints (`make centre`, 09:00:24 UTC, before: cmp_m150 -4.25 mV for target 0,
+cmp_m100 -6.88, cmp_p100 -1.38, cmp_p150 -2.75 for -6; row centred 4.25 mV); the wide devices of
+the four outer pairs went to cmp_m150 4.94 um (5.10), cmp_m100 3.70 (3.76), cmp_p100 3.66 (3.72),
+cmp_p150 4.94 (5.06), their dummies wide - 2 um, and `make centre` (09:01:16 UTC) read midpoints
++0.38, -4.38, -5.25, -2.62, -3.62, -3.88 and -6.38 mV (cmp_m150 to cmp_p150; targets 0, -4 and
+-6 for cmp_p150): row centred 1.375 mV. Each comparator's own configuration (`signoff run
+signoff/cmp_<cell>.toml`, 09:01:49 to 09:02:45 UTC): SIGNOFF PASS on all seven, decide 0.790 to
+0.859 / 1.221 to 1.296 / 0.701 to 0.769 ns at tt / slow / fast (0.68 to 0.72 / 1.18 to 1.24 /
+0.55 to 0.58 before), cmp_p150's trim_line_dip 14.76 mV at fast.
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
 
 | device | size | why |
 |---|---|---|
-| input pair | narrow 2/0.45 um (2 fingers), wide 2.70 to 5.10/0.45 um (4 fingers); cmp_z0 two identical devices of 2.2/0.45 um (4 fingers each) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failures 18 and 20) |
+| input pair | narrow 2/0.45 um (2 fingers), wide 2.70 to 4.94/0.45 um (4 fingers); cmp_z0 two identical devices of 2.2/0.45 um (4 fingers each) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failures 18, 20 and 21) |
 | dummy | wide - 2 um (cmp_m50 0.76 um, cmp_p50 0.68 um; cmp_z0 none), 0.45 um, off, 4 fingers | equal integration-node capacitance |
 | end dummies | one finger at each end of the pair row, as wide as the outermost block's, every terminal on VSS | the row's end fingers have a gate beside them as the inner ones do (design review F5) |
 | tail | 4/0.13 um, 4 fingers | TAIL falls in about 50 ps; little drop during integration |
 | latch | NMOS and PMOS 3/0.3 um, 4 fingers | matching (4.1 and 2.3 mV sigma a device): offset sigma within 8 mV extracted (failure 18); 1.5/0.2 um was the largest share (failure 13) |
 | precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |
-| output buffers | 0.3/0.6 um then 0.5/1 um a side | state-independent load on the latch's outputs |
+| output buffers | first NMOS 1.5/0.3 um (2 fingers), PMOS 0.6/0.13 um; second NMOS 1/0.13 um, PMOS 0.5/0.13 um (2 fingers each), a side | state-independent load on the latch's outputs; the first switches 54 to 125 mV below the latch's metastable level, so DP and DN are never both asserted (failure 21) |
 | bank base | NMOS 0.87 to 1.1/0.52 um (gate at VDD) in parallel with rppd 0.5 x 2.84 to 3.64 um, a side | about 25 unit conductances against 15 units; the MOS and poly mix holds the step within a factor 1.3 from slow to fast; scaled to each comparator's branch current |
 | bank units | 15 a side, weights 1, 2, 4, 8 as fingers of 0.15/0.52 um | the trim step and range at every corner |
 | trim line drivers | two inverters per bit, 0.3/0.6 um per unit of weight | every line dips by the same fraction (failure 10) |

@@ -6,14 +6,15 @@ top, then each row placed and wired in turn. The seven share one floorplan and o
 rules; each takes its own table (its input pair, dummy and bank base; the latch, drivers,
 decoupling and bank units are the same in all). `make layout` writes `build/gds/cmp_*.gds`, and
 `$PYTHON_EXE layout/comparator.py CELL --png doc/plots/CELL_layout.png` draws a picture. Each cell
-is 44.46 x 21.05 um (936 um2) with the 4-finger latch of doc/notes/comparator.md, failure 18 (the
-cmp_p150 of the first cut was 41.34 x 21.05 um). Each is drawn from its netlist in `cells/` as it
-stands (57 devices: 16 driver MOS, 8 decoupling MOS, 21 in the core with the pair row's end
-dummies, 2 bank bases, 2 rppd, 8 bank devices of 1 to 8 fingers; cmp_z0 56, with no dummy).
+is 47.42 x 21.05 um (998 um2) with the output buffers of doc/notes/comparator.md, failure 21
+(44.46 x 21.05 um with the old buffers and the 4-finger latch of failure 18; the cmp_p150 of the
+first cut was 41.34 x 21.05 um). Each is drawn from its netlist in `cells/` as it stands (57
+devices: 16 driver MOS, 8 decoupling MOS, 21 in the core with the pair row's end dummies, 2 bank
+bases, 2 rppd, 8 bank devices of 1 to 8 fingers; cmp_z0 56, with no dummy).
 
 The outer comparator, cmp_p150, and an inner one, cmp_m50 (its wide device on INP, 2.74 um, and a
-dummy of 0.76 um on the INN side's nodes), as drawn at commit c7b24ae and after (pictures of
-06:36 UTC):
+dummy of 0.76 um on the INN side's nodes), as drawn with the output buffers of failure 11
+(pictures of 09:06 UTC):
 
 ![cmp_p150](../plots/cmp_p150_layout.png)
 ![cmp_m50](../plots/cmp_m50_layout.png)
@@ -33,7 +34,7 @@ at the axis (S, O; cmp_z0's X) break the symmetry.
 | channel A | SA, SB (bank drains, full row), SC (pair sources, one short line a half), a VSS shield | see "S lines" |
 | pair row | end dummy, dummy, wide, narrow, wide, dummy, end dummy (cmp_p150: INN wide, INP narrow); cmp_z0: end dummy, INN, INP, (axis), INP, INN, end dummy: 2-finger blocks, each with its drain between its fingers; an end dummy is one finger, off, every terminal on VSS | X1 and X2 on two equal Metal2 straps over the row (the net with the shortest fingers on the lower one), each with a VSS line 0.4 um away; in cmp_z0 the two swap tracks at the axis (failure 9); the straps reach the latch's X links where the row is narrower |
 | channel B | INP, INN, VSS (the dummy's gates, the buffers' sources) | |
-| latch rows | NMOS, a gap, PMOS in NWell. Per half from the axis: latch (4 x 0.75 um at L 0.3 um), X precharge, O precharge, first buffer, second buffer; each column stands at the same distance from the axis on both halves (failure 7) | each column has its NMOS and PMOS on the same poly lines; each drain stripe runs straight through the gap; in the gap, from the NMOS up: the buffers' nodes (O1B left, O2B right, one track), O low, O high (O1 and O2 swap tracks beside the axis, failure 7) |
+| latch rows | NMOS, a gap, PMOS in NWell. Per half from the axis: latch (4 x 0.75 um at L 0.3 um), X precharge, O precharge, first buffer (NMOS 2 x 0.75 um at L 0.3 um, PMOS 0.6 um at L 0.13 um), second buffer (NMOS 2 x 0.5 um, PMOS 2 x 0.25 um); each column stands at the same distance from the axis on both halves (failure 7) | a column whose NMOS and PMOS fingers pair up (as many, as long, at one pitch) has them on the same poly lines; the buffers' fingers meet a poly bar in the gap at the gate contacts' row (failure 11); each drain stripe runs straight through the gap; in the gap, from the NMOS up: the buffers' nodes (O1B left, O2B right, one track), O low, O high (O1 and O2 swap tracks beside the axis, failure 7) |
 | wings (beside the latch rows, over the banks' outer parts; moved outward by as much as the latch block is wider than 8.6 um a half, with the bases' resistors beyond them) | two rows of line decoupling (L = 2 um), then one driver column a bit (NMOS under PMOS) | left: the first inverters (Tb to TbB, ports T0 to T3 on Metal2 at their gates) and the TbB lines' decoupling; right: the second inverters (TbB to TbI) and the TbI lines' decoupling, in mirror image |
 | CLK line | Metal2 above the latch PMOS; the precharge gates are contacted above their PMOS | keeps CLK out of the gap where O1 and O2 run |
 | VDD rail | Metal1 on a row of well ties | |
@@ -369,6 +370,43 @@ Cause: with no block on the axis, cmp_z0's inner INP blocks put an S1 source str
 the axis, inside the end of the left half's short SC line (drawn from 0.5 um outward): the stripe's
 via pad stood alone (DRC M2.d and M2.b at (-0.3, 9)) and LVS found S1 in two pieces.
 Fix: each SC line reaches the innermost via on it.
+
+## Failure 11: the output buffers resized (design review F1), and fingers that did not pair up
+
+The comparators' first output inverter became NMOS 1.5/0.3 um (two fingers of 0.75 um) against
+PMOS 0.6/0.13 um, the second NMOS 1/0.13 um (two of 0.5) against PMOS 0.5/0.13 um (two of 0.25)
+(doc/notes/comparator.md, failure 21): both columns widen, the latch block by 1.48 um a half, and
+the wings and the bases' resistors move out with it (47.42 um wide, 44.46 before).
+Failure: the script joined each NMOS finger to the PMOS finger above it (one poly line a finger
+pair). For the first buffer that leaves the NMOS's second finger unjoined (the two differ in
+count and length); for the second, whose counts and lengths agree, the PMOS's 0.25 um fingers
+stand at a wider pitch (the PCell widens a narrow finger's contact area) and the inner pair's
+jog left a 0.06 um poly notch: DRC Gat.a and Gat.b at (-10.515, 14.785) and (10.515, 14.785)
+(`signoff run signoff/cmp_p50.toml`, 08:50 UTC).
+Fix: a column's fingers pair up only when they are as many, as long and at the same x
+(same_fingers, on the placed devices); otherwise every NMOS finger runs up and every PMOS finger
+down to a poly bar across the column at the gate contacts' row. The PMOS's outer finger sits over
+the NMOS's outer finger at its outer edge, the left edges on the left half and the right edges on
+the right (it had been the left edges on both: unequal lengths would have broken the mirror).
+Checks (working tree of commit 5987091 at the re-centred sizes): `make extracted` (09:01:16 UTC,
+in `make centre`) and `signoff run signoff/cmp_<cell>.toml` for each (09:01:49 to 09:02:45 UTC):
+DRC 0, LVS match (57 devices, 56 for cmp_z0) and the row decide met on all seven, the layout
+fault caught by LVS of cmp_p150; 122 MOS fingers a cell in Magic's extraction (120 for cmp_z0),
+55 devices merged (54). The wiring, fF (meas/wiring.py):
+
+| cell | O1, O2 | CLK to O1, O2 | X1, X2 | S1, S2 | O1B, O2B |
+|---|---|---|---|---|---|
+| cmp_m150 | 7.251, 7.258 (-0.008) | 0.232, 0.204 (+0.028) | 6.371, 6.477 (-0.105) | 16.37, 16.93 (-0.56) | 2.108, 2.108 (+0.001) |
+| cmp_m100 | 7.250, 7.258 (-0.008) | the same | 6.245, 6.419 (-0.174) | 16.21, 16.77 (-0.55) | the same |
+| cmp_m50 | 7.248, 7.255 (-0.008) | the same | 6.276, 6.492 (-0.216) | 16.15, 16.78 (-0.62) | 2.108, 2.108 (0.000) |
+| cmp_z0 | 7.250, 7.258 (-0.008) | the same | 6.599, 6.579 (+0.020) | 15.96, 16.26 (-0.31) | the same |
+| cmp_p50 | 7.249, 7.256 (-0.008) | the same | 6.493, 6.273 (+0.221) | 16.57, 16.34 (+0.23) | the same |
+| cmp_p100 | 7.252, 7.259 (-0.008) | the same | 6.420, 6.241 (+0.179) | 16.55, 16.41 (+0.14) | 2.109, 2.108 (+0.001) |
+| cmp_p150 | 7.252, 7.259 (-0.008) | the same | 6.475, 6.365 (+0.110) | 16.71, 16.56 (+0.15) | the same |
+
+O1 and O2 carry 0.32 fF more wiring each than before (the buffers' wider gates and longer O
+lines) and stay within 0.008 fF of each other, their CLK couplings within 0.028 fF as before;
+O1B and O2B 2.11 fF each (1.64 before), equal.
 
 ## Not done yet
 

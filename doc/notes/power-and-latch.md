@@ -145,9 +145,12 @@ cmp_p50 extracted at code 0 with its SR latch (THERM4); the encoder ones7 with i
 held by kit inverters at the levels of cmp_p50's transition (THERM0..3 high, THERM5, 6 low), so
 that CODE is 4 or 5 (its adders see 1 and 0 beside THERM4: a mid-level THERM4 can make pc2 and pc3
 read alike, and CODE 2, 3, 6 or 7); each THERM and CODE pin a kit inverter and 10 fF, with the
-macro's routes; the real clock driver behind a kit buffer; the input through 100 ohm a side with
-the macro's decoupling and route and the six siblings' front ends (benches/siblings_p50.inc,
-generated as siblings_p150.inc is). One deck, two transients (a new `tran` after the first; the
+macro's routes; the real clock driver behind a kit buffer, with the six siblings' gates on CKI
+(their tails and integration-node precharge PMOS as one MOS gate of each kind, their output-node
+precharge gates as 18 fF); the input through 100 ohm a side with the macro's decoupling and route.
+The siblings' front ends themselves (benches/siblings_p50.inc until 09:00 UTC) are no longer
+simulated: their kickback on the shared inputs only moved the threshold, which the deck finds
+itself (below, "The bench's cost"). One deck, two transients (a new `tran` after the first; the
 vectors made before it belong to the first plot, so the values it carries go in `set` variables):
 
 1. The normal clock, reltol 1e-4 and 20 ps (resolve_od.sp's numerics): the threshold from below in
@@ -189,7 +192,11 @@ with DP and DN both below half VDD at once; row unfinished_dp_dn), code_wrong (c
 CODE neither 4 nor 5; row unfinished_codes), code_unsettled, and the encoder's delay from THERM4
 (encoder_lag_ns: the latest, in transient 1's timed conversions, from THERM4 at its full level to
 the last CODE pin at its own) with the same estimate at the capture edge less that delay
-(code_rate_log10; below).
+(code_rate_log10; below). The deck also records the DUT's O1, O2, O1B and O2B: o_balance_v (the
+latch's metastable level: the least value of the higher O node from each conversion's edge to its
+precharge, over transient 1, whose last probes lie within 0.125 mV of the threshold),
+ob_both_max_v (the highest level O1B and O2B reached together) and dp_dn_upper_min_v (the lowest
+the higher of DP and DN went), over both transients.
 
 ### Today's latch and the new one (bench `unfinished`, every corner)
 
@@ -247,7 +254,9 @@ Reading:
   (not CODE) at the macro's edge, or the encoder's inputs from registers, would remove it. Not a
   row of the plan: printed, and a stretch row (unfinished_code_rate).
 
-### DP and DN both asserted (unmet at tt and fast; the comparator's outputs)
+### DP and DN both asserted (met since 09:02 UTC: the comparator's output stage)
+
+What follows was the state before the output stage was changed; the fix and its runs follow it.
 
 dp_dn_both_low is 2 at tt and 3 at fast with the new latch, 2 and 4 with today's, 0 at slow with
 either. Every event with the normal clock lies within 62.5 uV (tt) or 190 uV (fast) of the
@@ -263,7 +272,65 @@ stage, which another piece of work is redrawing; not changed here. The latch rid
 low force Q high (XPO1 on, XNO2 off) and both core nodes low (SI and RI high); the comparator's
 finished decision then holds one input low for more than 1 ns and sets the core; THERM glitches
 to 1 for the moment and is settled long before the capture edge (code_wrong 0). Row
-unfinished_dp_dn (at most 0) fails at tt and fast and stands on signoff/pending.
+unfinished_dp_dn (at most 0) failed at tt and fast.
+
+The fix is the comparator's (doc/notes/comparator.md, failure 21): its first output inverter now
+switches 54 to 125 mV below the latch's metastable level (NMOS 1.5/0.3 um against PMOS
+0.6/0.13 um), where the old 0.3/0.6 um one switched 47 to 64 mV above it. On the comparators as
+they stood before (commit 5987091, a copy of the deck saving O1, O2, O1B, O2B; 08:00:45 and
+08:06:04 UTC, build/probe/base_C) and after (the deck as committed, working tree of that commit,
+09:02:55 UTC, build/runs/unf_C):
+
+| corner | both low, before / after | metastable level | O1B and O2B together up to, before / after | the higher of DP and DN down to, before / after |
+|---|---|---|---|---|
+| tt | 2 / 0 | 0.556 / 0.551 V | 0.956 / 0.052 V | 0.045 / 1.121 V |
+| slow | 0 / 0 | 0.502 / 0.501 V | 0.318 / 0.021 V | 1.030 / 1.011 V |
+| fast | 4 / 0 | 0.639 / 0.639 V | 1.105 / 0.081 V | 0.002 / 1.237 V |
+
+Every other figure of the bench after the fix (the same runs): threshold 54.06 / 37.06 / 73.44 mV
+(tt / slow / fast), decide_10mv 0.851 / 1.261 / 0.740 ns, precharge 2.577 / 2.618 / 2.553 ns,
+the cut's high phase 0.774 / 1.143 / 0.687 ns, tau_comp 96.4 / 157.0 / 85.0 ps, tau_latch 26.8 /
+126.1 / 12.9 ps (fit rms 4.9 / 10.4 / 1.7), latest flip 1.684 / 2.803 / 1.116 ns,
+therm_unsettled_cut 0, return_latest 1.684 / 1.888 / 1.093 ns, unfinished_rate_log10 -40.8 /
+**-11.17** / -82.5, encoder lag 0.646 / 1.042 / 0.457 ns, code_rate_log10 -30.3 / -7.58 / -67.1,
+code_wrong 0, code_unsettled 0, bench_errors 0. Before (same order): unfinished_rate -53.9 /
+-13.29 / -133.6 with tau_latch 22.4 / 97.2 / 8.3 ps and tau_comp 53.9 / 133.9 / 42.8 ps.
+
+The rate at slow now misses the plan's rule (1e-12) by about a decade. The old stage answered on
+both sides during the O nodes' common fall and fed the latch early; the fitted latch slope then
+lay at 97 ps, below this latch's own 0.106 to 0.110 ns at slow. With DP and DN exclusive it lies at
+110 to 145 ps over stages that differ by one device (the comparator note's attempts, -10.8 to
+-11.8), none at -12: the rule at slow now rests on the latch core, which would need a faster
+regeneration at ss -40 C. Row unfinished_rate fails at slow; unfinished_dp_dn is met at every
+corner.
+
+### The bench's cost
+
+The six siblings' front ends (59 MOS of about 330 in the deck) were there for their kickback on
+the shared inputs, which moves the threshold the deck finds by itself; without them (their gates'
+load on CKI kept) the same comparators, three corners side by side, `signoff sim` under
+/usr/bin/time:
+
+| corner | with (08:52:11 UTC, build/probe/new_C) | without (09:02:55 UTC, build/runs/unf_C) |
+|---|---|---|
+| CPU | 144.5 / 148.7 / 137.9 s (tt / slow / fast) | 108.6 / 112.6 / 104.7 s (-25 %) |
+| threshold | 54.81 / 37.56 / 74.69 mV | 54.06 / 37.06 / 73.44 mV |
+| decide_10mv | 0.857 / 1.267 / 0.747 ns | 0.851 / 1.261 / 0.740 ns |
+| tau_comp | 96.9 / 157.3 / 84.5 ps | 96.4 / 157.0 / 85.0 ps |
+| tau_latch (fit rms) | 28.0 (3.5) / 123.5 (7.4) / 11.8 (2.6) ps | 26.8 (4.9) / 126.1 (10.4) / 12.9 (1.7) ps |
+| unfinished_rate_log10 | -39.4 / -11.27 / -89.0 | -40.8 / -11.17 / -82.5 |
+| code_rate_log10 | -29.4 / -7.60 / -72.2 | -30.3 / -7.58 / -67.1 |
+| dp_dn_both_low, code_wrong, code_unsettled, therm_unsettled_cut | 0, 0, 0, 0 at each | 0, 0, 0, 0 at each |
+| metastable level; O1B and O2B together | 0.552 / 0.501 / 0.639 V; 0.052 / 0.020 / 0.080 V | 0.551 / 0.501 / 0.639 V; 0.052 / 0.021 / 0.081 V |
+
+(The "with" runs: the comparators before the outer pairs' re-centring of 09:01 UTC, cmp_p50 the
+same, the deck of commit 5987091 with O1, O2, O1B, O2B saved; the post of the working tree on its
+records.) The threshold moves by 0.5 to 1.3 mV, the kickback's share; the time constants by the
+fit's own spread (1 to 3 ps at tt and fast, 3 ps at slow), the rates with them (their exponent
+scales with 1/tau_latch: 0.1 decade at slow, a few decades at tt and fast, where they lie 30 to 70
+decades inside the rule). The reset conversions and the two reltols stay: a probe that follows a
+probe rather than a reset sees another history (the threshold depends on the previous decision by
+several uV, E4), and transient 2's 1e-5 sets the numerics' floor near 1 uV.
 
 ### The new latch (cells/sr_latch.spice)
 
