@@ -329,7 +329,8 @@ Cause: near balance the latch's outputs O1 and O2 fall together to its metastabl
 split, and that level lay below the first output inverter's switching point at every corner, so
 both first inverters rose and both second inverters pulled DP and DN low. The levels (bench
 `unfinished`, cmp_p50 extracted, O1, O2, O1B and O2B saved in a copy of its deck; commit 5987091,
-`signoff sim` of that copy at 08:00:45 UTC for tt and fast, 08:06:04 UTC for slow, build/probe/base_C):
+`signoff sim` of that copy at 08:00:45 UTC for tt and fast, 08:06:04 UTC for slow, build/probe/base_C;
+the post of commit d9c3e85 on its records):
 
 | corner | metastable level (the least of the higher O node, transient 1) | first inverter 0.3/0.6 um switches at (DC) | O1B and O2B together up to | DP and DN together down to | conversions with both low |
 |---|---|---|---|---|---|
@@ -399,7 +400,39 @@ cmp_p150 4.94 (5.06), their dummies wide - 2 um, and `make centre` (09:01:16 UTC
 -6 for cmp_p150): row centred 1.375 mV. Each comparator's own configuration (`signoff run
 signoff/cmp_<cell>.toml`, 09:01:49 to 09:02:45 UTC): SIGNOFF PASS on all seven, decide 0.790 to
 0.859 / 1.221 to 1.296 / 0.701 to 0.769 ns at tt / slow / fast (0.68 to 0.72 / 1.18 to 1.24 /
-0.55 to 0.58 before), cmp_p150's trim_line_dip 14.76 mV at fast.
+0.55 to 0.58 before), cmp_p150's trim_line_dip 13.37 / 11.16 / 14.76 mV. (These runs and the
+unfinished ones above: the working tree of commit 5987091 holding the circuit of commit d9c3e85.)
+
+The whole circuit at these sizes (the same working tree; ARGEL_WORKERS=4, one bench at a time;
+build/runs): flash at tt (09:04:58 UTC), slow (09:09:04) and fast (09:13:37) meets every row:
+code faults 0 / 0 / 0, trimmed transitions 5.469 / 5.469 / 8.594 mV, ENOB 2.995 / 3.005 / 2.969
+bits, model_agreement 2.869 / 2.681 / 3.581 mV, block_agreement 1.125 / 1.625 / 2.125 mV, trim
+range up 78.5 / 60.0 / 84.0 and down 69.1 / 53.1 / 73.6 mV, steps 9.1 to 13.4 / 6.4 to 10.1 /
+9.6 to 13.6 mV, carry 5.2 / 13.6 / 5.1 %, trim_reach 64.8 / 32.0 / 28.0 mV, monotonic 0; decision
+delay at most 0.750 / 1.131 / 0.651 ns, aperture +42 to +52 / +110 to +120 / +24 to +29 ps, THERM
+and CODE settled 1.873 / 2.796 / 1.477 ns after the edge (earliest change 0.833 / 1.212 /
+0.725 ns); 642 / 752 / 613 CPU-s. resolve at slow (09:18:56) 1.485 ns (rise 1.457, fall 1.485);
+power at tt 0.534 mW with all ten pins toggling (idle 0.69 / 0.25 uA, clock low / high); `make
+reach CORNER=fast` (09:19:35) 28.375 mV; `make model-step` (09:40:28) steps 9.6 to 13.1 mV. The
+planted faults, their patches re-made to apply exactly on these files (line numbers only), each
+caught by its own test on a patched copy: cmp_m150_bank_gate, `make reach CORNER=fast` reach
+-0.125 mV (09:38:26); cmp_p100_bank_weight, `make model-step` steps 2.85 to 20.65 mV (09:38:58);
+layout_unit_gate_via by LVS of cmp_p150 (its configuration's faults check, 09:02).
+
+Mismatch at slow (09:17:36, 40 seeds a temperature): sigma 7.50 mV at -40 C and **9.05 mV at
+105 C (row outer_offset_sigma, at most 8: missed)**, errors -44.75 .. -13.75 and -9.75 .. +28.75 mV
+(untrimmed_outer_mismatch met), 3 sigma window -48.5 .. +41.6 mV (met). The output stage is not
+what moved it: the same 40 seeds with this extraction's output devices edited back (cell and
+extraction alike, build/probe/mm_A*, 09:20 to 09:33 UTC) read 7.59 / 9.17 (old first stage), 7.60
+/ 9.10 (old second stage) and 7.70 / 9.22 mV (both old). The seeds are: each seed's draws go to
+the devices in the extraction's order, which the redrawn cell changed (Magic numbers the devices
+by where they lie), so the 40 seeds are 40 other dies. Over 160 seeds (09:25:24, build/runs/
+mismatch160_slow) the sigma is 7.03 and 8.08 mV; commit 5987091's cells over the same 160 seeds
+(its own extraction, 09:33:02) 6.36 and 7.30 mV, and over its 40 6.67 and 7.38 mV. The 160-seed
+estimates carry about 6 % standard error each, so the two differ by 1.3 of their combined
+errors at both temperatures (one set of dies); the budget's margin was thin before. The row is
+missed at 105 C with 9.05 mV; lowering it is the pair's and the latch's area (failure 18), not
+the output stage's.
 
 ## Sizing summary
 

@@ -407,6 +407,9 @@ fault caught by LVS of cmp_p150; 122 MOS fingers a cell in Magic's extraction (1
 O1 and O2 carry 0.32 fF more wiring each than before (the buffers' wider gates and longer O
 lines) and stay within 0.008 fF of each other, their CLK couplings within 0.028 fF as before;
 O1B and O2B 2.11 fF each (1.64 before), equal.
+The planted faults' patches applied with line offsets on the new script and netlists; re-made to
+apply exactly (the same faults, line numbers only), each caught by its own test (doc/notes/
+comparator.md, failure 21).
 
 ## Not done yet
 
