@@ -250,31 +250,37 @@ bisected to the boundary where THERM4 flips, each probe after a conversion at th
 give the latch's. From both, the rate of a THERM bit short of a full level at the capture edge in
 normal operation, for seven comparators and an input spread evenly over the 0.4 V full scale (the
 comparator regenerates from the cut to the normal precharge with its own time constant, and the
-latch loses that time with its own). Runs of 2026-12-23 07:31:59 UTC (this latch) and 07:35:52 UTC
-(the latch before it), working tree of branch wt-latch:
+latch loses that time with its own). Runs of 2026-12-23 09:02:55 UTC (`signoff sim
+signoff/argel.toml unfinished --corner C`, the comparators' present output stage, the circuit of
+commit d9c3e85), 08:00:45 / 08:06:04 UTC (the output stage before it, commit 5987091) and 07:35:52
+UTC (the SR latch before this one, working tree of branch wt-latch):
 
 | | tt | slow | fast |
 |---|---|---|---|
-| comparator's time constant | 53.5 ps | 127.1 ps | 42.7 ps |
-| latch's time constant (flip times 3 to 100 uV from the boundary) | 26 ps | 111 ps | 8 ps |
-| latest THERM flip, clock cut short (0.5 uV from the boundary) | 1.41 ns | 2.81 ns | 0.98 ns |
-| THERM short of a full level at the capture edge, a conversion (rule: at most 1e-12) | 1e-48.7 | **1e-12.9** | 1e-133.6 |
-| CODE still moving at the capture edge (deadline less the encoder's 0.64 / 1.04 / 0.45 ns) | 1e-38.0 | 1e-8.8 | 1e-109.7 |
+| comparator's time constant | 96.4 ps | 157.0 ps | 85.0 ps |
+| latch's time constant (flip times 3 to 100 uV from the boundary) | 27 ps | 126 ps | 13 ps |
+| latest THERM flip, clock cut short (0.5 uV from the boundary) | 1.68 ns | 2.80 ns | 1.12 ns |
+| THERM short of a full level at the capture edge, a conversion (rule: at most 1e-12) | 1e-40.8 | **1e-11.2 (missed)** | 1e-82.5 |
+| CODE still moving at the capture edge (deadline less the encoder's 0.65 / 1.04 / 0.46 ns) | 1e-30.3 | 1e-7.6 | 1e-67.1 |
+| conversions with DP and DN both below half VDD; the higher of the two at least | 0; 1.12 V | 0; 1.01 V | 0; 1.24 V |
+| the output stage before it: time constants, THERM rate, DP and DN both low | 54 / 22 ps, 1e-53.9, 2 | 134 / 97 ps, 1e-13.3, 0 | 43 / 8 ps, 1e-133.6, 4 |
 | the latch before it: latch's time constant, latest flip, THERM rate | 136 ps, 2.57 ns, 1e-21.3 | 293 ps, 3.89 ns, **1e-8.5** | 62 ps, 1.74 ns, 1e-33.6 |
 
 ![THERM4's flip time against the distance to the boundary, slow](plots/unfinished_slow.png)
 
-(`doc/plots/unfinished.py`, from the two slow runs' post.log.)
+(`doc/plots/unfinished.py`, from the post.log of the slow runs of 07:35:52 and 07:31:59 UTC: the latch before
+this one and this one, both with the output stage before.)
 
-At slow a THERM bit is short of a full level at the capture edge about once in 7e12 conversions
-(once in 3e8 with the latch before it). The consumer reads CODE, though: a THERM bit that reaches
+At slow a THERM bit is short of a full level at the capture edge about once in 1.5e11 conversions
+(the rule asks 1e12; once in 2e13 with the output stage before, once in 3e8 with the latch before
+it). The comparator's outputs are never both asserted now: its first output inverter switches
+below the latch's metastable level (54 to 125 mV at slow, tt and fast), so near balance neither
+side answers until its O node has left that level; the output stage before answered on both
+sides during the O nodes' common fall, DP and DN both low for up to 0.4 ns at tt and 0.7 ns at
+fast, and its early answer also fed the latch sooner, which the rate at slow then counted
+(doc/notes/comparator.md, failure 21). The consumer reads CODE, though: a THERM bit that reaches
 its level in the last 1.04 ns before the capture edge at slow still leaves CODE moving there, and
 while the adders' carries move, CODE can pass through codes other than the two either side of the
-transition; with that deadline the same estimate is about once in 6e8 conversions at slow (a
-stretch row, unfinished_code_rate, missed). At tt and fast both are far below 1e-12 (the latch's
-fitted slope there lies below its core's own constant, 30 and 17 ps; with those the rates are still
-about 1e-45 and 1e-77). In every run, with either clock, THERM stood at a full level and CODE at 4 or 5 at
-every capture edge. With the normal clock DP and DN are both low for 0.1 to 0.3 ns while the
-comparator decides inputs within about 0.2 to 0.4 mV of its threshold at tt and fast (never at
-slow): the latch holds Q at 1 while both are low and then follows the finished decision, so THERM
-may glitch and settles long before the capture edge (row unfinished_dp_dn, on the pending list).
+transition; with that deadline the same estimate is about once in 4e7 conversions at slow (a
+stretch row, unfinished_code_rate, missed). At tt and fast both are far below 1e-12. In every
+run, with either clock, THERM stood at a full level and CODE at 4 or 5 at every capture edge.
