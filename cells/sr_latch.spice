@@ -30,20 +30,21 @@ XISP SI SB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u
 XIRN RI RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XIRP RI RB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * Core NOR on QC. Pull-down on RI 1 um: it flips the core while the NOR's series PMOS is off, with
-* no fight, and small keeps its drain off QC. Feedback 4/4 um: a bare pair of inverters at ss
+* no fight, and small keeps its drain off QC. Feedback 6/6 um: a bare pair of inverters at ss
 * -40 C resolves in 0.116 and 0.099 ns per factor e at 1 and 2 um, 0.088 ns at 6 um with 3 fF a
-* node; this core at 4 um in about 0.11 ns, at 6 um in 0.096 ns for 20 % more energy a flip.
-* Series PMOS 6 um (on in hold): a series device as wide as the feedback one cost a bare pair 3 %
-* (0.099 against 0.102 ns).
+* node; this core at 4 um in about 0.11 ns, at 6 um in 0.096 ns for 20 % more energy a flip. At
+* 4 um the bench unfinished read 126 ps and a rate of 1e-11.17 at slow once the comparators' output
+* stage loaded O1 and O2 more (their tau 157 ps), at 6 um 107 ps and 1e-11.79 (notes, F1).
+* Series PMOS 6 um (on in hold), as wide as the feedback device: a narrower one cost a bare pair 3 %.
 XNAR QC RI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNAF QC QCB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XNAF QC QCB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XPAR PA RI VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XPAF QC QCB PA VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPAF QC QCB PA VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 * Core NOR on QCB, the mirror image on SI
 XNBS QCB SI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNBF QCB QC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XNBF QCB QC VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XPBS PB SI VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XPBF QCB QC PB VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XPBF QCB QC PB VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 * QH = not QCB, 0.6/1.2 um: about 2 fF on the core against its 15 fF; it drives QB's hold
 * devices (2 um). At 0.3/0.6 um with 1 um hold devices, Q reached its level 0.35 ns after the
 * core resolved, here 0.22 to 0.26 ns.
