@@ -382,7 +382,14 @@ are from the runs named in each row and in the README's results (run P).
        the same with either latch): the O nodes fall together below the first output
        inverter's switching point before they split.
      - breaks the plan's rule (never both asserted); the latch rides through it
-     - DPDN_FIX
+     - Checked on the waveforms: the latch's metastable level (0.556 / 0.502 / 0.639 V at tt /
+       slow / fast) lay below the first inverter's switching point (0.620 / 0.551 / 0.686 V). The
+       first output inverter is NMOS-heavy and its NMOS long (switching 54 to 125 mV below that
+       level), the second NMOS-heavy: DP and DN never both below half VDD at any corner (the
+       higher of them at least 1.12 / 1.01 / 1.24 V; doc/notes/comparator.md, failure 21). It
+       loads O1 and O2 more: the comparator's regeneration slowed (157 against 127 ps at slow),
+       which the latch core's 6 um feedback devices and the cross pairs (below, run P) answer in
+       the rate.
      - Run ``unfinished`` (row ``unfinished_dp_dn``) at every corner.
    * - F2
      - The extraction's wiring capacitors (Magic's fixed values) stayed nominal at slow (wcs)
