@@ -15,8 +15,10 @@ Argel unfinished: cmp_p50, its SR latch and the encoder after a decision the pre
 *    (benches/unfinished_post.py, meas.metastable).
 * 2. The clock's high phase cut short (a stimulus: the precharge comes when the +10 mV decision
 *    of transient 1 has reached THERM4, so that decisions within a few mV are unfinished then),
-*    reltol 1e-5 and a 20 ps largest step (toolnotes: below about 1 uV the simulator's step, not
-*    the input, sets the latch's flip time; the post fits from 3 uV on): the boundary where THERM4
+*    reltol 1e-6 and a 20 ps largest step (at 1e-5 the local error, 1e-5 of a node's volt, is
+*    about 10 uV: flip times 1.5 uV apart differed by 53 ps and the latch's fit left 30 ps rms;
+*    at 1e-6 about 10 ps, for 60 s more CPU at slow; the post fits from 3 uV on, as the boundary
+*    is known to 1 uV; doc/notes/power-and-latch.md, F1): the boundary where THERM4
 *    flips from 0 by bisection of threshold - 0.2 .. + 8 mV in 13 probes (1.0 uV), each probe after
 *    a conversion at threshold - 50 mV, THERM4 read at the next rising edge; then the input 3, 10,
 *    30 and 100 uV above the boundary, each after a conversion at threshold - 50 mV.
@@ -222,7 +224,7 @@ set bads = "$&bad"
 * The CLK pin's high phase cut so that the precharge starts when a decision 10 mV past the
 * threshold has just reached THERM4 (90 %): decisions within a few mV are unfinished then.
 alter @vck[pulse] = [ 0 $vdvs 1n 80p 80p $wpuls 5n ]
-option reltol=1e-5
+option reltol=1e-6
 * conversion 0 at thr - 50 mV (its input from the operating point)
 alter vp dc = 0.8 + ($thrs - 50)*0.5e-3
 alter vn dc = 0.8 - ($thrs - 50)*0.5e-3

@@ -57,7 +57,7 @@ from meas.timing import crossing, resolve  # noqa: E402
 
 T0_NS, PERIOD_NS = 1.0, 5.0      # the deck's clock PWL
 COLUMNS = ("ckp", "cki", "therm4", "dp", "dn", "code0", "code1", "code2", "o1", "o2", "o1b", "o2b")
-FIT_MIN_UV = 3.0        # the numerics' floor lies near 1 uV at reltol 1e-5 (toolnotes)
+FIT_MIN_UV = 3.0        # the deck's boundary is known to 1 uV (13 probes over 8.2 mV)
 FIT_MAX_UV = 100.0
 WINDOW_AFTER_NS = 0.3   # a flip is followed this far past the capture edge (the next decision
                         # comes no earlier than 0.5 ns after it, at fast)

@@ -46,22 +46,22 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * before the drawn lines were made symmetric and the wiring put on the capacitance corner (layout
 * notes, failures 7 to 9). Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x
 * 1.235 um).
-XM1 X1 INP S1 VSS sg13_lv_nmos w=4.94u l=0.45u ng=4 as=1.2597p ad=0.8398p ps=4.51u pd=1.36u
+XM1 X1 INP S1 VSS sg13_lv_nmos w=4.76u l=0.45u ng=4 as=1.2138p ad=0.8092p ps=4.42u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
-XMD X2 VSS S2 VSS sg13_lv_nmos w=2.94u l=0.45u ng=4 as=0.7497p ad=0.4998p ps=3.51u pd=1.36u
+XMD X2 VSS S2 VSS sg13_lv_nmos w=2.76u l=0.45u ng=4 as=0.7038p ad=0.4692p ps=3.42u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
-XME VSS VSS VSS VSS sg13_lv_nmos w=1.55u l=0.45u ng=2 as=0.527p ad=0.527p ps=2.91u pd=2.91u
-* cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
-* 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
-* and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay
-XM3 O1 O2 X1 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM4 O2 O1 X2 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM5 O1 O2 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM6 O2 O1 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
+XME VSS VSS VSS VSS sg13_lv_nmos w=1.38u l=0.45u ng=2 as=0.4692p ad=0.4692p ps=2.74u pd=2.74u
+* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
+* doubled with the NMOS, so the metastable level stays above the output stage's switch point
+XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM4 O2 O1 X2 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM5 O1 O2 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM6 O2 O1 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 * precharge of both outputs and both integration nodes: each restored within 1 ns at ss -40 C
 XP1 O1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2 O2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

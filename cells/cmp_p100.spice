@@ -46,21 +46,21 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * symmetric and the wiring put on the capacitance corner (layout notes, failures 7 to 9). Written
 * with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.915 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=3.66u l=0.45u ng=4 as=0.9333p ad=0.6222p ps=3.87u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=3.58u l=0.45u ng=4 as=0.9129p ad=0.6086p ps=3.83u pd=1.36u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
-XMD X1 VSS S1 VSS sg13_lv_nmos w=1.66u l=0.45u ng=4 as=0.4233p ad=0.2822p ps=2.87u pd=1.36u
+XMD X1 VSS S1 VSS sg13_lv_nmos w=1.58u l=0.45u ng=4 as=0.4029p ad=0.2686p ps=2.83u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
-XME VSS VSS VSS VSS sg13_lv_nmos w=0.86u l=0.45u ng=2 as=0.2924p ad=0.2924p ps=2.22u pd=2.22u
-* cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
-* 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
-* and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay
-XM3 O1 O2 X1 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM4 O2 O1 X2 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM5 O1 O2 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM6 O2 O1 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
+XME VSS VSS VSS VSS sg13_lv_nmos w=0.79u l=0.45u ng=2 as=0.2686p ad=0.2686p ps=2.15u pd=2.15u
+* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
+* doubled with the NMOS, so the metastable level stays above the output stage's switch point
+XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM4 O2 O1 X2 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM5 O1 O2 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM6 O2 O1 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 * precharge of both outputs and both integration nodes: each restored within 1 ns at ss -40 C
 XP1 O1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2 O2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -46,7 +46,7 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * corner, which together moved its midpoint by +12.3 mV at the same width (layout notes, failures 7
 * to 9). Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.675 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=2.7u l=0.45u ng=4 as=0.6885p ad=0.459p ps=3.39u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=2.68u l=0.45u ng=4 as=0.6834p ad=0.4556p ps=3.38u pd=1.36u
 * dummy, off, on the narrow side: about wide - narrow (0.68 um for 0.70: a finger under 0.3 um
 * must be a multiple of 10 nm), so X1 and X2 carry nearly equal drain areas; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
@@ -55,13 +55,13 @@ XMD X1 VSS S1 VSS sg13_lv_nmos w=0.68u l=0.45u ng=4 as=0.1734p ad=0.1156p ps=2.3
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
 XME VSS VSS VSS VSS sg13_lv_nmos w=0.34u l=0.45u ng=2 as=0.1156p ad=0.1156p ps=1.7u pd=1.7u
-* cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
-* 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
-* and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay
-XM3 O1 O2 X1 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM4 O2 O1 X2 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM5 O1 O2 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM6 O2 O1 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
+* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
+* doubled with the NMOS, so the metastable level stays above the output stage's switch point
+XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM4 O2 O1 X2 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM5 O1 O2 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM6 O2 O1 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 * precharge of both outputs and both integration nodes: each restored within 1 ns at ss -40 C
 XP1 O1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2 O2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -49,13 +49,13 @@ XM2 X2 INN S2 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u 
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
 XME VSS VSS VSS VSS sg13_lv_nmos w=1.1u l=0.45u ng=2 as=0.374p ad=0.374p ps=2.46u pd=2.46u
-* cross pairs 3/0.3 um, 4 fingers (0.9 um^2: 4.1 mV NMOS, 2.3 mV PMOS threshold sigma): at
-* 1.5/0.2 um the latch was the largest share of the offset, 10.4 and 12.1 mV sigma at slow -40
-* and 105 C (cmp_p150); now 6.7 and 7.5 mV (budget 8; notes, failure 18), for 0.12 ns more delay
-XM3 O1 O2 X1 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM4 O2 O1 X2 VSS sg13_lv_nmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM5 O1 O2 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
-XM6 O2 O1 VDD VDD sg13_lv_pmos w=3u l=0.3u ng=4 as=0.765p ad=0.51p ps=3.54u pd=1.36u
+* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
+* doubled with the NMOS, so the metastable level stays above the output stage's switch point
+XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM4 O2 O1 X2 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM5 O1 O2 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
+XM6 O2 O1 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 * precharge of both outputs and both integration nodes: each restored within 1 ns at ss -40 C
 XP1 O1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2 O2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

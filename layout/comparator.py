@@ -72,13 +72,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 #   outer: row INN | INP | INP | INN), with no dummy.
 #   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
 CELLS = {
-    "cmp_m150": ("INN", 2, 4.94, 2.94, 1.1, 2.84),
-    "cmp_m100": ("INN", 2, 3.7, 1.7, 0.98, 3.22),
-    "cmp_m50": ("INN", 2, 2.74, 0.76, 0.92, 3.42),
+    "cmp_m150": ("INN", 2, 4.76, 2.76, 1.1, 2.84),
+    "cmp_m100": ("INN", 2, 3.6, 1.6, 0.98, 3.22),
+    "cmp_m50": ("INN", 2, 2.7, 0.72, 0.92, 3.42),
     "cmp_z0": ("INP", 2.2, 2.2, 0, 0.87, 3.64),
-    "cmp_p50": ("INP", 2, 2.7, 0.68, 0.92, 3.42),
-    "cmp_p100": ("INP", 2, 3.66, 1.66, 0.98, 3.22),
-    "cmp_p150": ("INP", 2, 4.94, 2.94, 1.1, 2.84),
+    "cmp_p50": ("INP", 2, 2.68, 0.68, 0.92, 3.42),
+    "cmp_p100": ("INP", 2, 3.58, 1.58, 0.98, 3.22),
+    "cmp_p150": ("INP", 2, 4.76, 2.76, 1.1, 2.84),
 }
 CELL = next((a for a in sys.argv[1:] if a in CELLS), "cmp_p150")
 NARROW, W_NARROW, W_WIDE, W_DUMMY, W_BASE, L_RES = CELLS[CELL]
@@ -111,7 +111,7 @@ X_LOW = f"X{_w}" if W_WIDE / 4 < min(W_NARROW / (4 if EQUAL else 2), W_DUMMY / 4
 # Latch block columns, left half from the axis outward: NMOS (W, L, fingers, stripe nets) or
 # None, PMOS likewise, gate net. The right half is the mirror image with MIRROR's nets.
 COLUMNS = [
-    ((3.0, 0.3, 4, ["X1", "O1", "X1", "O1", "X1"]), (3.0, 0.3, 4, ["VDD", "O1", "VDD", "O1", "VDD"]), "O2"),   # XM3, XM5
+    ((6.0, 0.3, 4, ["X1", "O1", "X1", "O1", "X1"]), (6.0, 0.3, 4, ["VDD", "O1", "VDD", "O1", "VDD"]), "O2"),   # XM3, XM5
     (None, (1.0, 0.13, 1, ["VDD", "X1"]), "CLK"),                                     # XP3
     (None, (1.0, 0.13, 1, ["VDD", "O1"]), "CLK"),                                     # XP1
     ((1.5, 0.3, 2, ["VSS", "O1B", "VSS"]), (0.6, 0.13, 1, ["VDD", "O1B"]), "O1"),     # XB1N, XB1P
@@ -174,7 +174,7 @@ def x_strap(net, x):
 Y_SHIELD3 = YP + 1.25          # VSS line over the pair: each strap has a VSS line 0.4 um away
 Y_INP, Y_INN, Y_VSSB = YP + 2.2, YP + 2.7, YP + 3.2
 Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
-YNT = Y_XJ + 0.3 + 0.75        # latch NMOS: Activ top (the tallest NMOS finger is 0.75)
+YNT = Y_XJ + 0.3 + 1.5        # latch NMOS: Activ top (the tallest NMOS finger is 1.5)
 Y_G = YNT + 0.35               # gate contacts in the gap
 # gap lines: the buffers' nodes (O1B left, O2B right: mirror images on one track), then the
 # latch's outputs on a low and a high track that swap nets at the axis (O1 low on the left and
