@@ -8,11 +8,11 @@ delta/2 puts code 0 when the pair balances on the ideal. Each comparator's pair 
 the midpoint of its code-0 thresholds at -40 and 105 C sits there (design plan, "Beyond the
 specification": each comparator re-centred on its own extraction). The two outer comparators
 sit off that centre, toward their ideal at fast, where their thresholds lie farthest out (the
-pair's overdrive is highest): by the least that leaves each 26 to 27 mV of trim reach at fast
-(row trim_reach, at least 26 mV, bench reach), cmp_p150 at -6 mV and cmp_m150 at 0 mV, where its
-reach at fast and at the crossing ss 1.08 V -40 C with fast passives (make crossings) are equal;
-cmp_p150's untrimmed window at slow keeps more than 16 mV to each edge (rows
-untrimmed_outer_mismatch and outer_window_3sigma). Fourteen block runs (the flash bench's, code 0
+pair's overdrive is highest): by the least that leaves each 26 to 28 mV of trim reach at fast
+(row trim_reach, at least 26 mV, bench reach), cmp_p150 at -7.5 mV and cmp_m150 at +1 mV (at -6
+and 0 mV, flash read 25.0 and 25.9 mV at fast once the cross pairs were 6 um: doc/notes/
+comparator.md, failure 22); cmp_p150's untrimmed window at slow keeps more than 12 mV to each
+edge (rows untrimmed_outer_mismatch and outer_window_3sigma). Fourteen block runs (the flash bench's, code 0
 alone), seven at a time. Prints per comparator its code-0 threshold less its ideal at both temperatures, the midpoint and
 the swing, and centre_error_mv, the largest distance of a midpoint from its target.
 """
@@ -22,7 +22,7 @@ from argelsim import COMPARATORS
 
 TEMPS_C = (-40, 105)
 CENTRE_MV = -4.0                 # the untrimmed window's centre, from ideal
-TARGET_MV = {0: 0.0, 6: -6.0}    # the outer comparators' code 0 (see above)
+TARGET_MV = {0: 1.0, 6: -7.5}    # the outer comparators' code 0 (see above)
 
 
 def main():

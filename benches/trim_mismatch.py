@@ -34,7 +34,7 @@ from flash import ALL_CODES, block_runs
 from meas import curve, model, trim
 
 DIE_DRAWS = 16384      # mismatch draws of the seed a comparator's block run may take: one block run
-                       # takes 4414 today (its comparator 1326 of them), measured on the decks'
+                       # took 4414 (its comparator 1326 of them), measured on the decks'
                        # expanded netlists (doc/notes/trim_mismatch.md, failure 1)
 PREDICT_STEPS = 3      # probes of a predicted code's +-4 mV window: 1 mV steps, about 15 % fewer
                        # conversions than flash's four (doc/notes/trim_mismatch.md, cost)

@@ -39,12 +39,11 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma); the width ratio
 * sets the threshold (the wide device on INP: a negative threshold). Wide device re-centred on the
-* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -4.4 mV from
-* ideal, the untrimmed window's centre (ideal - 4 mV; make centre; notes, failures 18, 20 and 21).
-* It was 3.76 um with the old output buffers, whose lighter load on O1 and O2 put the midpoint
-* 3.0 mV higher at that width (notes, failure 21), and 3.56 um before the drawn lines were made
-* symmetric and the wiring put on the capacitance corner (layout notes, failures 7 to 9). Written
-* with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.925 um).
+* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -3.88 mV from
+* ideal, the untrimmed window's centre (ideal - 4 mV) (make centre; notes, failures 18, 20, 21 and
+* 22). At 3.70 um, its width before the cross pairs went to 6 um, the midpoint read -9.6 mV from
+* ideal: the wider latch moves every threshold outward. Written with the fingers it is drawn with
+* (narrow 2 x 1.0 um, wide 4 x 0.9 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=3.6u l=0.45u ng=4 as=0.918p ad=0.612p ps=3.84u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
@@ -54,7 +53,7 @@ XMD X2 VSS S2 VSS sg13_lv_nmos w=1.6u l=0.45u ng=4 as=0.408p ad=0.272p ps=2.84u 
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
 XME VSS VSS VSS VSS sg13_lv_nmos w=0.8u l=0.45u ng=2 as=0.272p ad=0.272p ps=2.16u pd=2.16u
-* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cross pairs 6/0.3 um in 4 fingers of 1.5 um (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS sigma), as in
 * cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
 * doubled with the NMOS, so the metastable level stays above the output stage's switch point
 XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u

@@ -39,27 +39,26 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma); the width ratio
 * sets the threshold (the wide device on INN: a positive threshold). Wide device re-centred on the
-* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -6.4 mV from
+* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -7.50 mV from
 * ideal, the outer comparators' point toward ideal where their trim reach at fast is tight (make
-* centre; notes, failures 18, 20 and 21). It was 5.06 um with the old output buffers, whose lighter
-* load on O1 and O2 put the midpoint 3.8 mV lower at that width (notes, failure 21), and 5.52 um
-* before the drawn lines were made symmetric and the wiring put on the capacitance corner (layout
-* notes, failures 7 to 9). Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x
-* 1.235 um).
+* centre; notes, failures 18, 20, 21 and 22). At 4.94 um, its width before the cross pairs went to
+* 6 um, the midpoint read +1.1 mV from ideal: the wider latch moves every threshold outward.
+* Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 1.18 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
-XM2 X2 INN S2 VSS sg13_lv_nmos w=4.76u l=0.45u ng=4 as=1.2138p ad=0.8092p ps=4.42u pd=1.36u
+XM2 X2 INN S2 VSS sg13_lv_nmos w=4.72u l=0.45u ng=4 as=1.2036p ad=0.8024p ps=4.4u pd=1.36u
 * dummy, off, on the narrow side (wide - narrow): equal drain area on X1 and X2; without it the
 * wide device's own drain load cancels its extra current (notes, failure 1)
-XMD X1 VSS S1 VSS sg13_lv_nmos w=2.76u l=0.45u ng=4 as=0.7038p ad=0.4692p ps=3.42u pd=1.36u
+XMD X1 VSS S1 VSS sg13_lv_nmos w=2.72u l=0.45u ng=4 as=0.6936p ad=0.4624p ps=3.4u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
-XME VSS VSS VSS VSS sg13_lv_nmos w=1.38u l=0.45u ng=2 as=0.4692p ad=0.4692p ps=2.74u pd=2.74u
-* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma). At 3/0.3
-* um, once the output stage loaded O1 and O2 more, the NMOS pair alone gave cmp_p150 4.9 mV of
-* its 8.1 mV sigma at slow 105 C (160 samples; notes, failure 22); doubled, 6.1 and 6.9 mV at -40
-* and 105 C, and the latch regenerates faster (157 -> 145 ps at slow). PMOS doubled with the NMOS,
-* so the metastable level stays above the output stage's switch point
+XME VSS VSS VSS VSS sg13_lv_nmos w=1.36u l=0.45u ng=2 as=0.4624p ad=0.4624p ps=2.72u pd=2.72u
+* cross pairs 6/0.3 um in 4 fingers of 1.5 um (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold
+* sigma). At 3/0.3 um, once the output stage loaded O1 and O2 more, the NMOS pair alone gave 4.9 mV
+* of this comparator's 8.1 mV sigma at slow 105 C (160 samples; notes, failure 22); now 5.3 and
+* 5.9 mV at -40 and 105 C, and the latch regenerates faster (157 -> 144 ps at slow). Eight
+* fingers of 0.75 um lengthened O1 and O2 (11.3 fF against 8.1) and regenerated slower (161 ps).
+* PMOS doubled with the NMOS, so the metastable level stays above the output stage's switch point
 XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 XM4 O2 O1 X2 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u
 XM5 O1 O2 VDD VDD sg13_lv_pmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u

@@ -39,12 +39,11 @@ XC3I VSS T3I VSS VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=6.04u pd=1
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u pd=1.36u
 * unequal pair, L = 0.45 um for matching (narrow device 0.9 um^2: 4.1 mV sigma); the width ratio
 * sets the threshold (the wide device on INN: a positive threshold). Wide device re-centred on the
-* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -3.6 mV from
-* ideal, the untrimmed window's centre (ideal - 4 mV; make centre; notes, failures 18, 20 and 21:
-* -4.1 mV with the old output buffers). It
-* was 2.92 um before the drawn lines were made symmetric and the wiring put on the capacitance
-* corner, which together moved its midpoint by +12.3 mV at the same width (layout notes, failures 7
-* to 9). Written with the fingers it is drawn with (narrow 2 x 1.0 um, wide 4 x 0.675 um).
+* extraction: code 0 midway between its -40 and 105 C thresholds at ss 1.08 V sits at -4.25 mV from
+* ideal, the untrimmed window's centre (ideal - 4 mV) (make centre; notes, failures 18, 20, 21 and
+* 22). At 2.70 um, its width before the cross pairs went to 6 um, the midpoint read -2.6 mV from
+* ideal: the wider latch moves every threshold outward. Written with the fingers it is drawn with
+* (narrow 2 x 1.0 um, wide 4 x 0.67 um).
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.34p ps=3.36u pd=0.68u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2.68u l=0.45u ng=4 as=0.6834p ad=0.4556p ps=3.38u pd=1.36u
 * dummy, off, on the narrow side: about wide - narrow (0.68 um for 0.70: a finger under 0.3 um
@@ -55,7 +54,7 @@ XMD X1 VSS S1 VSS sg13_lv_nmos w=0.68u l=0.45u ng=4 as=0.1734p ad=0.1156p ps=2.3
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
 XME VSS VSS VSS VSS sg13_lv_nmos w=0.34u l=0.45u ng=2 as=0.1156p ad=0.1156p ps=1.7u pd=1.7u
-* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cross pairs 6/0.3 um in 4 fingers of 1.5 um (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS sigma), as in
 * cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
 * doubled with the NMOS, so the metastable level stays above the output stage's switch point
 XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u

@@ -40,16 +40,17 @@ XMT TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=4.04u p
 * two identical devices, L = 0.45 um for matching (0.99 um^2 each: 3.9 mV sigma), each four fingers
 * of 0.55 um drawn as two blocks of two about a common centroid (row INN | INP | INP | INN, the X
 * straps swapping tracks at the axis): equal drain and source areas and no built-in offset, so code
-* 0 sits at -delta/2 (at tt -4.06 mV on its own bench; notes, failures 20 and 21); 2.2 um each keeps the branch current of the 2 + 2.38 um pair that the bank was
-* scaled to. (The pair it replaces, INP 2 x 1.0 um against INN 4 x 0.595 um, set its threshold by
-* the model's narrow-width term: design review F5.)
+* 0 sits at -delta/2 (at tt -4.06 mV on its own bench; notes, failures 20 and 21); 2.2 um each
+* keeps the branch current of the 2 + 2.38 um pair that the bank was scaled to. (The pair it
+* replaces, INP 2 x 1.0 um against INN 4 x 0.595 um, set its threshold by the model's narrow-width
+* term: design review F5.)
 XM1 X1 INP S1 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
 XM2 X2 INN S2 VSS sg13_lv_nmos w=2.2u l=0.45u ng=4 as=0.561p ad=0.374p ps=3.14u pd=1.36u
 * end dummies: one finger at each end of the pair row, as wide as the outermost block's, off,
 * every terminal on VSS, so that the row's end fingers have a gate beside them as the inner
 * ones do (LVS drops them, a shorted device; they load no node)
 XME VSS VSS VSS VSS sg13_lv_nmos w=1.1u l=0.45u ng=2 as=0.374p ad=0.374p ps=2.46u pd=2.46u
-* cross pairs 6/0.3 um, 8 fingers (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS threshold sigma), as in
+* cross pairs 6/0.3 um in 4 fingers of 1.5 um (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS sigma), as in
 * cmp_p150, whose offset sigma they set within its budget (notes, failures 18 and 22); the PMOS
 * doubled with the NMOS, so the metastable level stays above the output stage's switch point
 XM3 O1 O2 X1 VSS sg13_lv_nmos w=6u l=0.3u ng=4 as=1.53p ad=1.02p ps=5.04u pd=1.36u

@@ -72,13 +72,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 #   outer: row INN | INP | INP | INN), with no dummy.
 #   A positive threshold has its narrow device on INP. Every finger lies on the kit's 5 nm grid.
 CELLS = {
-    "cmp_m150": ("INN", 2, 4.76, 2.76, 1.1, 2.84),
+    "cmp_m150": ("INN", 2, 4.72, 2.72, 1.1, 2.84),
     "cmp_m100": ("INN", 2, 3.6, 1.6, 0.98, 3.22),
     "cmp_m50": ("INN", 2, 2.7, 0.72, 0.92, 3.42),
     "cmp_z0": ("INP", 2.2, 2.2, 0, 0.87, 3.64),
     "cmp_p50": ("INP", 2, 2.68, 0.68, 0.92, 3.42),
     "cmp_p100": ("INP", 2, 3.58, 1.58, 0.98, 3.22),
-    "cmp_p150": ("INP", 2, 4.76, 2.76, 1.1, 2.84),
+    "cmp_p150": ("INP", 2, 4.72, 2.72, 1.1, 2.84),
 }
 CELL = next((a for a in sys.argv[1:] if a in CELLS), "cmp_p150")
 NARROW, W_NARROW, W_WIDE, W_DUMMY, W_BASE, L_RES = CELLS[CELL]

@@ -434,17 +434,67 @@ errors at both temperatures (one set of dies); the budget's margin was thin befo
 missed at 105 C with 9.05 mV; lowering it is the pair's and the latch's area (failure 18), not
 the output stage's.
 
+## Failure 22: the outer comparator's offset sigma over its budget again (design review F5, R6)
+
+Cause: with the output stage of failure 21 on O1 and O2, cmp_p150's offset sigma at slow was
+7.50 and 9.05 mV at -40 and 105 C over the row's 40 seeds (7.03 and 8.08 over 160), against 8.
+Where it came from, over 160 seeds at 105 C with mismatch on one kind of device at a time
+(the extraction's device lines given mm_ok=0 but for those, cell and extraction alike; runs of
+11:56 to 12:17 UTC outside the benches): the latch's NMOS cross pair alone 4.91 mV, both cross
+pairs 4.84, the input pair and its dummy 5.38, the bank and its base 1.90, none of the
+comparator's devices 1.51 (the latch, clock and encoder's own), all but the cross pairs 5.12.
+The NMOS cross pair (3/0.3 um, 4.1 mV threshold sigma a device) was as large a share as the
+input pair.
+Fix: cross pairs 6/0.3 um (1.8 um^2: 2.9 mV NMOS, 1.6 mV PMOS), NMOS and PMOS alike so that the
+metastable level stays above the output stage's switch point (0.505 V at slow for 0.501), in
+every comparator. Three forms, cmp_p150 over 160 seeds at slow (`signoff sim signoff/argel.toml
+mismatch --corner slow --samples 160`, runs ended 13:05 to 13:19 UTC; the first 40 are the row's 40):
+
+| form | O1/O2 wiring (extracted) | sigma -40 / 105 C, 160 seeds | the row's 40 | the comparator's tau at slow (bench unfinished) |
+|---|---|---|---|---|
+| 3/0.3 um, 4 fingers of 0.75 um (before) | 7.25 fF | 7.03 / 8.08 mV | 7.52 / 9.02 mV | 157 ps |
+| 6/0.3 um, the extraction's m edited 4 -> 8 (NMOS and PMOS; not drawn) | 7.25 fF | 6.13 / 6.87 mV | 6.57 / 7.67 mV | 145 ps |
+| the same, NMOS only | 7.25 fF | 6.11 / 6.91 mV | 6.56 / 7.77 mV | |
+| 6/0.3 um drawn in 8 fingers of 0.75 um | 11.27 fF | 6.10 / 6.71 mV | 4.61 / 4.87 mV | 161 ps |
+| 6/0.3 um drawn in 4 fingers of 1.5 um (kept) | 8.13 fF | 5.27 / 5.94 mV | 4.75 / 5.49 mV | 144 ps |
+
+Eight narrow fingers doubled the column and lengthened O1 and O2 by the added width on both
+halves (11.3 fF): the comparator regenerated slower than before (161 ps; the rate of design
+review F1 at slow fell to 1e-10.5). Four fingers of 1.5 um keep the column's width and add 0.75
+um to the cell's height (47.42 x 21.80 um, 1034 um^2), the wiring 8.1 fF. The wider fingers
+also match better than the narrow ones at the same area (5.9 against 6.7 mV at 105 C): the
+kit's width draws (4 nm a device, not scaled by m) weigh less on 1.5 um.
+The wider latch moved every threshold outward by 3 to 8 mV (`make centre`: cmp_m150 -7.6 and
+cmp_p150 +1.1 mV from their targets with the eight-finger form); the wide devices were sized
+again in rounds of `make centre` from 13:06 to 13:20 UTC (two on the eight-finger form, two on the kept one): cmp_m150 4.76 um (4.94),
+cmp_m100 3.60 (3.70), cmp_m50 2.70 with a 0.72 um dummy (2.74, 0.76; a 0.70 um dummy, fingers
+of 0.175 um, did not extract as drawn), cmp_p50 2.68 (2.70), cmp_p100 3.58 (3.66), cmp_p150
+4.76 (4.94); each end dummy now half its dummy's width (XME had kept the widths of an earlier
+round in cmp_m150, cmp_m100, cmp_p100 and cmp_p150; LVS drops it, so nothing had caught it).
+`make centre` (13:20:41 UTC) read midpoints -0.25, -3.88, -4.00, -3.00, -4.25, -4.00 and -6.12 mV
+(cmp_m150 to cmp_p150): row centred 1.0 mV (cmp_z0, which its pair cannot move). The mirror
+pairs then stood within 0.02 um of each other.
+The outer two then missed their reach at fast: flash at fast (commit b1b9fd9, 14:27 UTC) read
+trim_reach 25.0 mV (cmp_p150) and 25.9 mV (cmp_m150) against 26; the wider latch put their
+thresholds at fast further out for the same midpoint at slow. Both wide devices went to 4.72 um,
+their midpoints to -7.50 and +1.00 mV (`make centre`, 14:30 UTC; row centred 1.5 mV, its outer
+targets moved to these: benches/centre.py): `make reach CORNER=fast` (14:31 UTC) 26.625 mV
+(cmp_p150; cmp_m150 27.375), flash at fast (14:45 UTC) 26.5 mV with every row met,
+block_agreement at its limit (2.5 mV: cmp_p150's whole-circuit threshold 2.44 mV inside its
+block run's, and half the whole-circuit search's 0.125 mV step). cmp_p150's untrimmed window
+at slow moves 1.4 mV lower, inside the 12 mV it keeps to each edge of the row's window.
+
 ## Sizing summary
 
 As the netlists in cells/ write them (each device's reason beside it there).
 
 | device | size | why |
 |---|---|---|
-| input pair | narrow 2/0.45 um (2 fingers), wide 2.70 to 4.94/0.45 um (4 fingers); cmp_z0 two identical devices of 2.2/0.45 um (4 fingers each) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failures 18, 20 and 21) |
-| dummy | wide - 2 um (cmp_m50 0.76 um, cmp_p50 0.68 um; cmp_z0 none), 0.45 um, off, 4 fingers | equal integration-node capacitance |
+| input pair | narrow 2/0.45 um (2 fingers), wide 2.68 to 4.72/0.45 um (4 fingers); cmp_z0 two identical devices of 2.2/0.45 um (4 fingers each) | L 0.45 um for matching; the ratio sets the threshold, each re-centred on its extraction (failures 18, 20, 21 and 22) |
+| dummy | wide - 2 um (cmp_m50 0.72 um, cmp_p50 0.68 um; cmp_z0 none), 0.45 um, off, 4 fingers | equal integration-node capacitance |
 | end dummies | one finger at each end of the pair row, as wide as the outermost block's, every terminal on VSS | the row's end fingers have a gate beside them as the inner ones do (design review F5) |
 | tail | 4/0.13 um, 4 fingers | TAIL falls in about 50 ps; little drop during integration |
-| latch | NMOS and PMOS 3/0.3 um, 4 fingers | matching (4.1 and 2.3 mV sigma a device): offset sigma within 8 mV extracted (failure 18); 1.5/0.2 um was the largest share (failure 13) |
+| latch | NMOS and PMOS 6/0.3 um, 4 fingers of 1.5 um | matching (2.9 and 1.6 mV sigma a device): offset sigma within 8 mV extracted (failures 18, 22); 1.5/0.2 and 3/0.3 um were the largest share (failures 13, 22) |
 | precharge | four PMOS 1/0.13 um | outputs and integration nodes restored within 1 ns at ss -40 C |
 | output buffers | first NMOS 1.5/0.3 um (2 fingers), PMOS 0.6/0.13 um; second NMOS 1/0.13 um, PMOS 0.5/0.13 um (2 fingers each), a side | state-independent load on the latch's outputs; the first switches 54 to 125 mV below the latch's metastable level, so DP and DN are never both asserted (failure 21) |
 | bank base | NMOS 0.87 to 1.1/0.52 um (gate at VDD) in parallel with rppd 0.5 x 2.84 to 3.64 um, a side | about 25 unit conductances against 15 units; the MOS and poly mix holds the step within a factor 1.3 from slow to fast; scaled to each comparator's branch current |

@@ -136,7 +136,7 @@ In the six unequal pairs X1 and X2 differ by the devices on them, and the lower 
 ## The first cut's bench (benches/cmp_p150_tb.sp before the seven were drawn)
 
 The figures of this section and the next are the first cut's (1.5/0.2 um latch, pair 5.46 and
-6.0 um); the bench then also searched codes +7 and -8. Today each comparator's bench searches code
+6.0 um); the bench then also searched codes +7 and -8. Since then each comparator's bench searches code
 0 and times the decision (benches/cmp_tb.inc), and the extracted trim curves come from flash.
 
 The drawn comparator alone, fed as the project's block runs are:

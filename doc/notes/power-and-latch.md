@@ -198,27 +198,27 @@ precharge, over transient 1, whose last probes lie within 0.125 mV of the thresh
 ob_both_max_v (the highest level O1B and O2B reached together) and dp_dn_upper_min_v (the lowest
 the higher of DP and DN went), over both transients.
 
-### Today's latch and the new one (bench `unfinished`, every corner)
+### The NAND latch and the NOR latch (bench `unfinished`, every corner)
 
-Runs: `signoff sim signoff/argel.toml unfinished --corner C --out build/o4_unf_C` with today's
+Runs: `signoff sim signoff/argel.toml unfinished --corner C --out build/o4_unf_C` with the NAND
 latch (cells/sr_latch.spice of commit 6390161 in the working tree), started 07:35:52 UTC, and
 `... --out build/n4_unf_C` with the new one, 07:31:59 UTC; both on the working tree of branch
 wt-latch (the bench as committed), three corners side by side.
 
 | corner | latch | latest flip | tau latch (fit rms) | tau comparator | rate (log10 a conversion) | CODE deadline rate | DP, DN both low |
 |---|---|---|---|---|---|---|---|
-| tt | today's | 2.571 ns | 135.5 ps (13.4) | 53.6 ps | -21.3 | -19.3 | 2 conversions |
-| tt | new | 1.408 ns | 26.2 ps (2.7) | 53.5 ps | -48.7 | -38.0 | 2 |
-| slow | today's | 3.890 ns | 292.8 ps (50.7) | 127.0 ps | **-8.51** (missed) | -6.99 | 0 |
-| slow | new | 2.809 ns | 111.4 ps (6.6) | 127.1 ps | **-12.86** | -8.81 | 0 |
-| fast | today's | 1.737 ns | 62.4 ps (4.7) | 41.9 ps | -33.6 | -30.5 | 4 |
-| fast | new | 0.984 ns | 8.2 ps (1.8) | 42.7 ps | -133.6 | -109.7 | 3 |
+| tt | NAND | 2.571 ns | 135.5 ps (13.4) | 53.6 ps | -21.3 | -19.3 | 2 conversions |
+| tt | NOR | 1.408 ns | 26.2 ps (2.7) | 53.5 ps | -48.7 | -38.0 | 2 |
+| slow | NAND | 3.890 ns | 292.8 ps (50.7) | 127.0 ps | **-8.51** (missed) | -6.99 | 0 |
+| slow | NOR | 2.809 ns | 111.4 ps (6.6) | 127.1 ps | **-12.86** | -8.81 | 0 |
+| fast | NAND | 1.737 ns | 62.4 ps (4.7) | 41.9 ps | -33.6 | -30.5 | 4 |
+| fast | NOR | 0.984 ns | 8.2 ps (1.8) | 42.7 ps | -133.6 | -109.7 | 3 |
 
 Precharge with the normal clock 2.619 / 2.577 / 2.553 ns after the CLK pin's edge (slow / tt /
 fast), with the cut one 1.22 / 0.77 / 0.62 ns (new latch). No THERM4 stood at a mid level at a
 capture edge in either transient, and CODE was 4 or 5 at every capture edge (code_wrong 0,
 code_unsettled 0), in every run. CPU (signoff sim, /usr/bin/time, three corners side by side):
-153, 169 and 153 s (tt, slow, fast; new latch), 142, 152 and 138 s (today's). Run again on
+153, 169 and 153 s (tt, slow, fast; NOR latch), 142, 152 and 138 s (NAND latch). Run again on
 commit 48e100d (07:52:09 UTC, `--out build/c_unf_C`): the same figures, 140, 152 and 136 s.
 
 ![THERM4's flip time against the distance to the boundary, slow](../plots/unfinished_slow.png)
@@ -226,9 +226,9 @@ commit 48e100d (07:52:09 UTC, `--out build/c_unf_C`): the same figures, 140, 152
 (doc/plots/unfinished.py from the two slow runs' post.log.)
 
 Reading:
-- At slow the new latch meets the rule by a factor 7; today's misses it by more than three
+- At slow the new latch meets the rule by a factor 7; the NAND latch misses it by more than three
   decades (about one THERM short of a full level in 3e8 conversions, some 0.6 a second at
-  200 MS/s). Today's latch's flip times bend and scatter: 0.33 ns per factor e from 10 to
+  200 MS/s). The NAND latch's flip times bend and scatter: 0.33 ns per factor e from 10 to
   100 uV from the boundary, and points 2.5 and 3 uV from it 0.3 ns apart (the floor); its fit's
   rms is 51 ps.
 - The fitted tau depends on where the fit range lies against the latch's regime. With the cut at
@@ -247,7 +247,7 @@ Reading:
   at fast) to settle all three pins, and while its carries move, CODE passes codes other than 4
   and 5. The plan's rule counts THERM at the capture edge; with the deadline at the capture edge
   less the encoder's delay, the same estimate gives 1e-8.8 a conversion at slow with the new
-  latch (1e-7.0 with today's): about one conversion in 6e8 with CODE possibly outside the two
+  latch (1e-7.0 with the NAND latch): about one conversion in 6e8 with CODE possibly outside the two
   right answers. This latch cannot reach 1e-12 against that deadline: with the same intercept it
   would need about 70 ps per factor e, below what a bare inverter pair reaches at ss -40 C
   (0.088 ns at 6 um); capturing THERM
@@ -258,11 +258,11 @@ Reading:
 
 What follows was the state before the output stage was changed; the fix and its runs follow it.
 
-dp_dn_both_low is 2 at tt and 3 at fast with the new latch, 2 and 4 with today's, 0 at slow with
+dp_dn_both_low is 2 at tt and 3 at fast with the new latch, 2 and 4 with the NAND latch, 0 at slow with
 either. Every event with the normal clock lies within 62.5 uV (tt) or 190 uV (fast) of the
 threshold (transient 1's last search probes): DP and DN both below half VDD for 0.1 to 0.3 ns
 while the comparator decides, down to 0.48 V at tt and 0.23 V at fast (the new latch's runs;
-0.46 and 0.09 V with today's lighter SB and RB; today's latch also had two with the cut clock,
+0.46 and 0.09 V with the NAND latch's lighter SB and RB; the NAND latch also had two with the cut clock,
 23 ps each). The O nodes fall together below the first
 output inverter's switching point before they split, so both buffered outputs fall for a
 moment. With the normal clock, about one conversion in 100 at tt and fast does this (7
@@ -303,6 +303,65 @@ lay at 97 ps, below this latch's own 0.106 to 0.110 ns at slow. With DP and DN e
 -11.8), none at -12: the rule at slow now rests on the latch core, which would need a faster
 regeneration at ss -40 C. Row unfinished_rate fails at slow; unfinished_dp_dn is met at every
 corner.
+
+### The rate at slow met again: the comparator's latch, the core at 12 um, the bench's numerics
+
+With the output stage (above) the rate at slow read 1e-11.17 with the 4 um core. Attempts, each
+with `signoff sim signoff/argel.toml unfinished --corner slow` on the working tree named:
+
+| attempt | comparators (cmp_p50) | SR latch | transient 2 | tau comp | tau latch (fit rms) | rate at slow |
+|---|---|---|---|---|---|---|
+| output stage (09:02 UTC) | cross pairs 3/0.3 um | NOR core 4 um, inputs 0.3/0.6 um | reltol 1e-5 | 157.0 ps | 126.1 (10.4) ps | -11.17 |
+| 1: core 6 um (commit 9a1d4b6) | 3/0.3 um | core 6 um | 1e-5 | 157 ps | 107 ps | -11.79 |
+| 2a: cross pairs 6/0.3 um, 8 fingers drawn (ended 13:11 UTC) | O1/O2 11.3 fF | core 6 um | 1e-5 | 161.0 ps | 124.3 (8.7) ps | -10.53 |
+| 2b: cross pairs 6/0.3 um, 4 fingers of 1.5 um (ended 13:14 UTC) | O1/O2 8.1 fF | core 6 um | 1e-5 | 144.3 ps | 122.3 (29.7) ps | -11.21 |
+| 2c: the same (ended 13:19 UTC) | 8.1 fF | core 6 um | **1e-6** | 144.3 ps | 120.0 (9.6) ps | -11.28 |
+| 3a (ended 13:34 UTC) | 8.1 fF | core 12 um, inputs 0.3/0.6 um | 1e-6 | 144.8 ps | 78.1 (7.6) ps | -11.90 |
+| 3b (ended 13:38 UTC) | 8.1 fF | core 12 um, series PMOS 6 um, inputs 0.3/0.6 um | 1e-6 | 145.1 ps | 102.3 (2.3) ps | -11.28 |
+| 3c (ended 13:38 UTC) | 8.1 fF | core 12 um, inputs 0.6/1.2 um | 1e-6 | 145.1 ps | 88.5 (6.1) ps | -12.30 |
+| 3d (ended 13:38 UTC) | 8.1 fF | core 12 um, series PMOS 6 um, inputs 0.6/1.2 um | 1e-6 | 145.1 ps | 96.8 (9.2) ps | -12.42 |
+| **3e, kept** (ended 13:42 UTC; again on commit b1b9fd9, 14:06 UTC) | 8.1 fF | core 12 um, inputs 1/2 um | 1e-6 | 145.2 ps | 93.0 (6.1) ps | **-12.60** |
+
+Reading:
+- The comparator's cross pairs (for its offset sigma: doc/notes/comparator.md, failure 22) cut
+  its time constant only when drawn without lengthening O1 and O2 (2a against 2b).
+- The fit's scatter at reltol 1e-5 was the numerics': flip times 28.5 and 30 uV from the
+  boundary lay 53 ps apart (2b), 4.5 and 10 uV 10 ps apart where 90 ps was due. At 1e-5 the
+  local error is about 10 uV of a node's volt, the size of the distances fitted. At 1e-6 the
+  points line up (2c: 111 ps per factor e from 3 to 10 uV, 117 from 10 to 30, 137 from 30 to
+  100, 194 beyond, the bend towards complete decisions) for 177 s of CPU at slow against 114.
+  Transient 2 now runs at 1e-6; the fit's range stays 3 to 100 uV (a narrower one, 3 to 30 uV,
+  would have read 111 ps and -11.59 on 2c: the rule was missed either way).
+- The core's own time constant at ss -40 C (its two nodes set a few mV apart by .ic, 1.08 V,
+  Q loaded with 35 fF; the critical imbalance bisected to 1e-11 V, then flip times 1e-3 to 1e-9 V
+  from it; decks outside the benches, outside the repository, 13:20 to 13:31 UTC): 100.4 ps at 6/6 um
+  (feedback NMOS / PMOS and series PMOS) with 4 fF of wire a node, the slope the same to 0.1 ps
+  over six decades; 91.8 at 8/8, 86.3 at 10/10, 82.4 at 12/12, 76.9 at 16/16; 96.7 at 6/9 and
+  6/12, 95.2 at 10/6, 113 at 4/12; 12/12 with the series PMOS at 6 um 88.5; 12/12 with 6 fF a
+  node 84.8 ps. The NMOS sets it, and width still pays: the core's fixed loads (wire, QH, the
+  input pull-downs' drains) are a large part of its nodes' capacitance at 6 um.
+- A faster core alone did not help (3a): the runt reaches the core through the input inverters,
+  and at 0.3/0.6 um against a 12 um series PMOS they tipped it less, so every flip came 0.28 ns
+  later for the same input and the intercept lost what the slope won. Stronger input
+  inverters restore it (3c, 3e); they load SB and RB (19.9 fF for 16.2), which costs the reset
+  path 8 ps (145 ps at slow, budget 150).
+- The wire estimate on QC and QCB went from 4 to 6 fF with the wider core (cells/sr_latch.spice):
+  the latch is still a schematic with estimated wire loads (design review E3).
+
+The kept latch at every corner (commit b1b9fd9, `--out build/r2/unf_C`, ended 14:04 to 14:06 UTC, three
+corners side by side, /usr/bin/time: 161, 174 and 153 CPU-s at tt, slow and fast):
+
+| corner | threshold | decide 10 mV | tau comp | tau latch (fit rms) | latest flip | rate | CODE deadline rate | DP, DN both low; CODE wrong; unsettled | metastable level; O1B, O2B together; higher of DP, DN down to |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 53.69 mV | 0.972 ns | 100.6 ps | 21.4 (3.5) ps | 1.640 ns | -47.0 | -33.9 | 0; 0; 0 | 0.579 V; 0.034 V; 1.129 V |
+| slow | 36.56 mV | 1.381 ns | 145.2 ps | 93.0 (6.1) ps | 2.808 ns | **-12.60** | -7.74 | 0; 0; 0 | 0.505 V; 0.017 V; 1.017 V |
+| fast | 72.44 mV | 0.907 ns | 95.8 ps | 5.1 (1.9) ps | 1.410 ns | -187.7 | -148.8 | 0; 0; 0 | 0.696 V; 0.049 V; 1.247 V |
+
+The sr_latch bench at the kept sizes (`signoff sim signoff/argel.toml sr_latch_tb --corner C`,
+commit b1b9fd9, 14:02 UTC): set 65.4 / 105.5 / 46.1 ps, reset 88.6 / 144.9 / 64.1 ps (tt /
+slow / fast; budget 150 at slow), energy a flip 202 / 157 / 280 fJ and a repeated decision 30 /
+22 / 44 fJ, SB and RB 20.9 / 19.9 / 22.0 fF, leakage 3.8 nA / 0.94 nA / 259 nA, hold errors 0.
+The CODE deadline rate at slow, -7.74, stays the stretch row's miss (above).
 
 ### The bench's cost
 
@@ -349,7 +408,7 @@ bisected to the critical one: tau per factor e of width; decks outside the bench
 
 | attempt | change | tau (latch alone) | set / reset at slow | bench (slow) |
 |---|---|---|---|---|
-| today's | NAND core, 0.3 um feedback, output NAND on QBI | 0.75 to 1.04 ns | 132.3 / 148.5 ps | 1e-8.51 (final bench) |
+| NAND | NAND core, 0.3 um feedback, output NAND on QBI | 0.75 to 1.04 ns | 132.3 / 148.5 ps | 1e-8.51 (final bench) |
 | 1 | the output NAND on the mirror copy QBX instead of QBI (core unloaded) | | 130.6 / **164.1 ps** (missed) | |
 | 1b | and 2 um core feedback | 0.15 ns | 126.4 / **154.1 ps** (missed) | |
 | 2 | NAND core 2 um, input PMOS 0.5 um, an inverter from the core to the slave | 0.133 ns (2 fF a node), 0.155 ns (4 fF) | 112.0 / **152.1 ps** (missed) | |
@@ -378,7 +437,7 @@ The sr_latch bench (`signoff sim signoff/argel.toml sr_latch_tb --corner C`, the
 06:59 UTC; slow again 07:38:56 UTC with the same figures; flip_ps now runs to the last node of the
 path that holds Q once the input returns, QB after a set and QH after a reset):
 
-| figure | tt | slow | fast | today's latch, slow (05:52 UTC) |
+| figure | tt | slow | fast | NAND latch, slow (05:52 UTC) |
 |---|---|---|---|---|
 | set_delay_ps | 60.5 | 96.7 | 42.9 | 132.3 |
 | reset_delay_ps | 84.7 | 137.4 | 61.7 | 148.5 |

@@ -74,7 +74,7 @@ not(SB.QBI), and a mirror copy of NAND B (QBX, unloaded) for equal loads: 16 dev
 | energy_fj | 51.0 | 41.5 | 62.9 |
 
 and with the wire loads of design review E3 (doc/notes/power-and-latch.md) set 132.3 and reset
-148.5 ps at slow (05:52 UTC today: the same). Input balance: across a whole edge SB and RB differed
+148.5 ps at slow (05:52 UTC on 2026-12-23: the same). Input balance: across a whole edge SB and RB differed
 by 0.24 to 0.27 fF (under 2 %).
 
 ## clkdrv

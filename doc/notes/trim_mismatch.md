@@ -85,8 +85,8 @@ cores J = 8, W = 1 is the fastest, about 45 minutes of wall for the 80.
    in a `.param` (it takes no number). flash, and every bench in CI, pass no skip: their decks are
    unchanged.
 
-## Trial on today's comparators (5 dies a corner)
-`make trim-mismatch TRIM_SAMPLES=5` on commit 882c260 (today's comparators), 06:22 to
+## Trial on the comparators of commit 882c260 (5 dies a corner)
+`make trim-mismatch TRIM_SAMPLES=5` on commit 882c260, 06:22 to
 06:43 UTC, one die at a time with two workers: exit 0, 2200 s user and 20 s system for the 10
 dies (3.7 CPU-minutes a die, under a lighter load than the rows of the cost table). Every trim
 within +-12.5 mV; no curve fails to fall. From the summary (errors within +-0.5 mV of reading):
