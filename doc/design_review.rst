@@ -341,7 +341,8 @@ Fourth review: the seven comparators drawn (F1 to F7)
 F1 to F7 were found in the design with the seven comparators drawn (SIGNOFF PASS on every
 configuration, run M3 of the earlier README); each was checked by the reviewer against the files
 and, where a run could settle it, by a run outside the project. Their fixes are in; the figures
-are from the runs named in each row and in the README's results (run P).
+are from the runs named in each row and in the README's results (run P, ``.ci/run`` on commit
+fb52a4d).
 
 .. list-table::
    :header-rows: 1
@@ -363,19 +364,22 @@ are from the runs named in each row and in the README's results (run P).
      - a code error beyond one LSB several times a second at slow (estimate); a row that could
        not fail
      - A new SR latch: Q's set and reset paths off the core (SB raises Q in one stage, RB lowers
-       it in two), the core a NOR pair of 4 um devices behind small input inverters, its nodes
-       carrying only each other's gates: 0.11 ns per factor e at slow; set 96.7 ps, reset
-       137.4 ps at slow (budget 150). The bench ``unfinished`` (cmp_p50 extracted with the
-       latch, the encoder held at its transition, the pins' loads) measures the comparator's
-       time constant (normal clock) and the latch's (clock cut short, the input bisected to the
-       boundary and stepped away) and estimates the rate: log10 -12.86 at slow with the new
-       latch, -8.51 with the old one (doc/notes/power-and-latch.md, F1). latch_undecided and its
-       bench are replaced by the new rows. DP and DN were both below half VDD in about one
-       conversion in 100 at tt and fast (the comparator's output stage): see the row below.
+       it in two), the core a NOR pair behind input inverters, its nodes carrying only each
+       other's gates; at its final sizes (12 um core, 1/2 um input inverters, after the output
+       stage below) the core regenerates in 0.085 ns per factor e at ss -40 C; set 105.5 ps,
+       reset 144.9 ps at slow (budget 150). The bench ``unfinished`` (cmp_p50 extracted with
+       the latch, the encoder held at its transition, the pins' loads) measures the
+       comparator's time constant (normal clock) and the latch's (clock cut short, the input
+       bisected to the boundary and stepped away; the cut transient at reltol 1e-6, where 1e-5
+       left the fit 30 ps of scatter) and estimates the rate: log10 -12.60 at slow, -47.0 at tt,
+       -187.7 at fast; -8.51 at slow with the old latch (doc/notes/power-and-latch.md, F1, with
+       every attempt). latch_undecided and its bench are replaced by the new rows. DP and DN
+       were both below half VDD in about one conversion in 100 at tt and fast (the
+       comparator's output stage): see the row below.
      - Run ``unfinished`` at every corner: rows ``unfinished_rate`` (at most -12),
        ``unfinished_dp_dn`` (0) and ``unfinished_codes`` (0); stretch row
        ``unfinished_code_rate`` (CODE at the capture edge less the encoder's delay, missed:
-       -8.81 at slow); ``sr_latch_tb`` (``latch_hold``).
+       -7.74 at slow; on ``signoff/pending``); ``sr_latch_tb`` (``latch_hold``).
    * - F1 (DP, DN)
      - DP and DN both below half VDD for 0.1 to 0.3 ns while the comparator decides inputs
        within 0.2 to 0.4 mV of its threshold, at tt and fast (found by the bench ``unfinished``;
@@ -387,9 +391,10 @@ are from the runs named in each row and in the README's results (run P).
        first output inverter is NMOS-heavy and its NMOS long (switching 54 to 125 mV below that
        level), the second NMOS-heavy: DP and DN never both below half VDD at any corner (the
        higher of them at least 1.12 / 1.01 / 1.24 V; doc/notes/comparator.md, failure 21). It
-       loads O1 and O2 more: the comparator's regeneration slowed (157 against 127 ps at slow),
-       which the latch core's 6 um feedback devices and the cross pairs (below, run P) answer in
-       the rate.
+       loads O1 and O2 more: the comparator's regeneration slowed (157 against 127 ps at slow)
+       and the rate at slow fell to -11.17; the comparators' cross pairs at 6/0.3 um in four
+       1.5 um fingers (145 ps; doc/notes/comparator.md, failure 22) and the SR latch's 12 um
+       core with stronger input inverters bring it to -12.60 (F1 above).
      - Run ``unfinished`` (row ``unfinished_dp_dn``) at every corner.
    * - F2
      - The extraction's wiring capacitors (Magic's fixed values) stayed nominal at slow (wcs)
@@ -439,8 +444,9 @@ are from the runs named in each row and in the README's results (run P).
        identical 4 x 0.55 um devices about a common centroid, its X straps swapped at the axis:
        code 0 at -3.7 mV at tt on its own bench before re-centring (its balance at 0, code 0 at -delta/2). An
        end dummy finger at each end of every pair row. All seven re-centred; the mirror pairs'
-       wide devices now differ by 0.04 um (0.34 to 0.72 um before) (doc/notes/layout.md,
-       failures 7 to 10; doc/notes/comparator.md, failure 20).
+       wide devices then differed by 0.04 um (0.34 to 0.72 um before), and by at most 0.02 um
+       once re-centred again with the 6/0.3 um cross pairs (doc/notes/layout.md, failures 7 to
+       10; doc/notes/comparator.md, failures 20 and 22).
      - ``make extracted`` prints the matched lines' wiring and fails when O1 and O2 differ by
        more than 0.05 fF (meas/wiring.py, ``tests/test_meas_wiring.py``); ``make centre``.
    * - F6
@@ -449,7 +455,9 @@ are from the runs named in each row and in the README's results (run P).
      - a budget overrun before the SAR is added
      - Each bench corner runs at most a quarter of the cores' ngspice workers
        (``argelsim.corner_workers``) and ``make signoff`` runs signoff with ``-j`` = cores - 4 x
-       (workers - 1), so that the run holds no more ngspice processes than cores.
+       (workers - 1), so that the run holds no more ngspice processes than cores. Not enough:
+       with the bench ``unfinished`` (F1) and the larger SR latch, run P took 69.1
+       CPU-minutes; open on ``signoff/pending`` (ci_cpu), with what takes the time.
      - ``.ci/run`` under ``/usr/bin/time -v`` from a fresh clone (README, run time).
    * - F7
      - Project files spoke of the work's roles, sessions and issues.

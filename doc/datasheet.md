@@ -3,8 +3,8 @@
 Trimmed, reference-less 3-bit flash ADC hard macro, IHP SG13G2, 1.2 V. The seven comparators are
 drawn (layout/comparator.py) and simulated from their extractions; the SR latches, the clock
 driver and the encoder from their hand-written netlists, with estimated wire loads. Every figure
-below comes from run M3 of the README (`.ci/run` from a fresh clone of commit a4c8fa2, 2026-12-23
-02:36 UTC) unless another run is named, and each says whether it comes from the transistors
+below comes from run P of the README (`.ci/run` from a fresh clone of commit fb52a4d, 2026-12-23
+14:57 UTC) unless another run is named, and each says whether it comes from the transistors
 (extracted) or from the real-number model (`model/argel_model.sv`, with the parameters of the same
 run's block runs at that corner).
 
@@ -32,44 +32,45 @@ threshold** (the comparator decides 1 at a lower VINP - VINN); each code moves i
 
 | | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 105 C) |
 |---|---|---|---|
-| step, smallest to largest over the seven comparators | 8.9 to 13.1 mV | 6.6 to 10.4 mV | 9.6 to 14.1 mV |
-| range from code 0, least of the seven: code -8 / code +7 | +80.5 / -69.1 mV | +61.0 / -53.4 mV | +86.0 / -73.4 mV |
-| step at the carry (code -1 to 0) against its neighbours, worst | 7.8 % | 10.2 % | 4.9 % |
-| trim reach: how far inside t(7) .. t(-8) each ideal lies, least of the seven | 63.6 mV | 32.3 mV | 26.4 mV |
+| step, smallest to largest over the seven comparators | 8.9 to 13.1 mV | 6.9 to 10.1 mV | 9.4 to 13.4 mV |
+| range from code 0, least of the seven: code -8 / code +7 | +76.5 / -68.1 mV | +60.0 / -52.6 mV | +79.5 / -70.1 mV |
+| step at the carry (code -1 to 0) against its neighbours, worst | 5.3 % | 6.8 % | 7.2 % |
+| trim reach: how far inside t(7) .. t(-8) each ideal lies, least of the seven | 64.2 mV | 31.0 mV | 26.5 mV |
 
 Every curve is monotonic at every corner. The step depends on supply and temperature, so a code
 fused at one condition moves the threshold at another (design review D5): see "A fused code over
 supply and temperature" below.
 
-## Characteristics (run M3)
+## Characteristics (run P)
 
 | characteristic | tt | slow (ss 1.08 V -40 C) | fast (ff 1.32 V 105 C) |
 |---|---|---|---|
 | missing codes and backward steps, 256-step ramp, trimmed | 0 | 0 | 0 |
-| worst transition error after trim (the search's codes on the model; extracted, bound) | 5.47 mV | 3.91 mV | 7.03 mV |
-| ENOB after trim, 19 MHz sine at -0.5 dBFS, 4096 coherent conversions (model) | 3.006 bits | 3.007 bits | 2.986 bits |
+| worst transition error after trim (the search's codes on the model; extracted, bound) | 5.47 mV | 5.47 mV | 7.03 mV |
+| ENOB after trim, 19 MHz sine at -0.5 dBFS, 4096 coherent conversions (model) | 2.995 bits | 3.006 bits | 2.975 bits |
 | trim search: conversions from start to done (model) | 1037 | 1037 | 1037 |
-| model against transistors, worst of the seven trimmed transitions (ramp; bound) | 3.46 mV | 2.37 mV | 3.18 mV |
-| decision delay, CLK pin to THERM, 20 mV past threshold (seven comparators), at most | 0.702 ns | 1.095 ns | 0.562 ns |
-| aperture after the CLK pin's edge (seven comparators) | +32 to +45 ps | +80 to +115 ps | +14 to +24 ps |
-| THERM and CODE settled after the rising CLK edge, latest | 1.626 ns | 2.788 ns | 1.166 ns |
-| THERM and CODE unchanged after the rising CLK edge, at least (hold) | 0.666 ns | 1.130 ns | 0.544 ns |
-| at the consumer's capture edge (the next rising CLK): setup available / hold available | 3.37 / 0.666 ns | 2.21 / 1.130 ns | 3.83 / 0.544 ns |
-| resolve time of the outer comparator, 2 mV past threshold (reltol 1e-4, 20 ps) | | 1.443 ns (1.448 ns in `make resolve-od`, 02:51 UTC, below) | |
-| decision time of each comparator alone, 2 mV past threshold (its own bench) | 0.69 to 0.73 ns | 1.14 to 1.20 ns | 0.56 to 0.60 ns |
-| power at 200 MS/s, worst activity (all ten THERM and CODE pins toggling) | 0.423 mW | | |
-| energy per conversion (power / 200 MS/s), worst activity | 2.12 pJ | | |
-| Walden figure of merit, P / (2^ENOB fs), worst activity (power extracted, ENOB model) | 264 fJ per conversion step | | |
-| supply current, clock stopped low / high | 0.70 / 0.17 uA | | |
-| input-referred noise of the outer comparator, an estimate from .noise (`make noise`, 02:52 UTC, below) | 0.58 mV rms | 0.43 mV rms | 0.77 mV rms |
+| model against transistors, worst of the seven trimmed transitions (ramp; bound) | 2.71 mV | 2.74 mV | 4.08 mV |
+| decision delay, CLK pin to THERM, 20 mV past threshold (seven comparators), at most | 0.859 ns | 1.253 ns | 0.802 ns |
+| aperture after the CLK pin's edge (seven comparators) | +56 to +71 ps | +124 to +144 ps | +43 to +54 ps |
+| THERM and CODE settled after the rising CLK edge, latest | 1.976 ns | 2.794 ns | 1.715 ns |
+| THERM and CODE unchanged after the rising CLK edge, at least (hold) | 0.991 ns | 1.490 ns | 0.924 ns |
+| at the consumer's capture edge (the next rising CLK): setup available / hold available | 3.02 / 0.991 ns | 2.21 / 1.490 ns | 3.29 / 0.924 ns |
+| resolve time of the outer comparator, 2 mV past threshold (reltol 1e-4, 20 ps) | | 1.554 ns | |
+| decision time of each comparator alone, 2 mV past threshold (its own bench) | 0.88 to 0.98 ns | 1.28 to 1.39 ns | 0.84 to 0.96 ns |
+| power at 200 MS/s, worst activity (all ten THERM and CODE pins toggling) | 0.702 mW | | |
+| energy per conversion (power / 200 MS/s), worst activity | 3.51 pJ | | |
+| Walden figure of merit, P / (2^ENOB fs), worst activity (power extracted, ENOB model) | 440 fJ per conversion step | | |
+| supply current, clock stopped low / high | 0.70 / 0.35 uA | | |
+| a THERM bit short of a full level at the capture edge, a conversion (estimate, below) | 1e-47 | 1e-12.6 | 1e-188 |
+| input-referred noise of the outer comparator, an estimate from .noise (`make noise` at the 3/0.3 um cross pairs, 02:52 UTC, below) | 0.58 mV rms | 0.43 mV rms | 0.77 mV rms |
 
-Untrimmed outer (+150 mV) comparator at slow, 40 mismatch samples at each temperature (run M3,
-extracted): -40 C mean -26.95 mV, sigma 6.45 mV, range -42.75 to -14.75 mV; 105 C mean
-+13.76 mV, sigma 7.57 mV, range -4.75 to +28.25 mV. Trimmed on 80 mismatched dies (40 at slow,
-40 at fast) by the trim search on each die's own partial model (`make trim-mismatch`, 00:37 to
-00:43 UTC): worst error 6.50 mV, sigma 2.11 mV at slow and 3.22 mV at fast (block runs).
-Trimmed at 27 C, worst threshold error at 105 C (tt): 24.9 mV (block runs; the stretch goal of
-25 mV, met by 0.125 mV).
+Untrimmed outer (+150 mV) comparator at slow, 40 mismatch samples at each temperature (run P,
+extracted): -40 C mean -28.29 mV, sigma 4.80 mV, range -40.25 to -19.25 mV; 105 C mean
++13.01 mV, sigma 5.47 mV, range -2.25 to +24.25 mV. Trimmed on 80 mismatched dies (40 at slow,
+40 at fast), all seven comparators of each die, by the trim search on the die's own partial model
+(`make trim-mismatch`; README, "The outer comparator untrimmed, and the seven trimmed on
+mismatched dies"). Trimmed at 27 C, worst threshold error at 105 C (tt): 23.75 mV (a bound; block
+runs), inside the stretch goal of 25 mV.
 
 ## Trimming in production
 
@@ -81,7 +82,7 @@ approximation on u = C + 8 in four passes of 259 conversions (two after each cod
 counted), and returns each comparator's code nearer its ideal transition (design review R3):
 1037 conversions at 200 MS/s, 5.2 us, or 1297 when a comparator ends at code -8 (one more pass).
 The codes stay in its register until the next start; the fuses take them from there. Routed
-through the kit's OpenROAD flow (run M3, as in run J): setup slack +0.805 ns at the slow corner and
+through the kit's OpenROAD flow (run P, as in run J): setup slack +0.805 ns at the slow corner and
 hold slack +0.108 ns at the fast one at 200 MHz with a 5 % derate, THERM taken 2.6 ns after CLK at
 most and 0.15 ns at least.
 
@@ -90,9 +91,9 @@ most and 0.15 ns at least.
 ![transfer function, tt](plots/transfer_tt.png)
 ![spectrum of the 19 MHz sine, tt](plots/spectrum_tt.png)
 
-The model at tt with the search's codes (-2 -2 -2 0 +1 +1 +1), from run M3's flash folder
+The model at tt with the search's codes (-2 -2 -2 0 0 +1 +1), from run P's flash folder
 (`doc/plots/model_plots.py`): the transfer function on its 0.05 mV staircase, and the spectrum of
-4096 coherent conversions of the 18.99 MHz sine at -0.5 dBFS, ENOB 3.01 bits (an ideal 3-bit
+4096 coherent conversions of the 18.99 MHz sine at -0.5 dBFS, ENOB 3.00 bits (an ideal 3-bit
 quantiser gives 3.02 on this test). The model holds no noise (the comparator's noise, an
 estimate below, is 0.4 to 0.8 mV rms, a hundredth of an LSB) and no growth of the decision
 delay at small overdrive (below).
@@ -102,13 +103,13 @@ delay at small overdrive (below).
 ![trim curves, tt](plots/trim_curves_tt.png)
 ![trim curves, slow](plots/trim_curves_slow.png)
 
-`doc/plots/trim_curves.py` draws these from the flash bench's `flash.json` of run M3 (all seven
+`doc/plots/trim_curves.py` draws these from the flash bench's `flash.json` of run P (all seven
 comparators extracted).
 
 ## Supply current and energy per conversion
 
 `benches/power.sp` (the whole converter on transistors, the seven comparators extracted, the rest
-from netlists), in run M3 at tt. The input alternates between +250 and -250 mV, beyond every
+from netlists), in run P at tt. The input alternates between +250 and -250 mV, beyond every
 comparator's code-0 threshold at every corner (design review E1: at +-175 mV THERM0 never fell);
 the deck reads every THERM and CODE pin before each capture edge and prints the power only when
 all ten took a full level and changed at every one of the ten measured conversions:
@@ -116,15 +117,16 @@ all ten took a full level and changed at every one of the ten measured conversio
 | tt, 1.2 V, 27 C | value |
 |---|---|
 | pins toggling at every conversion | 10 of 10 |
-| power at 200 MS/s, worst activity | 0.4234 mW |
-| energy per conversion at that activity (power / 200 MS/s) | 2.12 pJ |
-| supply current, clock stopped low (comparators precharged) | 0.697 uA |
-| supply current, clock stopped high (comparators decided) | 0.174 uA |
+| power at 200 MS/s, worst activity | 0.7019 mW |
+| energy per conversion at that activity (power / 200 MS/s) | 3.51 pJ |
+| supply current, clock stopped low (comparators precharged) | 0.699 uA |
+| supply current, clock stopped high (comparators decided) | 0.345 uA |
 
 The stopped currents are leakage: the converter draws no static current. They are read from the
 same transient, 11 to 26 ns after the clock stops (an operating point would leave the latches
-metastable). The power is 11 % above the first cut's 0.381 mW (run J): the latches' larger cross
-pairs and the wire loads of design review E3.
+metastable). The power is 66 % above run M3's 0.423 mW: the comparators' cross pairs at 6/0.3 um
+and the SR latches' 12 um cores (design review F1 and F5; 0.534 mW with the 3/0.3 um pairs and
+the 6 um cores), every node of which swings each conversion; the first cut drew 0.381 mW (run J).
 
 ## A fused code over supply and temperature (design review D5)
 
@@ -135,7 +137,8 @@ code is searched again (block runs) at the other supplies and temperatures. Run:
 supply-table` (`signoff sim signoff/supply/argel_supply.toml supply --corner tt`, then the plot),
 2026-12-23 03:10 to 03:13 UTC on commit a4c8fa2, 7.5 CPU-minutes; the seven comparators
 extracted; block runs, which lie within 2.5 mV of the whole circuit (row block_agreement). The
-first cut (2026-12-22 21:01 UTC) gave 34.6 mV at worst.
+first cut (2026-12-22 21:01 UTC) gave 34.6 mV at worst. Not run again with the comparators of run
+P (6/0.3 um cross pairs, the pairs re-centred): the figures below are those of commit a4c8fa2.
 
 Threshold at the fused code less the ideal, mV:
 
@@ -171,8 +174,9 @@ temperature, a gain correction downstream, or the background trim against the au
 **An estimate from .noise, not a measured figure**: ngspice has no periodic noise analysis and its
 devices are silent in transient. Run: `make noise` (`signoff sim signoff/noise/argel_noise.toml
 noise --corner tt|slow|fast`), 2026-12-23 02:52 UTC, 31 CPU-seconds for the three corners;
-cmp_p150 extracted (the 3/0.3 um latch), at trim code 0. The first cut (1.5/0.2 um latch, runs of
-2026-12-22 20:19 and 20:38 UTC) gave 0.56 / 0.42 / 0.75 mV rms.
+cmp_p150 extracted (the 3/0.3 um latch), at trim code 0; not run again with the 6/0.3 um cross
+pairs of run P. The first cut (1.5/0.2 um latch, runs of 2026-12-22 20:19 and 20:38 UTC) gave
+0.56 / 0.42 / 0.75 mV rms.
 
 | | tt | slow (ss 1.08 V -40 C) | fast (ff 1.32 V 105 C) |
 |---|---|---|---|
@@ -215,7 +219,9 @@ above; a conversion 50 mV on the other side before each timed one; both directio
 to the SR latch output (THERM) at 90 % or 10 % of VDD. Run: `make resolve-od` (`signoff sim
 signoff/resolve_od/argel_resolve_od.toml resolve_od --corner slow`) with the SR latch of design
 review F1 (below), 2026-12-23 07:39:51 UTC on the working tree of branch wt-latch, 66
-CPU-seconds; reltol 1e-4 and a 20 ps largest step. With the latch before it (run of 02:51 UTC)
+CPU-seconds; reltol 1e-4 and a 20 ps largest step; the comparators then had 3/0.3 um cross pairs
+and the latch a 4 um core (not run again at run P's sizes, where the row's bench reads 1.554 ns at
+2 mV, 0.16 ns more). With the latch before it (run of 02:51 UTC)
 each rising time was 57 to 58 ps longer and each falling one 16 to 17 ps (1.619 ns at 0.5 mV,
 1.448 ns at 2 mV); its set and reset delays at slow were 36 and 11 ps longer (sr_latch bench).
 
@@ -250,37 +256,37 @@ bisected to the boundary where THERM4 flips, each probe after a conversion at th
 give the latch's. From both, the rate of a THERM bit short of a full level at the capture edge in
 normal operation, for seven comparators and an input spread evenly over the 0.4 V full scale (the
 comparator regenerates from the cut to the normal precharge with its own time constant, and the
-latch loses that time with its own). Runs of 2026-12-23 09:02:55 UTC (`signoff sim
-signoff/argel.toml unfinished --corner C`, the comparators' present output stage, the circuit of
-commit d9c3e85), 08:00:45 / 08:06:04 UTC (the output stage before it, commit 5987091) and 07:35:52
-UTC (the SR latch before this one, working tree of branch wt-latch):
+latch loses that time with its own). Run P, with the earlier states from the runs named in the
+note:
 
 | | tt | slow | fast |
 |---|---|---|---|
-| comparator's time constant | 96.4 ps | 157.0 ps | 85.0 ps |
-| latch's time constant (flip times 3 to 100 uV from the boundary) | 27 ps | 126 ps | 13 ps |
-| latest THERM flip, clock cut short (0.5 uV from the boundary) | 1.68 ns | 2.80 ns | 1.12 ns |
-| THERM short of a full level at the capture edge, a conversion (rule: at most 1e-12) | 1e-40.8 | **1e-11.2 (missed)** | 1e-82.5 |
-| CODE still moving at the capture edge (deadline less the encoder's 0.65 / 1.04 / 0.46 ns) | 1e-30.3 | 1e-7.6 | 1e-67.1 |
-| conversions with DP and DN both below half VDD; the higher of the two at least | 0; 1.12 V | 0; 1.01 V | 0; 1.24 V |
-| the output stage before it: time constants, THERM rate, DP and DN both low | 54 / 22 ps, 1e-53.9, 2 | 134 / 97 ps, 1e-13.3, 0 | 43 / 8 ps, 1e-133.6, 4 |
-| the latch before it: latch's time constant, latest flip, THERM rate | 136 ps, 2.57 ns, 1e-21.3 | 293 ps, 3.89 ns, **1e-8.5** | 62 ps, 1.74 ns, 1e-33.6 |
+| comparator's time constant | 100.6 ps | 145.2 ps | 95.8 ps |
+| latch's time constant (flip times 3 to 100 uV from the boundary; fit rms) | 21.4 ps (3.5) | 93.0 ps (6.1) | 5.1 ps (1.9) |
+| latest THERM flip, clock cut short (0.5 uV from the boundary) | 1.64 ns | 2.81 ns | 1.41 ns |
+| THERM short of a full level at the capture edge, a conversion (rule: at most 1e-12) | 1e-47.0 | **1e-12.60** | 1e-187.7 |
+| CODE still moving at the capture edge (deadline less the encoder's 0.65 / 1.04 / 0.46 ns) | 1e-33.9 | 1e-7.74 (stretch, missed) | 1e-148.8 |
+| conversions with DP and DN both below half VDD; the higher of the two at least | 0; 1.13 V | 0; 1.02 V | 0; 1.25 V |
+| the latch's metastable level; O1B and O2B together up to | 0.579 V; 0.034 V | 0.505 V; 0.017 V | 0.696 V; 0.049 V |
+| with the comparators' first output stage fixed (3/0.3 um cross pairs, 4 um latch core; 09:02 UTC): comparator / latch, THERM rate | 96 / 27 ps, 1e-40.8 | 157 / 126 ps, **1e-11.2** | 85 / 13 ps, 1e-82.5 |
+| with the latch before the NOR core (07:35 UTC): latch's constant, latest flip, THERM rate | 136 ps, 2.57 ns, 1e-21.3 | 293 ps, 3.89 ns, **1e-8.5** | 62 ps, 1.74 ns, 1e-33.6 |
 
 ![THERM4's flip time against the distance to the boundary, slow](plots/unfinished_slow.png)
 
-(`doc/plots/unfinished.py`, from the post.log of the slow runs of 07:35:52 and 07:31:59 UTC: the latch before
-this one and this one, both with the output stage before.)
+(`doc/plots/unfinished.py`, from the post.log of run P's slow corner and of a run with the 6 um
+latch core and 0.3/0.6 um input inverters, the same comparators, both with the cut transient at
+reltol 1e-6: 13:19 UTC, doc/notes/power-and-latch.md.)
 
-At slow a THERM bit is short of a full level at the capture edge about once in 1.5e11 conversions
-(the rule asks 1e12; once in 2e13 with the output stage before, once in 3e8 with the latch before
-it). The comparator's outputs are never both asserted now: its first output inverter switches
-below the latch's metastable level (54 to 125 mV at slow, tt and fast), so near balance neither
-side answers until its O node has left that level; the output stage before answered on both
-sides during the O nodes' common fall, DP and DN both low for up to 0.4 ns at tt and 0.7 ns at
-fast, and its early answer also fed the latch sooner, which the rate at slow then counted
-(doc/notes/comparator.md, failure 21). The consumer reads CODE, though: a THERM bit that reaches
-its level in the last 1.04 ns before the capture edge at slow still leaves CODE moving there, and
-while the adders' carries move, CODE can pass through codes other than the two either side of the
-transition; with that deadline the same estimate is about once in 4e7 conversions at slow (a
-stretch row, unfinished_code_rate, missed). At tt and fast both are far below 1e-12. In every
-run, with either clock, THERM stood at a full level and CODE at 4 or 5 at every capture edge.
+At slow a THERM bit is short of a full level at the capture edge about once in 4e12 conversions,
+about once in 5.5 hours at 200 MS/s. The latch's
+core is 12 um (0.085 ns per factor e at ss -40 C) behind 1/2 um input inverters; the comparators'
+cross pairs of 6/0.3 um regenerate in 145 ps at slow where the 3/0.3 um ones took 157. The
+comparator's outputs are never both asserted: its first output inverter switches below the
+latch's metastable level, so near balance neither side answers until its O node has left that
+level (doc/notes/comparator.md, failure 21). The consumer reads CODE, though: a THERM bit that
+reaches its level in the last 1.04 ns before the capture edge at slow still leaves CODE moving
+there, and while the adders' carries move, CODE can pass through codes other than the two either
+side of the transition; with that deadline the same estimate is about once in 5e7 conversions at
+slow (a stretch row, unfinished_code_rate, missed; on `signoff/pending`). At tt and fast both are
+far below 1e-12. In every run, with either clock, THERM stood at a full level and CODE at 4 or 5
+at every capture edge.

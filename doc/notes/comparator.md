@@ -319,8 +319,8 @@ their points toward ideal (0 and -6 mV): their reach at fast is 29.9 mV (cmp_m15
 (cmp_p150) on `make reach CORNER=fast` (06:23 UTC), 26.4 mV before.
 At these sizes (commit c7b24ae's circuit; runs of 06:26 to 06:57 UTC) every row of flash at tt,
 slow and fast, mismatch, resolve and undecided at slow, drift and power at tt, reach at fast and
-each comparator's own configuration is met; the README's figures are the lead's to update from
-those runs. What the wiring's corner moved (cmp_m150's own bench, failure 8 of the layout note):
+each comparator's own configuration is met; the README's figures were then taken from the
+whole-CI run. What the wiring's corner moved (cmp_m150's own bench, failure 8 of the layout note):
 0.75 mV and 0.017 ns at slow, 1.25 mV and 0.009 ns at fast.
 
 ## Failure 21: DP and DN both asserted near balance (design review F1)

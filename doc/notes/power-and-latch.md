@@ -60,7 +60,7 @@ inner nets 0.46 fF, DP and DN inside the cell 0.89 and 0.72 fF.
 
 The block runs (argelsim's block deck, outer_block.inc) carry the same DP and DN loads. Not done:
 the drawn comparators' own bench (now in the shared comparator bench body) still loads DP and DN
-with the kit NAND latch only; its 2 fF a side is for the lead to add. The block runs' trim pins
+with the kit NAND latch only; its 2 fF a side is not added yet. The block runs' trim pins
 keep the bench's 10 fF (the fuse register's wire) without the macro's 5 fF route.
 
 SR latch bench with the loads (sr_latch_tb; before: this note's companion on sr_latch and clkdrv):
@@ -119,8 +119,8 @@ Reading: the NAND latch does race. A tie that releases SB and RB about 55 ps apa
 metastable at the capture edge at slow, and a tie otherwise lands on 0 or 1 by the skew, with a
 glitch to 1 while both are low; it does not keep the previous THERM, as the datasheet says.
 Whether the comparator ever hands the latch such a tie, and how often, the simulation cannot
-say: its numerics stop the search some uV from the tie. Proposed (not done; the latch is the
-lead's): set or reset only when DP and DN differ (SB' = NAND(not DP, DN), RB' = NAND(not DN,
+say: its numerics stop the search some uV from the tie. Proposed (not done here; the latch
+was redrawn later, F1): set or reset only when DP and DN differ (SB' = NAND(not DP, DN), RB' = NAND(not DN,
 DP): both low then holds), and a bench row on the latch alone released from both-low with a
 skew sweep, which the present latch fails.
 

@@ -82,7 +82,7 @@ while d <= -3: 3 each), the ideal step one high (7) or one low (6), the extra pa
 and harmless on this staircase (above): the pairing latency, one skipped conversion instead of
 two. Not caught, and allowed: a tie broken towards u + 1.
 
-## Measured (commands in the report of this issue)
+## Measured
 - `python3 benches/logic.py`: failures = 0, reset_unknowns = 0, 0.6 s of CPU; each case's codes
   equal the nearest code by hand.
 - With the planted fault applied: failures = 9. Through `signoff run` on a trial configuration:
