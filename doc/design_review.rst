@@ -421,7 +421,9 @@ fb52a4d).
        corner. 80 dies (commit ae6173f): every trim within +-12.5 mV, worst die 5.125 mV (slow)
        and 6.875 mV (fast) from ideal; least margin to an end of the range one code (cmp_m150
        and cmp_p150 at fast). The largest sigma measured over the seven, 8.63 mV (cmp_m50,
-       fast), sets trim_reach's bound at 26 mV (was 25).
+       fast), sets trim_reach's bound at 26 mV (was 25). On the comparators of run P (commit
+       fb52a4d): 78 of 80 dies finished (two block runs failed, listed in the note), every
+       finished trim within +-12.5 mV, worst 4.50 mV (slow) and 6.13 mV (fast).
      - ``make trim-mismatch`` (outside CI; README and doc/notes/trim_mismatch.md, failures
        too); ``tests/test_meas_trim.py``; rows ``trim_reach`` and ``reach_margin`` at 26 mV.
    * - F4

@@ -198,9 +198,46 @@ mismatch --corner slow --samples 160` on the comparators of commit b1b9fd9, whos
 device was 4.76 um) 5.27 and 5.94 mV. The swing of the means over temperature, 41.3 mV, is over
 the plan's 30 mV (design review R7).
 
-TRIM_MISMATCH_SECTION
+`make trim-mismatch TRIM_JOBS=7 TRIM_WORKERS=1` (outside CI; signoff/trim_mismatch/
+argel_trim_mismatch.toml) on commit fb52a4d, 15:31 to 16:19 UTC: 40 fixed-seed mismatched dies at
+slow and 40 at fast, each die's seven comparators searched at all 16 codes in their own block
+runs (disjoint parts of the die's draw) and trimmed by the trim search on the die's own partial
+model. **78 of the 80 dies finished; two runs failed** and the make exits non-zero (listed, not
+re-run): die 40 at slow, where a block run's probe read its latch output at 0.64 V, between its
+0.3 and 0.7 VDD marks (the bench stops on an undecided read rather than count it), and die 39 at
+fast, where cmp_m100's block run ended before its stops (ngspice's transient stopped early; not
+looked into). The summaries over the 39 finished dies of each corner (`benches/trim_summary.py
+--dies 39` on the same records; block-run thresholds at the search's codes, less ideal, read to
++-0.5 mV; margin = codes left to the nearer end of -8 .. +7):
 
-CROSSINGS_SECTION
+| corner | worst trimmed, over the seven (comparator, die) | least margin (comparator) | dies within +-12.5 mV |
+|---|---|---|---|
+| slow (ss 1.08 V -40 C) | +4.50 mV (cmp_m50, seed 30) | 2 codes (cmp_m150, cmp_p150) | 273 of 273 trims |
+| fast (ff 1.32 V 105 C) | +6.13 mV (cmp_m100, seed 11) | 1 code (cmp_m150, cmp_p150) | 273 of 273 trims |
+
+Every finished trim lies within a quarter LSB; at fast the outer two keep one code of range on
+their worst die, as on the earlier comparators. The untrimmed errors of cmp_p50 and cmp_p100
+correlate by +0.51 (slow) and +0.44 (fast) over the dies, more than independent draws give (about
+0.16); not looked into. doc/notes/trim_mismatch.md has the per-comparator table and the earlier
+run (commit ae6173f, 80 of 80 dies).
+
+## Corner crossings (outside CI)
+
+`make crossings` (signoff/crossings/argel_crossings.toml) runs each block's shortest bench and
+`flash` once at each crossing the ranges allow beyond the three corners. On commit fb52a4d
+(run P's circuit), 2026-12-23 15:46 to 16:28 UTC, one ngspice worker, 48.4 CPU-minutes:
+
+| crossing | flash: code faults, worst transition, steps, least range up / down, reach | model: ENOB, model_error (ramp; closed-loop) | block_agreement | other benches | rows missed |
+|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, fast passives (bcs) | 0; 5.47 mV; 5.9 to 8.9 mV; +52.5 / -46.4 mV; 24.75 mV (reach bench 24.375) | 3.008 bits; 3.62 / 2.15 mV | 2.13 mV | power 0.520 mW; encoder 0 errors; latch 0 hold errors (reset 139.8 ps); CKI lag 126.1 ps | trim_range_up (52.5 of 54, cmp_p150), trim_reach and reach_margin (24.75 and 24.4 of 26, cmp_m150) |
+| ff, 1.08 V, 105 C, bcs | 0; 5.47 mV; 9.4 to 14.1 mV; +82.5 / -72.6 mV; 36.75 mV | 3.002 bits; 2.08 / 1.78 mV | 1.75 mV | power 0.630 mW; 0; 0; 85.3 ps | none |
+| ff, 1.32 V, 105 C, slow passives (wcs) | 0; 5.47 mV; 10.9 to 15.6 mV; +91.5 / -80.6 mV; 40.75 mV | 3.010 bits; 3.56 / 2.15 mV | 2.13 mV | power 1.005 mW (the limit, 1.1 mW, is at tt); 0; 0; 63.4 ps | none |
+
+The misses stay on `signoff/pending` (crossing_ss_fast_passives) with their attempts: with fast
+(low-resistance) poly the bank's steps at ss -40 C are smallest, so the outer comparators' ranges
+and reach fall short there; the largest step at ff 1.32 V 105 C with slow poly, 16.6 mV over its
+16 in the earlier sizes, is now met (15.6 mV), so the bank's mix of MOS and poly base has some room
+to trade the one against the other; not tried.
 
 ## Plan budgets missed or tight
 
@@ -256,7 +293,7 @@ CORNER=fast` every comparator's reach from short block runs (the cmp_m150 fault'
 `make benches` rewrites benches/siblings_p150.inc (generated from the comparators' netlists by
 `benches/argelsim.py siblings`). Outside CI (not run by it): `make
 centre` (each comparator's code 0 in the untrimmed window), `make trim-mismatch` (the seven
-comparators on 80 mismatched dies, about 4 CPU-hours; TRIM_JOBS and TRIM_WORKERS set how
+comparators on 80 mismatched dies, about 5 CPU-hours; TRIM_JOBS and TRIM_WORKERS set how
 many ngspice processes run at once), `make crossings`, `make supply-table`, `make noise` and
 `make resolve-od` (the datasheet's noise estimate and resolve time against overdrive).
 

@@ -84,6 +84,16 @@ cores J = 8, W = 1 is the fastest, about 45 minutes of wall for the 80.
    55). Not used: a second `.option seed` after the header's (ngspice keeps the first), and agauss
    in a `.param` (it takes no number). flash, and every bench in CI, pass no skip: their decks are
    unchanged.
+2. Commit fb52a4d, slow, die 40: a block run's probe read its comparator's latch output at
+   0.64 V (0.59 VDD) at the read time, and the bench stopped ('q ... is undecided'). Cause: a
+   probe landed close enough to the threshold that the decision was still short of a level
+   when read; the bench refuses an undecided read rather than count it as either side. Not
+   fixed: the die is listed as not finished (a second read later in the same conversion, or the
+   probe moved by half a step, would settle it).
+3. Commit fb52a4d, fast, die 39: cmp_m100's block run printed 'the transient ended before its
+   stop' from 83.7 ns on; ngspice's transient ended early. Not looked into; the die is listed as
+   not finished.
+
 
 ## Trial on the comparators of commit 882c260 (5 dies a corner)
 `make trim-mismatch TRIM_SAMPLES=5` on commit 882c260, 06:22 to
@@ -105,7 +115,54 @@ near-ties that the staircase's 1.5625 mV reading cannot split. At fast the
 outer comparators use the range's ends most: cmp_m150 reached code -7 once in five dies. The
 correlation figure means nothing at five dies (each pair's r spreads by 0.5 there).
 
-## The full run: 40 dies at slow and 40 at fast
+## The run on commit fb52a4d (6/0.3 um cross pairs, 12 um SR latch core)
+`make trim-mismatch TRIM_JOBS=7 TRIM_WORKERS=1` on a clone of commit fb52a4d, nothing else on
+the machine for most of it (a one-worker `make crossings` beside it), 15:31 to 16:19 UTC: exit 2;
+18277 s user and 118 s system (306.6 CPU-minutes, 3.9 a finished die), 47 min of wall. A run
+started on commit b1b9fd9 (14:02 UTC) was stopped after about 20 dies, when the outer
+comparators' wide devices changed (doc/notes/comparator.md, failure 22); nothing of it is used.
+
+Two of the 80 dies did not finish (failures 2 and 3 above), so every row of the configuration
+reads "not measured" and the make fails. The summaries over the 39 finished dies of each
+corner, `benches/trim_summary.py OUT --corner C --dies 39` on the same records (their folders
+linked into one outside the tree, the failed die left out):
+
+```
+# trim on mismatched dies, corner slow: 39 dies; block-run thresholds at the trim search's codes, less ideal (+-0.5 mV reading); margin = codes left to the nearer end of -8 .. +7
+# cell      worst trimmed (die)  codes used  least margin (die)  untrimmed range        within +-12.5 mV
+# cmp_m150   +3.750 mV ( 28)   +1 ..  +5       2 (  8)        +9.12 ..  +36.62 mV   39 of 39
+# cmp_m100   -3.625 mV ( 13)   -1 ..  +4       3 ( 19)        -5.38 ..  +29.12 mV   39 of 39
+# cmp_m50    +4.500 mV ( 30)   -2 ..  +3       4 ( 35)       -10.38 ..  +24.62 mV   39 of 39
+# cmp_z0     +4.500 mV ( 31)   -3 ..  +1       5 ( 38)       -15.62 ..  +10.88 mV   39 of 39
+# cmp_p50    +3.750 mV (  8)   -3 ..  -1       5 (  8)       -24.62 ..   -5.38 mV   39 of 39
+# cmp_p100   +4.125 mV ( 13)   -4 ..  +0       4 (  7)       -31.12 ..   -0.62 mV   39 of 39
+# cmp_p150   +3.875 mV (  3)   -6 ..  -2       2 ( 36)       -40.62 ..  -15.12 mV   39 of 39
+# worst die: seed 30, its worst transition cmp_m50 +4.500 mV from ideal
+# untrimmed errors, largest correlation between two comparators over the dies: +0.51 (cmp_p50, cmp_p100)
+```
+
+```
+# trim on mismatched dies, corner fast: 39 dies; block-run thresholds at the trim search's codes, less ideal (+-0.5 mV reading); margin = codes left to the nearer end of -8 .. +7
+# cell      worst trimmed (die)  codes used  least margin (die)  untrimmed range        within +-12.5 mV
+# cmp_m150   +5.750 mV (  9)   -7 ..  -4       1 (  9)       -69.62 ..  -43.62 mV   39 of 39
+# cmp_m100   +6.125 mV ( 11)   -6 ..  -3       2 ( 11)       -60.12 ..  -28.38 mV   39 of 39
+# cmp_m50    -5.375 mV ( 23)   -5 ..  -2       3 ( 10)       -50.62 ..  -15.88 mV   39 of 39
+# cmp_z0     -5.375 mV ( 13)   -2 ..  +1       6 ( 28)       -16.88 ..  +14.88 mV   39 of 39
+# cmp_p50    -5.250 mV (  4)   +1 ..  +3       4 (  4)        +8.62 ..  +35.12 mV   39 of 39
+# cmp_p100   +5.750 mV ( 40)   +2 ..  +5       2 (  1)       +21.12 ..  +56.88 mV   39 of 39
+# cmp_p150   +5.625 mV ( 28)   +4 ..  +6       1 (  2)       +36.88 ..  +64.62 mV   39 of 39
+# worst die: seed 11, its worst transition cmp_m100 +6.125 mV from ideal
+# untrimmed errors, largest correlation between two comparators over the dies: +0.44 (cmp_p50, cmp_p100)
+```
+
+Every finished trim (546) within +-12.5 mV; worst 4.50 mV at slow, 6.13 mV at fast (6.875 on
+the earlier comparators). At fast cmp_m150 and cmp_p150 keep one code of range on their worst
+die, as before. The untrimmed errors of cmp_p50 and cmp_p100 correlate by +0.51 and +0.44 over
+the dies, where independent draws give about 0.16 (0.20 and 0.27 on commit ae6173f): not looked
+into; the skip of draws between a die's block runs (failure 1) is the first place to look. The
+sigmas were not computed for this run; trim_reach's bound keeps the 8.63 mV of the run below.
+
+## The full run on commit ae6173f: 40 dies at slow and 40 at fast
 `make trim-mismatch TRIM_JOBS=5 TRIM_WORKERS=1` on commit ae6173f (the seven comparators drawn
 symmetric and re-centred, the SR latch of that commit, the one before the NOR-core latch; its
 worktree alone, beside other runs on the machine), 07:06 to 08:02 UTC: exit 0; 15967 s user and
