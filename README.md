@@ -194,8 +194,8 @@ deadline at the capture edge less the encoder's 1.04 ns (CODE, not THERM), the s
 `mismatch` (benches/mismatch.sp) at slow, code 0, 40 fixed-seed samples at each temperature (run
 P, extracted): mean -28.29 mV and sigma 4.80 mV at -40 C, mean +13.01 mV and sigma 5.47 mV at
 105 C, threshold less +150 mV. Over 160 seeds (their first 40 the row's; `signoff sim ...
-mismatch --corner slow --samples 160` on the comparators of commit b1b9fd9, whose cmp_p150 wide
-device was 4.76 um) 5.27 and 5.94 mV. The swing of the means over temperature, 41.3 mV, is over
+mismatch --corner slow --samples 160`, 13:19 UTC, on a working copy whose cmp_p150 is run P's,
+its SR latch the 6 um core before it) 5.27 and 5.94 mV. The swing of the means over temperature, 41.3 mV, is over
 the plan's 30 mV (design review R7).
 
 `make trim-mismatch TRIM_JOBS=7 TRIM_WORKERS=1` (outside CI; signoff/trim_mismatch/
