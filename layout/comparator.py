@@ -174,7 +174,8 @@ def x_strap(net, x):
 Y_SHIELD3 = YP + 1.25          # VSS line over the pair: each strap has a VSS line 0.4 um away
 Y_INP, Y_INN, Y_VSSB = YP + 2.2, YP + 2.7, YP + 3.2
 Y_XJ = Y_VSSB + 0.5            # latch sources to Metal3, down to the X straps
-YNT = Y_XJ + 0.3 + 1.5        # latch NMOS: Activ top (the tallest NMOS finger is 1.5)
+FINGER_N = max(n[0] / n[2] for n, _, _ in COLUMNS if n)   # the latch rows' tallest NMOS finger
+YNT = Y_XJ + 0.3 + FINGER_N    # latch NMOS: Activ top
 Y_G = YNT + 0.35               # gate contacts in the gap
 # gap lines: the buffers' nodes (O1B left, O2B right: mirror images on one track), then the
 # latch's outputs on a low and a high track that swap nets at the axis (O1 low on the left and
