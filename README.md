@@ -7,7 +7,11 @@ resistor ladder and no reference buffer: each of its seven thresholds is built i
 comparator by an unequal input pair, and trimmed by a switched bank of MOS source resistors under
 each input device. A 4-bit two's-complement code per comparator (pins, from the fuses) moves its
 threshold in steps of 6.9 to 13.4 mV over the corners (run P, below); a positive code lowers the
-threshold. The converter draws no static current.
+threshold. The converter draws no static current. The thresholds, the trim and every figure
+below hold at an input common mode of 0.8 V: the built-in thresholds scale with the input pairs'
+overdrive and so move with the common mode, the outer comparators' most; the trim is made at
+0.8 V, and the application must hold its input's common mode there (the datasheet's operating
+conditions).
 
 ```
             VINP ──┬────────┬──── ··· ────┐   100 Ω per side in every bench; 2 pF MIM a side

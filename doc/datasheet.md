@@ -15,7 +15,7 @@ run's block runs at that corner).
 | supply VDD | 1.08 to 1.32 V (typical 1.2 V) |
 | temperature | -40 to 105 C |
 | conversion rate | 200 MS/s (CLK 50 % duty), one conversion of latency |
-| input | differential, 0.4 V peak-to-peak full scale at 0.8 V common mode; 1 LSB = 50 mV |
+| input | differential, 0.4 V peak-to-peak full scale at 0.8 V common mode; 1 LSB = 50 mV. The thresholds, the trim and every figure of this sheet hold at an input common mode of 0.8 V: each built-in threshold scales with its input pair's overdrive, so it moves with the common mode, the outer comparators' most. The trim is made at 0.8 V and the application must hold the input's common mode there; every bench holds it at 0.8 V, and no tolerance about it has been measured |
 | source impedance assumed | 100 ohm a side; the macro holds about 2 pF (MIM, 36.5 x 36.5 um) a side on each input |
 | trim | 7 x 4-bit two's-complement codes (pins, from fuses), TRIMk_3 is the sign |
 
